@@ -1,0 +1,391 @@
+Design review
+=============
+
+The reference filter is the seventh-order equiripple linear-phase low-pass with two
+real zeros for gain boost of "A CMOS current-mode FLF seventh-order linear phase
+filter" (section III), scaled to a 100 kHz cut-off. Seven unit OTAs are the
+integrators of a current-mode follow-the-leader-feedback structure with output
+summation. OTA k senses node k, drives node k+1 and returns F_k times its output
+current to node 1 with inverted sign. The output sums beta_5 V_5 through the boost
+path and beta_7 V_7 through the second copy of OTA 7.
+
+The figures in this document come from a normalised model of this structure, with
+every Gm equal to 1 and a capacitance tau_k at node k::
+
+   tau_1 s V_1 = I_in - (F_1 V_1 + F_2 V_2 + ... + F_7 V_7)
+   tau_k s V_k = V_(k-1)          for k = 2 to 7
+   I_out       = beta_5 V_5 + beta_7 V_7
+
+The time constants follow from the coefficient matching of the plan (Fosic
+architecture, section Synthesis), b_j = F_(7-j) tau_(8-j) ... tau_7. Solving the
+chain then gives V_k / I_in = (b_(7-k) / F_k) s^(7-k) / D(s), so the current that
+each output copy of OTA k carries rises towards the cut-off for the inner OTAs, and
+it depends on that OTA's own feedback weight only. With the coefficients of D(s) and
+N(s) = s^2 - 1 from the same section of the reference and unit feedback weights, the
+model gives tau_1 to tau_7 = 0.19106, 0.26568, 0.42897, 0.60015,
+0.91002, 1.47244 and 3.17616, beta_5 = +0.213826, beta_7 = -1 and a group-delay
+ripple of 0.47% up to the cut-off. The cut-off fc is the -3 dB point of the
+boost-off response, 1.00003 rad/s in the normalised model.
+
+So far the project contains the unit OTA's schematic and layout writers and the
+OTA's DRC, LVS and extraction in signoff. None of the tests or rows that cover the
+findings below is built yet. Each row names the check that will cover it and the
+row of the pending list in signoff that stands for it until then.
+
+Findings of the design review
+-----------------------------
+
+The design review of the architecture found ten faults in the first version of the
+plan. No limit of the specification was eased to answer them. Severity is high when
+a row of the specification or the sign-off flow would fail without the fix, and
+medium when the fault measures at the wrong point or leaves a check unable to fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 30 15 22 22
+
+   * - No.
+     - Fault
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run, and its state
+   * - 1
+     - One MR cannot reach both ends of the tuning range.
+     - At ss_hot, 150 kHz needs a source-gate voltage of 1.86 V on the MR, while
+       only 1.28 V of overdrive is available. At ff_cold, 60 kHz leaves 0.13 V of
+       overdrive. An MR long enough for THD under 1% at ff_cold (0.67/10 um or
+       longer) cannot reach 150 kHz at ss_hot even with its gate at 0 V. The
+       first plan also miscounted its range factor (2.5 x 1.47 x 1.22 is 4.5,
+       not 5.1).
+     - High. fc_low_khz and fc_high_khz cannot both pass.
+     - The MR is split into segments that the coarse code ``cs<1:0>`` selects.
+       ``fosic size`` checks both ends at every corner and names the rows that
+       fail.
+     - Rows fc_low_khz, fc_high_khz and uncovered_points of the tune bench, and a
+       sizing test of both ends. The segments and ``cs<1:0>`` are drawn in the
+       unit OTA. The rows and the sizing test are not built yet (pending
+       ``flf7:spec:fc_low_khz``, ``flf7:spec:fc_high_khz``,
+       ``flf7:spec:uncovered_points``).
+   * - 2
+     - THD is above 1% at the tuning ends at the first full scale.
+     - With a peak signal of half the branch current, a degenerated pair gives
+       1.09% at ss_hot and 150 kHz and 10.8% at ff_cold and 60 kHz, before any
+       mirror distortion.
+     - High. thd_pct fails by a factor of ten at ff_cold.
+     - The budget sets the full scale (a modulation of about 0.35), and the
+       segments keep the MR overdrive healthy at both ends.
+     - Row thd_pct at 60 and 150 kHz at every corner, and thd_mc_pct. Not built
+       yet (pending ``flf7:spec:thd_pct``, ``flf7:spec:thd_mc_pct``).
+   * - 3
+     - The noise budget left out most sources.
+     - Nodes 2 to 7 and the direct output copies add noise, and the total is 5.3
+       times OTA 7's alone at 100 kHz. Integrated to 1 MHz, the dynamic range is
+       42 to 45 dB at 125 C and 150 kHz, not the 47 to 50 dB first planned.
+     - High. dr_db sits at or below its 45 dB limit.
+     - Every source is summed through its own transfer with boost on. Noise is
+       integrated from 1 Hz to fc and checked at 125 C and 150 kHz.
+     - Row dr_db, and a pytest of the noise sum against an ngspice noise run of
+       the ideal netlist. Not built yet (pending ``flf7:spec:dr_db``).
+   * - 4
+     - The supply limit cannot pay for the fixes.
+     - Eight OTAs of eight branches cost 64 I_b + 17.8 uA, so the branch current
+       I_b can be at most 0.66 uA within 60 uA.
+     - High. The specification's 60 uA bounds every other fix.
+     - One closed budget in ``fosic size``, with feedback weights free to lower
+       noise and current.
+     - Row idd_ua and the budget report of ``fosic size``. Not built yet
+       (pending ``flf7:spec:idd_ua``).
+   * - 5
+     - Group-delay ripple fails under ordinary mismatch.
+     - A 1% error on OTA 5's feedback copy gives 4.1% to 4.6% ripple. At 0.5%
+       sigma per copy one draw in five is above 5%, so 8 samples almost never
+       all pass. A 0.3/10 um NMOS follower with 4 mV sigma gives 2.6% to 3.5%
+       per OTA on its own.
+     - High. The mismatch rows would fail on most runs.
+     - A matching budget of 0.3% sigma per copy from the sensitivities. Both
+       copies are fed by both pairs, the MR and followers are sized by area, and
+       the mirrors are degenerated by triode MOS devices.
+     - Rows gd_ripple_mc_pct and gd_ripple_mc_cold_pct (ff_cold, 60 kHz), and a
+       pytest of the sensitivities. The shared copies and the degenerated
+       mirrors are drawn in the unit OTA. The rows and the pytest are not built
+       yet (pending ``flf7:spec:gd_ripple_mc_pct``,
+       ``flf7:spec:gd_ripple_mc_cold_pct``).
+   * - 6
+     - The mirrors' excess phase uses up the ripple budget.
+     - A mirror node of about 80 fF at 2.25 uS has its pole at 4.5 MHz, which is
+       30 fc at 150 kHz and gives 3.1% ripple by itself. Plain mirrors matched to
+       0.3% at 0.5 uA put the pole near 1 MHz.
+     - High. Plain mirrors cannot meet finding 5 and this one together.
+     - Mirrors degenerated by triode MOS devices, so small mirror devices keep
+       the pole high while the degeneration sets the matching. The budget asks
+       for an equivalent excess pole of at least 40 fc at ss_hot, and the
+       capacitor fit removes the rest at tt.
+     - Row gd_ripple_pct at 150 kHz and ss_hot, and a pytest of ripple against
+       excess pole. Not built yet (pending ``flf7:spec:gd_ripple_pct``).
+   * - 7
+     - The tuning current would have to span about five decades.
+     - The 1/10 um MR needs a 0.3/10 um follower at 0.02 nA at ff_cold and 0.96 uA
+       at ss_hot. Eight followers take 7.7 uA at the top, and at 20 pA the MR
+       gate node settles at 2.5 ms per volt.
+     - High. The followers cannot be both within the supply and fast enough.
+     - A replica servo in the bias cell makes Gm proportional to ``itune``. The
+       segments keep the follower current within two decades and above 1 nA.
+     - The bias cell bench (tuning law, settling after a step) and the power-up
+       bench. Not built yet (pending ``flf7:spec:bias_*``).
+   * - 8
+     - The bench tuned on the boosted response.
+     - With boost on, the response peaks at 1.32 fc and falls to -3 dB only at
+       2.33 fc. A target of 100 kHz lands at 43 kHz, and 60 kHz falls out of
+       range.
+     - Medium. Every tuned row would be taken at the wrong cut-off, and the fix
+       lies in the bench alone.
+     - Bisection always runs with boost off, and the boost-on runs reuse that
+       tuning.
+     - A pytest on a synthetic boosted response, and the filter bench. Not built
+       yet (pending ``flf7:spec:gd_ripple_boost_pct``, the row taken at the
+       tuning found with boost off).
+   * - 9
+     - The planted fault could move the cut-off up.
+     - Narrowing an MR in OTA 3 raises fc 1.73 times with 7 to 9 dB of peaking.
+       OTA 5's feedback copy at 0.7 raises it 1.22 times. In both cases
+       fc_high_khz still passes and the fault goes unseen.
+     - Medium. The fault check could not fail, although the circuit is not
+       affected.
+     - The patch narrows MR1 of OTA 7, where the cut-off falls whichever copy is
+       hit.
+     - A pytest on the normalised model, and a ``[[fault]]`` with
+       ``fails = "spec:fc_high_khz"``. Not built yet (pending
+       ``fosic:fault:missized_degeneration``, ``flf7:faults``).
+   * - 10
+     - The parasitic second pass is not rebuilt on a clean checkout.
+     - CI has no extracted netlist, so it sizes without parasitics, while the
+       committed schematics came from the corrected pass. ``[[rebuilt]]`` then
+       fails on every landing.
+     - High. No landing could pass CI.
+     - The node capacitances are committed as a generated source, and
+       ``fosic parasitics --check`` fails when a node drifts by more than 2% of
+       its C_k.
+     - The parasitic check in CI. Not built yet (pending ``fosic:parasitics``,
+       ``flf7:rebuilt``).
+
+Two observations of the same review went into the plan without a failing row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Observation
+     - What the plan does
+     - State
+   * - The NMOS follower's threshold does not cancel the MR's. VTn at the
+       follower's source bias minus abs(VTp) is 0.17 V to 0.28 V over the corners.
+     - The bias cell sets the follower current through the replica servo, so the
+       unit Gm follows ``itune`` whatever the threshold difference.
+     - Not checked yet. The bias cell bench will show it (pending
+       ``flf7:spec:bias_*``).
+   * - A degenerated pair has no common source, so the reference's shared well
+       tie does not apply.
+     - Each input device gets its own n-well tied to its own source, which
+       removes the body effect.
+     - Built. Each input device of the unit OTA sits in its own n-well tied to
+       its own source.
+
+The review did not analyse the CMFB loop, because the plan gave no topology at the
+time. Its phase margin at every corner is a row of the CMFB cell's own bench
+(pending ``flf7:spec:cmfb_*``).
+
+Cases from the second review
+----------------------------
+
+A second review of the plan (issue 7) brought five cases, worked by hand from the
+plan and the specification. We checked each on the normalised model above with
+``python3 doc/review_cases.py``, which prints every figure in the table below. Four
+cases hold as stated. Case 2 holds for its stability edge, and the model also shows
+an overload that leaves the filter oscillating, but at a lower frequency than the
+case gives.
+
+In case 1, the ratio of OTA k is abs(Gm V_k / I_in) with unit Gm and unit feedback
+weights. It is the differential current of each output copy of OTA k per unit of
+differential input current. The modulation is that ratio times the full-scale
+modulation of 0.35, and the class-A OTA clips above 1. In case 2, the OTAs are
+limited at their branch current (1/0.35 times the full-scale input) and each node is
+clamped at a stated multiple of that limit, which stands for how far the node can
+swing past the OTA's linear input range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 22 22
+
+   * - Case
+     - Figure
+     - The case's value
+     - Computed
+   * - 1
+     - Ratio of OTA 5 at fc
+     - 3.3
+     - 3.307
+   * - 1
+     - Modulation of OTA 5 at fc
+     - 1.16
+     - 1.157
+   * - 1
+     - Ratio of OTA 4 at 1.5 fc
+     - 6.4
+     - 6.437
+   * - 1
+     - Modulation of OTA 4 at 1.5 fc
+     - 2.25
+     - 2.253
+   * - 1
+     - Ratios at 1.5 fc of OTAs 2, 3 and 5
+     - (not given)
+     - 3.729, 5.795, 4.715
+   * - 1
+     - Largest ratio of any OTA at 10 kHz (0.1 fc)
+     - about 1
+     - 0.996 (OTA 7)
+   * - 1
+     - Full scale given up to keep every OTA at 0.35 up to fc, and up to 1.5 fc
+     - 10 dB
+     - 10.4 dB, 16.2 dB
+   * - 2
+     - Gm of OTA 4 at which poles reach the jw axis
+     - 0.73
+     - 0.7300
+   * - 2
+     - Frequency of those poles
+     - 1.15 fc
+     - 1.148 fc
+   * - 2
+     - Gm of OTA 3, and of OTA 2, at which poles reach the jw axis
+     - (not given)
+     - 0.8245 (1.634 fc), 0.8317 (2.103 fc)
+   * - 2
+     - Gain of a hard limiter driven to 1.6 times its limit
+     - 0.73
+     - 0.740 (0.730 at 1.63 times)
+   * - 2
+     - State over the last 32 of 64 cut-off periods after 20 cycles of full
+       scale at 1.5 fc, nodes clamped at 2, 3 and 5 times the limit
+     - oscillation near 0.97 fc persists
+     - decayed, oscillating at 0.41 fc, oscillating at 0.28 fc
+   * - 3
+     - beta_5 from coefficient matching
+     - F_5 a_2 / b_2
+     - F_5 a_2 / b_2
+   * - 3
+     - Gain at fc with F_5 = 1 and beta_5 = a_2 / b_2
+     - +3.0 dB
+     - +3.01 dB
+   * - 3
+     - Gain at fc with F_5 = 0.7 and beta_5 = a_2 / b_2
+     - +4.7 dB
+     - +4.70 dB
+   * - 3
+     - Gain at fc with F_5 = 0.7 and beta_5 = F_5 a_2 / b_2
+     - (not given)
+     - +3.01 dB
+   * - 3
+     - Group-delay ripple up to fc in all three settings
+     - unchanged
+     - 0.47%
+   * - 4
+     - Gm factor V / (V + Vos) for V = 30 mV and Vos = 3 mV
+     - 9% low
+     - 0.9091 (9.1% low)
+   * - 4
+     - Top of the tuning range that just reached 150 kHz
+     - 136 kHz
+     - 136.4 kHz
+   * - 4
+     - Bottom of the tuning range that just reached 60 kHz, with Vos = -3 mV
+     - (not given)
+     - 66.7 kHz
+   * - 4
+     - Ends the design must reach to keep 60 and 150 kHz with 3 mV of offset
+     - (not given)
+     - 54.0 kHz and 165.0 kHz
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 30 28 17
+
+   * - No.
+     - Case
+     - Did it hold?
+     - Rule for the part not built yet
+     - State
+   * - 1
+     - Near the cut-off the inner OTAs carry several times the input current, so
+       a full-scale tone at fc or an interferer at 1.5 fc clips them. THD is only
+       measured at 10 kHz, where no OTA carries more than the input.
+     - Held. At fc OTA 5 carries 3.307 times the input (modulation 1.157) and OTA
+       4 carries 3.010. At 1.5 fc OTA 4 carries 6.437 times (modulation 2.253),
+       and OTAs 2, 3 and 5 also exceed 1/0.35. Keeping every OTA at 0.35 up to fc
+       costs 10.4 dB of full scale.
+     - Full scale and feedback weights are set from the largest modulation of any
+       OTA over the passband and a stated interferer band, and the dynamic range
+       is recomputed with them. Raising F_k divides OTA k's swing by F_k, but
+       its feedback copy still carries the same current, so that copy's branch
+       current must grow by F_k. A two-tone bench near the cut-off checks the
+       result.
+     - Not built yet (pending ``fosic:review:passband_modulation``).
+   * - 2
+     - Clipping lowers an OTA's effective Gm, and at 0.73 of nominal Gm in OTA 4
+       the loop reaches the jw axis. An overload could then leave the filter
+       oscillating after the input stops.
+     - Held for the stability edge (0.7300 at 1.148 fc) and the limiter gain (0.740 at
+       1.6 times). OTAs 3 and 2 reach the edge with less loss of Gm, at 0.8245 and
+       0.8317 of nominal. In the model, a full-scale burst at 1.5 fc leaves a lasting
+       oscillation when the nodes can swing to 3 or 5 times the OTA's limit, and the
+       filter recovers at 2 times. The case's figure of 0.97 fc is not reproduced. The
+       model oscillates at 0.41 fc and 0.28 fc, with the nodes swinging between their
+       clamps.
+     - An overload-recovery transient at every corner: bursts at and above full
+       scale near and above fc, then zero input, after which the output must
+       settle to its quiescent value. Weights or node limiting are chosen so that
+       the oscillation always dies out.
+     - Not built yet (pending ``fosic:review:overload_recovery``).
+   * - 3
+     - The output weight in the plan leaves out the feedback weight. With a free
+       F_5 the boost comes out wrong, and neither the boost row (a minimum only)
+       nor the ideal-response test (built from the same beta) would notice.
+     - Held. Coefficient matching gives beta_5 = F_5 a_2 / b_2. With F_5 = 0.7
+       and beta_5 = a_2 / b_2 the gain at fc is +4.70 dB, against +3.01 dB with
+       the correct weight. The group delay does not change (0.47% ripple in every
+       setting).
+     - beta_k = F_k a_(n-k) / b_(n-k), with the scaler's mirror ratio derived
+       from beta_5 rather than fixed at 3:14. The ideal response is compared with
+       the original N(s)/D(s), including a case with a non-unit weight.
+     - Not built yet (pending ``fosic:review:output_weight_feedback``).
+   * - 4
+     - The replica's offset scales every OTA's Gm by V/(V + Vos). No tuning row
+       runs with mismatch at the top of the range, and no budget line holds a
+       margin at the ends.
+     - Held. 3 mV on 30 mV gives 0.9091, so a range that just reached 150 kHz
+       stops at 136.4 kHz. An offset of the other sign lifts a range that just
+       reached 60 kHz to 66.7 kHz. Only the lower end is tuned under mismatch,
+       by gd_ripple_mc_cold_pct at ff_cold and 60 kHz.
+     - The replica's three-sigma offset and mirror error go into the tuning
+       budget. V, the declared ``itune`` range and the MR segments are sized so
+       that 60 and 150 kHz are still reached, which with 3 mV means reaching 54
+       and 165 kHz without offset.
+     - Not built yet (pending ``fosic:review:replica_offset``).
+   * - 5
+     - The plan does not say whether the servo's replica follows the coarse code,
+       and the two readings give different tuning laws.
+     - Held. The plan (Fosic architecture, section Unit OTA) says that the servo makes
+       Gm proportional to ``itune`` and that the code keeps the follower current
+       within two decades. That reads as a replica that follows ``cs``, since a fixed
+       replica sets the follower current from ``itune`` alone. The bias cell (section
+       Bias and tuning) takes only ``iref`` and ``itune``, and the tuning rows and the
+       overlap budget give each code its own range, which needs a fixed replica. If
+       the replica followed ``cs``, idd_ua, which is taken at the highest code, would
+       see the lowest follower current. The unit OTA as built takes ``vtune`` and
+       ``cs<1:0>`` as separate ports, so it suits either reading.
+     - The replica keeps a fixed number of segments whatever ``cs`` is, so the
+       cut-off depends on code and ``itune`` and the follower current on
+       ``itune`` alone. The datasheet gives the code for each cut-off, and the
+       bias cell bench shows the same follower current at every code.
+     - Not built yet (pending ``fosic:review:replica_segments``).

@@ -1,0 +1,102 @@
+"""Design file reader."""
+
+import tomllib
+from pathlib import Path
+
+KITS = ("ihp-sg13g2",)
+
+# Drawn minimums of the 3.3 V devices, in um
+MIN_LENGTH = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.4}
+MIN_WIDTH = 0.3
+
+# Device roles of the unit OTA and their model
+OTA_ROLES = {
+    "input": "sg13_hv_pmos",
+    "tail": "sg13_hv_pmos",
+    "tail_degeneration": "sg13_hv_pmos",
+    "mr": "sg13_hv_pmos",
+    "switch_n": "sg13_hv_nmos",
+    "switch_p": "sg13_hv_pmos",
+    "follower": "sg13_hv_nmos",
+    "follower_sink": "sg13_hv_nmos",
+    "n_cascode": "sg13_hv_nmos",
+    "n_mirror": "sg13_hv_nmos",
+    "n_degeneration": "sg13_hv_nmos",
+    "p_cascode": "sg13_hv_pmos",
+    "p_mirror": "sg13_hv_pmos",
+    "p_degeneration": "sg13_hv_pmos",
+}
+
+# Roles whose output halves are drawn at half the width
+HALVED_ROLES = ("n_mirror", "n_degeneration")
+
+# cs<1:0> switches on 1 + cs segments: one always on, one for cs<0>, two for cs<1>
+CODE_BITS = 2
+SEGMENTS = 1 + (2**CODE_BITS - 1)
+
+
+class DesignError(Exception):
+    """A design file that cannot be used."""
+
+
+def _number(table, key, where):
+    if key not in table:
+        raise DesignError(f"{where}: '{key}' is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{where}: '{key}' must be a number, not {value!r}")
+    return float(value)
+
+
+def _check_ota(ota):
+    for key in ("branch_ua", "nominal_follower_na"):
+        if _number(ota, key, "[ota]") <= 0:
+            raise DesignError(f"[ota]: '{key}' must be positive")
+    if ota.get("segments") != SEGMENTS:
+        raise DesignError(f"[ota]: 'segments' must be {SEGMENTS} for a {CODE_BITS}-bit code")
+    code = ota.get("nominal_code")
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2**CODE_BITS:
+        raise DesignError(f"[ota]: 'nominal_code' must be a whole number from 0 to {2**CODE_BITS - 1}")
+
+    for role, model in OTA_ROLES.items():
+        where = f"[ota.{role}]"
+        table = ota.get(role)
+        if not isinstance(table, dict):
+            raise DesignError(f"{where} is missing")
+        width = _number(table, "w", where)
+        length = _number(table, "l", where)
+        least = MIN_WIDTH * (2 if role in HALVED_ROLES else 1)
+        if width < least:
+            raise DesignError(f"{where}: w = {width} um is below the {least} um this role allows")
+        if length < MIN_LENGTH[model]:
+            raise DesignError(f"{where}: l = {length} um is below the {MIN_LENGTH[model]} um of {model}")
+        unknown = set(table) - {"w", "l"}
+        if unknown:
+            raise DesignError(f"{where}: unknown keys {sorted(unknown)}")
+
+
+def load(path):
+    """Read and check a design file; raise DesignError on any fault."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DesignError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        design = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from None
+
+    name = design.get("name")
+    if not isinstance(name, str) or not name.isidentifier():
+        raise DesignError(f"{path}: 'name' must be a plain identifier")
+    kit = design.get("kit")
+    if kit not in KITS:
+        raise DesignError(f"{path}: unknown kit {kit!r}; Fosic knows {', '.join(KITS)}")
+    if "ota" not in design:
+        raise DesignError(f"{path}: the [ota] table is missing")
+    try:
+        _check_ota(design["ota"])
+    except DesignError as error:
+        raise DesignError(f"{path}: {error}") from None
+    return design

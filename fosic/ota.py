@@ -1,0 +1,109 @@
+"""Unit OTA: the device list that every writer draws from."""
+
+from dataclasses import dataclass
+
+from .design import HALVED_ROLES, OTA_ROLES
+
+PORTS = (
+    ("inp", "in"), ("inn", "in"),
+    ("o1p", "out"), ("o1n", "out"), ("o2p", "out"), ("o2n", "out"),
+    ("vtune", "in"), ("cs[1]", "in"), ("cs[0]", "in"),
+    ("vbp", "in"), ("vcp", "in"), ("vcn", "in"),
+    ("vdd", "inout"), ("vss", "inout"),
+)
+
+# Input sides: pair a and pair b, device 1 on inp and device 2 on inn
+SIDES = ("a1", "a2", "b1", "b2")
+GATE_OF_SIDE = {"1": "inp", "2": "inn"}
+
+# Each output sinks half from each pair, from the sides whose gate is named
+OUTPUT_SIDES = {"o1p": ("a1", "b1"), "o1n": ("a2", "b2"), "o2p": ("a1", "b1"), "o2n": ("a2", "b2")}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    role: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: float
+    l: float
+
+    @property
+    def terminals(self):
+        return {"d": self.drain, "g": self.gate, "s": self.source, "b": self.bulk}
+
+
+def devices(design):
+    """Every transistor of the OTA, in drawing order."""
+    ota = design["ota"]
+    result = []
+
+    def add(name, role, drain, gate, source, bulk, half=False):
+        width = ota[role]["w"] / (2 if half else 1)
+        result.append(Device(name, role, OTA_ROLES[role], drain, gate, source, bulk,
+                             float(width), float(ota[role]["l"])))
+
+    # input pairs, each device in its own well
+    for side in SIDES:
+        add(f"MIN{side.upper()}", "input", f"d{side}", GATE_OF_SIDE[side[1]], f"s{side}", f"s{side}")
+
+    # degenerated tail sources
+    for side in SIDES:
+        add(f"MTAIL{side.upper()}", "tail", f"s{side}", "vbp", f"t{side}", "vdd")
+        add(f"MTDEG{side.upper()}", "tail_degeneration", f"t{side}", "vss", "vdd", "vdd")
+
+    # MR segments: one always on, one on cs[0], two on cs[1]
+    for index, pair in enumerate("ab", start=1):
+        gates = ("vg", f"g{pair}1", f"g{pair}2", f"g{pair}2")
+        for segment, gate in enumerate(gates):
+            add(f"MR{index}S{segment}", "mr", f"s{pair}2", gate, f"s{pair}1", "vdd")
+        for bit in (0, 1):
+            group = f"g{pair}{bit + 1}"
+            add(f"MSW{pair.upper()}{bit}N", "switch_n", group, f"cs[{bit}]", "vg", "vss")
+            add(f"MSW{pair.upper()}{bit}P", "switch_p", group, f"cs[{bit}]", f"s{pair}1", "vdd")
+
+    # followers that set the MR gates from the input common mode
+    add("MFP", "follower", "vdd", "inp", "vg", "vss")
+    add("MFN", "follower", "vdd", "inn", "vg", "vss")
+    add("MFS", "follower_sink", "vg", "vtune", "vss", "vss")
+
+    # cascoded, degenerated NMOS diodes at the input drains
+    for side in SIDES:
+        add(f"MNC{side.upper()}", "n_cascode", f"d{side}", "vcn", f"c{side}", "vss")
+        add(f"MNM{side.upper()}", "n_mirror", f"c{side}", f"d{side}", f"r{side}", "vss")
+        add(f"MND{side.upper()}", "n_degeneration", f"r{side}", "vdd", "vss", "vss")
+
+    # NMOS output sinks, half from each pair
+    for output, sides in OUTPUT_SIDES.items():
+        tag = output.upper()
+        add(f"MOC{tag}", "n_cascode", output, "vcn", f"c{output}", "vss")
+        for side in sides:
+            add(f"MOM{tag}{side.upper()}", "n_mirror", f"c{output}", f"d{side}", f"r{output}{side}", "vss",
+                half=True)
+            add(f"MOD{tag}{side.upper()}", "n_degeneration", f"r{output}{side}", "vdd", "vss", "vss",
+                half=True)
+
+    # PMOS output sources
+    for output in OUTPUT_SIDES:
+        tag = output.upper()
+        add(f"MPC{tag}", "p_cascode", output, "vcp", f"p{output}", "vdd")
+        add(f"MPM{tag}", "p_mirror", f"p{output}", "vbp", f"q{output}", "vdd")
+        add(f"MPD{tag}", "p_degeneration", f"q{output}", "vss", "vdd", "vdd")
+
+    assert all(role in OTA_ROLES for role in {d.role for d in result})
+    assert all(d.role in HALVED_ROLES or d.w == ota[d.role]["w"] for d in result)
+    return result
+
+
+def nets(device_list):
+    """Every net name, ports first."""
+    names = [name for name, _ in PORTS]
+    for device in device_list:
+        for net in device.terminals.values():
+            if net not in names:
+                names.append(net)
+    return names
