@@ -132,7 +132,7 @@ medium when the fault measures at the wrong point or leaves a check unable to fa
      - A replica servo in the bias cell makes Gm proportional to ``itune``. The
        segments keep the follower current within two decades and above 1 nA.
      - The bias cell bench (tuning law, settling after a step) and the power-up
-       bench. Not built yet (pending ``flf7:spec:bias_*``).
+       bench. Not built yet (pending ``fosic:cell:bias``).
    * - 8
      - The bench tuned on the boosted response.
      - With boost on, the response peaks at 1.32 fc and falls to -3 dB only at
@@ -156,7 +156,7 @@ medium when the fault measures at the wrong point or leaves a check unable to fa
        hit.
      - A pytest on the normalised model, and a ``[[fault]]`` with
        ``fails = "spec:fc_high_khz"``. Not built yet (pending
-       ``fosic:fault:missized_degeneration``, ``flf7:faults``).
+       ``fosic:fault:missized_degeneration``).
    * - 10
      - The parasitic second pass is not rebuilt on a clean checkout.
      - CI has no extracted netlist, so it sizes without parasitics, while the
@@ -166,8 +166,9 @@ medium when the fault measures at the wrong point or leaves a check unable to fa
      - The node capacitances are committed as a generated source, and
        ``fosic parasitics --check`` fails when a node drifts by more than 2% of
        its C_k.
-     - The parasitic check in CI. Not built yet (pending ``fosic:parasitics``,
-       ``flf7:rebuilt``).
+     - The parasitic check in CI. Not built yet (pending ``fosic:parasitics``).
+       The ``[[rebuilt]]`` entries already hold the OTA's committed schematic and
+       symbol, which need no parasitic pass.
 
 Two observations of the same review went into the plan without a failing row.
 
@@ -183,7 +184,7 @@ Two observations of the same review went into the plan without a failing row.
      - The bias cell sets the follower current through the replica servo, so the
        unit Gm follows ``itune`` whatever the threshold difference.
      - Not checked yet. The bias cell bench will show it (pending
-       ``flf7:spec:bias_*``).
+       ``fosic:cell:bias``).
    * - A degenerated pair has no common source, so the reference's shared well
        tie does not apply.
      - Each input device gets its own n-well tied to its own source, which
@@ -193,7 +194,7 @@ Two observations of the same review went into the plan without a failing row.
 
 The review did not analyse the CMFB loop, because the plan gave no topology at the
 time. Its phase margin at every corner is a row of the CMFB cell's own bench
-(pending ``flf7:spec:cmfb_*``).
+(pending ``fosic:cell:cmfb``).
 
 Cases from the second review
 ----------------------------

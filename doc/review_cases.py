@@ -1,4 +1,4 @@
-"""Reproduces the review-case figures of doc/design_review.rst."""
+"""Figures of the second review's cases on the normalised FLF model (Design review, Cases from the second review)."""
 
 import numpy as np
 import sympy

@@ -94,26 +94,26 @@ def parse_mag(text):
     layer = None
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
-        if not words:
+        if not words or words[0] in ("magic", "tech", "timestamp", "port", "use", "transform", "box"):
             continue
-        if words[0] == "magscale":
-            scale = UNIT_NM * int(words[2]) // (2 * int(words[1]))
-        elif words[0] == "<<":
-            layer = words[1]
-        elif words[0] == "rect" and layer == "checkpaint":
-            continue
-        elif words[0] == "rect" and layer is not None:
-            x1, y1, x2, y2 = (int(word) * (scale or UNIT_NM) for word in words[1:5])
-            layers[layer].append(Rect(x1, y1, x2, y2))
-        elif words[0] == "rlabel":
-            x1, y1, x2, y2 = (int(word) * (scale or UNIT_NM) for word in words[2:6])
-            labels[words[-1]] = (words[1], Rect(x1, y1, x2, y2))
-        elif words[0] == "string" and len(words) >= 3:
-            properties[words[1]] = words[2:]
-        elif words[0] in ("magic", "tech", "timestamp", "port", "use", "transform", "box", "<<"):
-            continue
-        else:
-            raise ToolError(f"unexpected line {number} in a generated device: {line!r}")
+        kind = words[0]
+        try:
+            if kind == "magscale":
+                scale = UNIT_NM * int(words[2]) // (2 * int(words[1]))
+            elif kind == "<<" and len(words) == 3:
+                layer = words[1]
+            elif kind == "rect" and layer is not None and len(words) == 5:
+                if layer != "checkpaint":
+                    layers[layer].append(Rect(*(int(word) * (scale or UNIT_NM) for word in words[1:5])))
+            elif kind == "rlabel" and len(words) >= 8:
+                rect = Rect(*(int(word) * (scale or UNIT_NM) for word in words[2:6]))
+                labels[words[-1]] = (words[1], rect)
+            elif kind == "string" and len(words) >= 3:
+                properties[words[1]] = words[2:]
+            else:
+                raise ValueError
+        except (ValueError, IndexError, ZeroDivisionError):
+            raise ToolError(f"cannot read line {number} of a generated device: {line!r}") from None
     if scale is None:
         raise ToolError("a generated device has no magscale line")
     return layers, labels, properties
@@ -148,10 +148,13 @@ def variant_from_mag(text):
     layers, labels, properties = parse_mag(text)
     if "FIXED_BBOX" not in properties:
         raise ToolError("a generated device has no FIXED_BBOX")
-    scale = UNIT_NM * 1  # FIXED_BBOX is in the file's own units, as the rectangles are
+    # FIXED_BBOX is in the file's own units, as the rectangles are
     magscale = re.search(r"^magscale (\d+) (\d+)", text, re.M)
     scale = UNIT_NM * int(magscale.group(2)) // (2 * int(magscale.group(1)))
-    fixed = Rect(*(int(word) * scale for word in properties["FIXED_BBOX"][:4]))
+    try:
+        fixed = Rect(*(int(word) * scale for word in properties["FIXED_BBOX"][:4]))
+    except (TypeError, ValueError):
+        raise ToolError("a generated device has a garbled FIXED_BBOX") from None
     extent = _union([rect for name, rects in layers.items() for rect in rects])
 
     metal2 = _metal(layers, "metal2")

@@ -1,0 +1,71 @@
+from pathlib import Path
+
+import pytest
+
+from fosic import cli, design, ota
+from fosic.design import DesignError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FLF7 = (ROOT / "designs" / "flf7.toml").read_text()
+
+
+def variant(tmp_path, old, new):
+    assert old in FLF7
+    path = tmp_path / "design.toml"
+    path.write_text(FLF7.replace(old, new, 1))
+    return path
+
+
+def test_reference_design():
+    loaded = design.load(ROOT / "designs" / "flf7.toml")
+    device_list = ota.devices(loaded)
+    assert len(device_list) == 75
+    assert len({device.name for device in device_list}) == 75
+    ports = {name for name, _ in ota.PORTS}
+    used = {net for device in device_list for net in device.terminals.values()}
+    assert ports <= used
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('kit = "ihp-sg13g2"', 'kit = "nokit"', "unknown kit 'nokit'"),
+    ("[ota.mr]\nw = 0.5\nl = 12.0\n", "", r"\[ota.mr\] is missing"),
+    ("[ota.input]\nw = 10.0\n", "[ota.input]\n", "'w' is missing"),
+    ("branch_ua = 0.5", 'branch_ua = "half"', "must be a number"),
+    ("[ota.switch_n]\nw = 0.5\nl = 0.45", "[ota.switch_n]\nw = 0.5\nl = 0.44", "below the 0.45 um"),
+    ("[ota.switch_p]\nw = 0.5\nl = 0.5", "[ota.switch_p]\nw = 0.5\nl = 0.39", "below the 0.4 um"),
+    ("[ota.mr]\nw = 0.5", "[ota.mr]\nw = 0.29", "below the 0.3 um"),
+    ("[ota.n_mirror]\nw = 2.0", "[ota.n_mirror]\nw = 0.59", "below the 0.6 um"),
+    ("segments = 4", "segments = 3", "'segments' must be 4"),
+    ("nominal_code = 1", "nominal_code = 4", "'nominal_code'"),
+    ("[ota.tail]\nw = 1.0\n", "[ota.tail]\nw = 1.0\nm = 2\n", "unknown keys"),
+])
+def test_faults(tmp_path, old, new, message):
+    with pytest.raises(DesignError, match=message):
+        design.load(variant(tmp_path, old, new))
+
+
+def test_limits_themselves_pass(tmp_path):
+    loaded = design.load(variant(tmp_path, "[ota.mr]\nw = 0.5", "[ota.mr]\nw = 0.3"))
+    assert loaded["ota"]["mr"]["w"] == 0.3
+
+
+def test_garbled_and_missing_files():
+    with pytest.raises(DesignError, match="not valid TOML"):
+        design.load(CASES / "design_garbled.toml")
+    with pytest.raises(DesignError, match="cannot read"):
+        design.load(CASES / "absent.toml")
+
+
+@pytest.mark.parametrize("case", ["garbled", "nokit", "incomplete"])
+def test_command_writes_nothing(tmp_path, capsys, case):
+    path = {
+        "garbled": CASES / "design_garbled.toml",
+        "nokit": variant(tmp_path, 'kit = "ihp-sg13g2"', 'kit = "nokit"'),
+        "incomplete": variant(tmp_path, "[ota.p_mirror]\nw = 1.0\nl = 10.0\n", ""),
+    }[case]
+    build = tmp_path / "build"
+    assert cli.main(["write", str(path), "--build", str(build)]) == 1
+    error = capsys.readouterr().err.strip()
+    assert error.startswith("fosic: ") and "\n" not in error
+    assert not build.exists()

@@ -1,0 +1,70 @@
+# Fosic
+
+Fosic sizes current-mode follow-the-leader-feedback (FLF) Gm-C filters on the IHP
+SG13G2 open PDK and writes their views. The filters are built from one unit OTA, a
+fully balanced cell with two inputs and four outputs, on the kit's 3.3 V devices
+(sg13_hv_nmos, sg13_hv_pmos) and MIM capacitors (cap_cmim). They serve as
+microwatt anti-alias filters for sensor interfaces.
+
+The reference design is `flf7`, the seventh-order linear-phase low-pass with gain
+boost, tuned around 100 kHz. Its design file is `designs/flf7.toml`. Fosic reads it
+and writes the xschem schematic and symbol of each cell, netlists them with xschem
+and the kit's xschemrc, and draws the layout with Magic's IHP device generators.
+
+So far the unit OTA (`ota`) is built, from its hand-sized design file to a clean
+layout. Its design note is `doc/ota.md`, and the findings of the design review and
+the tests that cover them are in `doc/design_review.rst`. The filter itself, its
+bias, common-mode and boost cells and their benches follow. Every open item is a
+row of `signoff/pending`, which CI prints.
+
+## Use
+
+Two commands do all the set-up and checking, from the repository's root:
+
+| command | what it does |
+|---|---|
+| `make` | builds every view of the reference design from `designs/flf7.toml` into `build/` |
+| `make check` | runs the tests (pytest), the build and `signoff run signoff/flf7.toml` |
+
+The build writes:
+
+| file | contents |
+|---|---|
+| `build/flf7/xschem/ota.sch`, `ota.sym` | the OTA's schematic and symbol, with the kit's sg13g2_pr symbols |
+| `build/spice/ota.spice` | xschem's netlist of the OTA, `.subckt ota` |
+| `build/flf7/magic/ota.tcl` | the Magic script that draws the OTA |
+| `build/gds/ota.gds` | the OTA's layout, every port labelled on metal4 in the top cell |
+
+The schematic and symbol are also committed in `xschem/`. They are generated, and
+the sign-off holds them equal to a fresh build, so change the design file and
+rebuild rather than editing them.
+
+## Tools
+
+The project needs these on the machine:
+
+| tool | use |
+|---|---|
+| IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` | models, xschem symbols, Magic technology and generators, KLayout decks |
+| xschem | netlisting, with the kit's xschemrc (it needs `$HOME/.xschem` to exist) |
+| Magic | layout, through the kit's device generators |
+| ngspice | benches |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows |
+| Python 3.11 with numpy, scipy, sympy and pytest | Fosic itself (`pip install -e ".[test]"`) |
+
+`signoff run signoff/flf7.toml` judges the design against the locked specification
+in `signoff/flf7.limits.toml`. Its last line is the verdict. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is a row
+of `signoff/pending`, and the design is not signed off.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `fosic/` | the Python package: design file reader, OTA device list, xschem and Magic writers, command line |
+| `designs/` | design files |
+| `xschem/` | generated schematics and symbols, committed |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `benches/` | ngspice benches |
+| `tests/` | pytest, with own inputs in `tests/cases/` and outside files in `tests/fixtures/` |
+| `doc/` | design notes and the design review table |
