@@ -3,7 +3,7 @@ PYTHON ?= python3
 DESIGN ?= designs/flf7.toml
 SIGNOFF ?= signoff
 
-.PHONY: all views check test signoff clean
+.PHONY: all views check test signoff clean ota-gm
 
 all: views
 
@@ -21,3 +21,7 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# Gm and operating point of the unit OTA at tt (doc/ota.md)
+ota-gm: views
+	sh benches/ota_gm_tt/run.sh build/spice/ota.spice

@@ -7,7 +7,9 @@ KITS = ("ihp-sg13g2",)
 
 # Drawn minimums of the 3.3 V devices, in um
 MIN_LENGTH = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.4}
-MIN_WIDTH = 0.3
+
+# The kit allows 0.3 um, but the generator's 0.3 um devices break the Metal1 area rule (M1.d).
+MIN_WIDTH = 0.5
 
 # Device roles of the unit OTA and their model
 OTA_ROLES = {
@@ -27,8 +29,8 @@ OTA_ROLES = {
     "p_degeneration": "sg13_hv_pmos",
 }
 
-# Roles whose output halves are drawn at half the width
-HALVED_ROLES = ("n_mirror", "n_degeneration")
+# Roles whose input-side diode is two unit devices in parallel
+DOUBLED_ROLES = ("n_mirror", "n_degeneration")
 
 # cs<1:0> switches on 1 + cs segments: one always on, one for cs<0>, two for cs<1>
 CODE_BITS = 2
@@ -65,9 +67,8 @@ def _check_ota(ota):
             raise DesignError(f"{where} is missing")
         width = _number(table, "w", where)
         length = _number(table, "l", where)
-        least = MIN_WIDTH * (2 if role in HALVED_ROLES else 1)
-        if width < least:
-            raise DesignError(f"{where}: w = {width} um is below the {least} um this role allows")
+        if width < MIN_WIDTH:
+            raise DesignError(f"{where}: w = {width} um is below the {MIN_WIDTH} um that Fosic draws")
         if length < MIN_LENGTH[model]:
             raise DesignError(f"{where}: l = {length} um is below the {MIN_LENGTH[model]} um of {model}")
         unknown = set(table) - {"w", "l"}

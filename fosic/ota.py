@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .design import HALVED_ROLES, OTA_ROLES
+from .design import OTA_ROLES
 
 PORTS = (
     ("inp", "in"), ("inn", "in"),
@@ -42,10 +42,9 @@ def devices(design):
     ota = design["ota"]
     result = []
 
-    def add(name, role, drain, gate, source, bulk, half=False):
-        width = ota[role]["w"] / (2 if half else 1)
+    def add(name, role, drain, gate, source, bulk):
         result.append(Device(name, role, OTA_ROLES[role], drain, gate, source, bulk,
-                             float(width), float(ota[role]["l"])))
+                             float(ota[role]["w"]), float(ota[role]["l"])))
 
     # input pairs, each device in its own well
     for side in SIDES:
@@ -71,21 +70,21 @@ def devices(design):
     add("MFN", "follower", "vdd", "inn", "vg", "vss")
     add("MFS", "follower_sink", "vg", "vtune", "vss", "vss")
 
-    # cascoded, degenerated NMOS diodes at the input drains
+    # cascoded, degenerated NMOS diodes at the input drains, two mirror units each
     for side in SIDES:
-        add(f"MNC{side.upper()}", "n_cascode", f"d{side}", "vcn", f"c{side}", "vss")
-        add(f"MNM{side.upper()}", "n_mirror", f"c{side}", f"d{side}", f"r{side}", "vss")
-        add(f"MND{side.upper()}", "n_degeneration", f"r{side}", "vdd", "vss", "vss")
+        tag = side.upper()
+        add(f"MNC{tag}", "n_cascode", f"d{side}", "vcn", f"c{side}", "vss")
+        for unit in (0, 1):
+            add(f"MNM{tag}U{unit}", "n_mirror", f"c{side}", f"d{side}", f"r{side}", "vss")
+            add(f"MND{tag}U{unit}", "n_degeneration", f"r{side}", "vdd", "vss", "vss")
 
-    # NMOS output sinks, half from each pair
+    # NMOS output sinks, one mirror unit from each pair
     for output, sides in OUTPUT_SIDES.items():
         tag = output.upper()
         add(f"MOC{tag}", "n_cascode", output, "vcn", f"c{output}", "vss")
         for side in sides:
-            add(f"MOM{tag}{side.upper()}", "n_mirror", f"c{output}", f"d{side}", f"r{output}{side}", "vss",
-                half=True)
-            add(f"MOD{tag}{side.upper()}", "n_degeneration", f"r{output}{side}", "vdd", "vss", "vss",
-                half=True)
+            add(f"MOM{tag}{side.upper()}", "n_mirror", f"c{output}", f"d{side}", f"r{output}{side}", "vss")
+            add(f"MOD{tag}{side.upper()}", "n_degeneration", f"r{output}{side}", "vdd", "vss", "vss")
 
     # PMOS output sources
     for output in OUTPUT_SIDES:
@@ -94,8 +93,6 @@ def devices(design):
         add(f"MPM{tag}", "p_mirror", f"p{output}", "vbp", f"q{output}", "vdd")
         add(f"MPD{tag}", "p_degeneration", f"q{output}", "vss", "vdd", "vdd")
 
-    assert all(role in OTA_ROLES for role in {d.role for d in result})
-    assert all(d.role in HALVED_ROLES or d.w == ota[d.role]["w"] for d in result)
     return result
 
 

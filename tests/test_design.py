@@ -20,8 +20,8 @@ def variant(tmp_path, old, new):
 def test_reference_design():
     loaded = design.load(ROOT / "designs" / "flf7.toml")
     device_list = ota.devices(loaded)
-    assert len(device_list) == 75
-    assert len({device.name for device in device_list}) == 75
+    assert len(device_list) == 83
+    assert len({device.name for device in device_list}) == 83
     ports = {name for name, _ in ota.PORTS}
     used = {net for device in device_list for net in device.terminals.values()}
     assert ports <= used
@@ -29,13 +29,13 @@ def test_reference_design():
 
 @pytest.mark.parametrize("old, new, message", [
     ('kit = "ihp-sg13g2"', 'kit = "nokit"', "unknown kit 'nokit'"),
-    ("[ota.mr]\nw = 0.5\nl = 12.0\n", "", r"\[ota.mr\] is missing"),
+    ("[ota.mr]\nw = 0.5\nl = 8.0\n", "", r"\[ota.mr\] is missing"),
     ("[ota.input]\nw = 10.0\n", "[ota.input]\n", "'w' is missing"),
     ("branch_ua = 0.5", 'branch_ua = "half"', "must be a number"),
     ("[ota.switch_n]\nw = 0.5\nl = 0.45", "[ota.switch_n]\nw = 0.5\nl = 0.44", "below the 0.45 um"),
     ("[ota.switch_p]\nw = 0.5\nl = 0.5", "[ota.switch_p]\nw = 0.5\nl = 0.39", "below the 0.4 um"),
-    ("[ota.mr]\nw = 0.5", "[ota.mr]\nw = 0.29", "below the 0.3 um"),
-    ("[ota.n_mirror]\nw = 2.0", "[ota.n_mirror]\nw = 0.59", "below the 0.6 um"),
+    ("[ota.mr]\nw = 0.5", "[ota.mr]\nw = 0.49", "below the 0.5 um"),
+    ("[ota.n_mirror]\nw = 1.0", "[ota.n_mirror]\nw = 0.3", "below the 0.5 um"),
     ("segments = 4", "segments = 3", "'segments' must be 4"),
     ("nominal_code = 1", "nominal_code = 4", "'nominal_code'"),
     ("[ota.tail]\nw = 1.0\n", "[ota.tail]\nw = 1.0\nm = 2\n", "unknown keys"),
@@ -46,8 +46,11 @@ def test_faults(tmp_path, old, new, message):
 
 
 def test_limits_themselves_pass(tmp_path):
-    loaded = design.load(variant(tmp_path, "[ota.mr]\nw = 0.5", "[ota.mr]\nw = 0.3"))
-    assert loaded["ota"]["mr"]["w"] == 0.3
+    # the reference NMOS switch sits at both limits already
+    loaded = design.load(ROOT / "designs" / "flf7.toml")
+    assert loaded["ota"]["switch_n"] == {"w": design.MIN_WIDTH, "l": design.MIN_LENGTH["sg13_hv_nmos"]}
+    loaded = design.load(variant(tmp_path, "[ota.switch_p]\nw = 0.5\nl = 0.5", "[ota.switch_p]\nw = 0.5\nl = 0.4"))
+    assert loaded["ota"]["switch_p"]["l"] == 0.4
 
 
 def test_garbled_and_missing_files():

@@ -3,11 +3,11 @@
 .lib cornerMOShv.lib mos_tt
 .include ota.spice
 
-* Bias from sweeps of this deck: 0.5 uA in each tail, 10 nA in MFS
+* Bias set by sweeps at tt: vbp for 0.5 uA in each tail, vtune for 10 nA in MFS
 Vdd vdd 0 3.3
 Vbp vbp 0 1.662
-Vcp vcp 0 1.3
-Vcn vcn 0 1.3
+Vcp vcp 0 1.1
+Vcn vcn 0 1.25
 Vtune vtune 0 0.526
 
 * code 1 (cs[1] low, cs[0] high)
@@ -28,7 +28,6 @@ X1 inp inn o1p o1n o2p o2n vtune cs1 cs0 vbp vcp vcn vdd 0 ota
 
 .control
 set num_threads=1
-set noaskquit
 
 * operating point at zero input, code 1
 op
@@ -43,8 +42,8 @@ echo "MR1S2   $&@n.x1.xmr1s2.nsg13_hv_pmos[ids] $&@n.x1.xmr1s2.nsg13_hv_pmos[vgs
 echo "MFP     $&@n.x1.xmfp.nsg13_hv_nmos[ids] $&@n.x1.xmfp.nsg13_hv_nmos[vgs] $&@n.x1.xmfp.nsg13_hv_nmos[vds] $&@n.x1.xmfp.nsg13_hv_nmos[vth] $&@n.x1.xmfp.nsg13_hv_nmos[vdss] $&@n.x1.xmfp.nsg13_hv_nmos[gm] $&@n.x1.xmfp.nsg13_hv_nmos[gds]"
 echo "MFS     $&@n.x1.xmfs.nsg13_hv_nmos[ids] $&@n.x1.xmfs.nsg13_hv_nmos[vgs] $&@n.x1.xmfs.nsg13_hv_nmos[vds] $&@n.x1.xmfs.nsg13_hv_nmos[vth] $&@n.x1.xmfs.nsg13_hv_nmos[vdss] $&@n.x1.xmfs.nsg13_hv_nmos[gm] $&@n.x1.xmfs.nsg13_hv_nmos[gds]"
 echo "MNCA1   $&@n.x1.xmnca1.nsg13_hv_nmos[ids] $&@n.x1.xmnca1.nsg13_hv_nmos[vgs] $&@n.x1.xmnca1.nsg13_hv_nmos[vds] $&@n.x1.xmnca1.nsg13_hv_nmos[vth] $&@n.x1.xmnca1.nsg13_hv_nmos[vdss] $&@n.x1.xmnca1.nsg13_hv_nmos[gm] $&@n.x1.xmnca1.nsg13_hv_nmos[gds]"
-echo "MNMA1   $&@n.x1.xmnma1.nsg13_hv_nmos[ids] $&@n.x1.xmnma1.nsg13_hv_nmos[vgs] $&@n.x1.xmnma1.nsg13_hv_nmos[vds] $&@n.x1.xmnma1.nsg13_hv_nmos[vth] $&@n.x1.xmnma1.nsg13_hv_nmos[vdss] $&@n.x1.xmnma1.nsg13_hv_nmos[gm] $&@n.x1.xmnma1.nsg13_hv_nmos[gds]"
-echo "MNDA1   $&@n.x1.xmnda1.nsg13_hv_nmos[ids] $&@n.x1.xmnda1.nsg13_hv_nmos[vgs] $&@n.x1.xmnda1.nsg13_hv_nmos[vds] $&@n.x1.xmnda1.nsg13_hv_nmos[vth] $&@n.x1.xmnda1.nsg13_hv_nmos[vdss] $&@n.x1.xmnda1.nsg13_hv_nmos[gm] $&@n.x1.xmnda1.nsg13_hv_nmos[gds]"
+echo "MNMA1U0 $&@n.x1.xmnma1u0.nsg13_hv_nmos[ids] $&@n.x1.xmnma1u0.nsg13_hv_nmos[vgs] $&@n.x1.xmnma1u0.nsg13_hv_nmos[vds] $&@n.x1.xmnma1u0.nsg13_hv_nmos[vth] $&@n.x1.xmnma1u0.nsg13_hv_nmos[vdss] $&@n.x1.xmnma1u0.nsg13_hv_nmos[gm] $&@n.x1.xmnma1u0.nsg13_hv_nmos[gds]"
+echo "MNDA1U0 $&@n.x1.xmnda1u0.nsg13_hv_nmos[ids] $&@n.x1.xmnda1u0.nsg13_hv_nmos[vgs] $&@n.x1.xmnda1u0.nsg13_hv_nmos[vds] $&@n.x1.xmnda1u0.nsg13_hv_nmos[vth] $&@n.x1.xmnda1u0.nsg13_hv_nmos[vdss] $&@n.x1.xmnda1u0.nsg13_hv_nmos[gm] $&@n.x1.xmnda1u0.nsg13_hv_nmos[gds]"
 echo "MOCO1P  $&@n.x1.xmoco1p.nsg13_hv_nmos[ids] $&@n.x1.xmoco1p.nsg13_hv_nmos[vgs] $&@n.x1.xmoco1p.nsg13_hv_nmos[vds] $&@n.x1.xmoco1p.nsg13_hv_nmos[vth] $&@n.x1.xmoco1p.nsg13_hv_nmos[vdss] $&@n.x1.xmoco1p.nsg13_hv_nmos[gm] $&@n.x1.xmoco1p.nsg13_hv_nmos[gds]"
 echo "MOMO1PA1 $&@n.x1.xmomo1pa1.nsg13_hv_nmos[ids] $&@n.x1.xmomo1pa1.nsg13_hv_nmos[vgs] $&@n.x1.xmomo1pa1.nsg13_hv_nmos[vds] $&@n.x1.xmomo1pa1.nsg13_hv_nmos[vth] $&@n.x1.xmomo1pa1.nsg13_hv_nmos[vdss] $&@n.x1.xmomo1pa1.nsg13_hv_nmos[gm] $&@n.x1.xmomo1pa1.nsg13_hv_nmos[gds]"
 echo "MPCO1P  $&@n.x1.xmpco1p.nsg13_hv_pmos[ids] $&@n.x1.xmpco1p.nsg13_hv_pmos[vgs] $&@n.x1.xmpco1p.nsg13_hv_pmos[vds] $&@n.x1.xmpco1p.nsg13_hv_pmos[vth] $&@n.x1.xmpco1p.nsg13_hv_pmos[vdss] $&@n.x1.xmpco1p.nsg13_hv_pmos[gm] $&@n.x1.xmpco1p.nsg13_hv_pmos[gds]"
@@ -63,6 +62,7 @@ alter @vcs0[dc] = 0
 dc vid -10m 10m 1m
 let gm = deriv(i(vo1p) - i(vo1n))
 meas dc gm_code0 find gm at=0
+
 alter @vcs1[dc] = 0
 alter @vcs0[dc] = 3.3
 dc vid -10m 10m 1m
@@ -70,11 +70,13 @@ let gm = deriv(i(vo1p) - i(vo1n))
 let gm_copy = deriv(i(vo2p) - i(vo2n))
 meas dc gm_code1 find gm at=0
 meas dc gm_code1_copy2 find gm_copy at=0
+
 alter @vcs1[dc] = 3.3
 alter @vcs0[dc] = 0
 dc vid -10m 10m 1m
 let gm = deriv(i(vo1p) - i(vo1n))
 meas dc gm_code2 find gm at=0
+
 alter @vcs1[dc] = 3.3
 alter @vcs0[dc] = 3.3
 dc vid -10m 10m 1m
