@@ -192,10 +192,13 @@ def netlist(schematic, out_path, kit_root=None):
         raise ToolError(f"xschem did not finish netlisting {schematic} within 120 s") from None
     log = (result.stdout + result.stderr).strip()
 
+    # the first complaints are enough; a missing symbol leaves every net of its devices open
+    problems = [line for line in log.splitlines() if re.search(r"not found|error", line, re.I)]
+    summary = "; ".join(problems[:3]) or log[-300:]
     if result.returncode != 0:
-        raise ToolError(f"xschem failed on {schematic} (exit {result.returncode}):\n{log}")
+        raise ToolError(f"xschem failed on {schematic} (exit {result.returncode}): {summary}")
     if not out_path.is_file():
-        raise ToolError(f"xschem wrote no netlist to {out_path}:\n{log}")
+        raise ToolError(f"xschem wrote no netlist to {out_path}: {summary}")
     text = out_path.read_text()
     if not re.search(rf"^\.subckt\s+{re.escape(cell)}(\s|$)", text, re.M | re.I):
         raise ToolError(f"{out_path} has no '.subckt {cell}' line")

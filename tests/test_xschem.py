@@ -33,6 +33,21 @@ def test_devices_match_design(flf7, netlist):
     assert found == expected
 
 
+def test_sizes_are_the_design_files(flf7, netlist):
+    _, instances = netlist
+    roles = {device.name: device.role for device in ota.devices(flf7)}
+    counts = {}
+    for item in instances:
+        role = roles[item.name.removeprefix("X")]
+        assert (item.params["w"], item.params["l"]) == (flf7["ota"][role]["w"], flf7["ota"][role]["l"]), item.name
+        assert (item.params["ng"], item.params["m"]) == (1, 1), item.name
+        counts[role] = counts.get(role, 0) + 1
+    # every role of the design file is drawn, the segments four to a pair
+    assert set(counts) == set(flf7["ota"]) - {"branch_ua", "segments", "nominal_code", "nominal_follower_na"}
+    assert counts["mr"] == 2 * flf7["ota"]["segments"]
+    assert counts["input"] == 4
+
+
 def test_ports_in_order(netlist):
     ports, _ = netlist
     assert ports == [name for name, _ in ota.PORTS]
@@ -70,3 +85,17 @@ def test_netlist_needs_xschem(flf7, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ToolError, match="xschem is not on PATH"):
         xschem.netlist(schematic, tmp_path / "ota.spice")
+
+
+def test_netlist_with_a_missing_symbol(flf7, tmp_path):
+    schematic = xschem.write_ota(flf7, tmp_path)
+    text = schematic.read_text().replace("sg13g2_pr/sg13_hv_nmos.sym", "sg13g2_pr/nokit_nmos.sym")
+    schematic.write_text(text)
+    with pytest.raises(ToolError, match="Symbol not found: sg13g2_pr/nokit_nmos.sym"):
+        xschem.netlist(schematic, tmp_path / "ota.spice")
+
+
+def test_netlist_needs_the_kit(flf7, tmp_path):
+    schematic = xschem.write_ota(flf7, tmp_path)
+    with pytest.raises(ToolError, match="xschemrc is missing"):
+        xschem.netlist(schematic, tmp_path / "ota.spice", kit_root=tmp_path / "nokit")
