@@ -60,6 +60,10 @@ def _check_ota(ota):
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2**CODE_BITS:
         raise DesignError(f"[ota]: 'nominal_code' must be a whole number from 0 to {2**CODE_BITS - 1}")
 
+    unknown = set(ota) - set(OTA_ROLES) - {"branch_ua", "segments", "nominal_code", "nominal_follower_na"}
+    if unknown:
+        raise DesignError(f"[ota]: unknown keys {sorted(unknown)}")
+
     for role, model in OTA_ROLES.items():
         where = f"[ota.{role}]"
         table = ota.get(role)

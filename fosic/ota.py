@@ -16,6 +16,10 @@ PORTS = (
 SIDES = ("a1", "a2", "b1", "b2")
 GATE_OF_SIDE = {"1": "inp", "2": "inn"}
 
+# MR halves: the follower node that gates them, and the pair source that ties them off
+HALVES = {"p": "vgp", "n": "vgn"}
+OFF_TIE = {"p": "1", "n": "2"}
+
 # Each output sinks half from each pair, from the sides whose gate is named
 OUTPUT_SIDES = {"o1p": ("a1", "b1"), "o1n": ("a2", "b2"), "o2p": ("a1", "b1"), "o2n": ("a2", "b2")}
 
@@ -55,20 +59,27 @@ def devices(design):
         add(f"MTAIL{side.upper()}", "tail", f"s{side}", "vbp", f"t{side}", "vdd")
         add(f"MTDEG{side.upper()}", "tail_degeneration", f"t{side}", "vss", "vdd", "vdd")
 
-    # MR segments: one always on, one on cs[0], two on cs[1]
+    # MR segments, one always on, one on cs[0] and two on cs[1]. Each segment is two halves
+    # in parallel, gated from the inp and the inn follower, so that the conductance follows
+    # the average of the two gates, which is the input common mode.
     for index, pair in enumerate("ab", start=1):
-        gates = ("vg", f"g{pair}1", f"g{pair}2", f"g{pair}2")
-        for segment, gate in enumerate(gates):
-            add(f"MR{index}S{segment}", "mr", f"s{pair}2", gate, f"s{pair}1", "vdd")
-        for bit in (0, 1):
-            group = f"g{pair}{bit + 1}"
-            add(f"MSW{pair.upper()}{bit}N", "switch_n", group, f"cs[{bit}]", "vg", "vss")
-            add(f"MSW{pair.upper()}{bit}P", "switch_p", group, f"cs[{bit}]", f"s{pair}1", "vdd")
+        for half, follower in HALVES.items():
+            gates = (follower, f"g{pair}1{half}", f"g{pair}2{half}", f"g{pair}2{half}")
+            for segment, gate in enumerate(gates):
+                add(f"MR{index}S{segment}{half.upper()}", "mr", f"s{pair}2", gate, f"s{pair}1", "vdd")
 
-    # followers that set the MR gates from the input common mode
-    add("MFP", "follower", "vdd", "inp", "vg", "vss")
-    add("MFN", "follower", "vdd", "inn", "vg", "vss")
-    add("MFS", "follower_sink", "vg", "vtune", "vss", "vss")
+            # an off half has its gate tied to the pair source on its own side
+            tie = f"s{pair}{OFF_TIE[half]}"
+            for bit in (0, 1):
+                group = f"g{pair}{bit + 1}{half}"
+                tag = f"{pair.upper()}{bit}{half.upper()}"
+                add(f"MSN{tag}", "switch_n", group, f"cs[{bit}]", follower, "vss")
+                add(f"MSP{tag}", "switch_p", group, f"cs[{bit}]", tie, "vdd")
+
+    # a follower and its own sink for each input
+    for half, follower in HALVES.items():
+        add(f"MF{half.upper()}", "follower", "vdd", f"in{half}", follower, "vss")
+        add(f"MFS{half.upper()}", "follower_sink", follower, "vtune", "vss", "vss")
 
     # cascoded, degenerated NMOS diodes at the input drains, two mirror units each
     for side in SIDES:

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -20,8 +21,8 @@ def variant(tmp_path, old, new):
 def test_reference_design():
     loaded = design.load(ROOT / "designs" / "flf7.toml")
     device_list = ota.devices(loaded)
-    assert len(device_list) == 83
-    assert len({device.name for device in device_list}) == 83
+    assert len(device_list) == 100
+    assert len({device.name for device in device_list}) == 100
     ports = {name for name, _ in ota.PORTS}
     used = {net for device in device_list for net in device.terminals.values()}
     assert ports <= used
@@ -29,7 +30,6 @@ def test_reference_design():
 
 @pytest.mark.parametrize("old, new, message", [
     ('kit = "ihp-sg13g2"', 'kit = "nokit"', "unknown kit 'nokit'"),
-    ("[ota.mr]\nw = 0.5\nl = 8.0\n", "", r"\[ota.mr\] is missing"),
     ("[ota.input]\nw = 10.0\n", "[ota.input]\n", "'w' is missing"),
     ("branch_ua = 0.5", 'branch_ua = "half"', "must be a number"),
     ("[ota.switch_n]\nw = 0.5\nl = 0.45", "[ota.switch_n]\nw = 0.5\nl = 0.44", "below the 0.45 um"),
@@ -37,12 +37,27 @@ def test_reference_design():
     ("[ota.mr]\nw = 0.5", "[ota.mr]\nw = 0.49", "below the 0.5 um"),
     ("[ota.n_mirror]\nw = 1.0", "[ota.n_mirror]\nw = 0.3", "below the 0.5 um"),
     ("segments = 4", "segments = 3", "'segments' must be 4"),
+    ("segments = 4", "segments = 5", "'segments' must be 4"),
+    ("branch_ua = 0.5", "branch_ua = 0", "'branch_ua' must be positive"),
+    ("nominal_follower_na = 5", "nominal_follower_na = 0", "'nominal_follower_na' must be positive"),
+    ("nominal_code = 1", "nominal_code = -1", "'nominal_code'"),
+    ("[ota.n_cascode]\nw = 2.0", "[ota.n_cascode]\nw = 0.49", "below the 0.5 um"),
+    ("nominal_code = 1", "nominal_code = 1\nnominal_cod = 2", "unknown keys"),
     ("nominal_code = 1", "nominal_code = 4", "'nominal_code'"),
     ("[ota.tail]\nw = 1.0\n", "[ota.tail]\nw = 1.0\nm = 2\n", "unknown keys"),
 ])
 def test_faults(tmp_path, old, new, message):
     with pytest.raises(DesignError, match=message):
         design.load(variant(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("role", sorted(design.OTA_ROLES))
+def test_missing_role(tmp_path, role):
+    table = re.search(rf"\[ota\.{role}\]\n(?:[a-z]+ = [0-9.]+\n)+", FLF7)
+    path = tmp_path / "design.toml"
+    path.write_text(FLF7.replace(table.group(0), ""))
+    with pytest.raises(DesignError, match=rf"\[ota\.{role}\] is missing"):
+        design.load(path)
 
 
 def test_limits_themselves_pass(tmp_path):

@@ -42,9 +42,9 @@ def test_sizes_are_the_design_files(flf7, netlist):
         assert (item.params["w"], item.params["l"]) == (flf7["ota"][role]["w"], flf7["ota"][role]["l"]), item.name
         assert (item.params["ng"], item.params["m"]) == (1, 1), item.name
         counts[role] = counts.get(role, 0) + 1
-    # every role of the design file is drawn, the segments four to a pair
+    # every role of the design file is drawn, two halves to a segment and four segments to a pair
     assert set(counts) == set(flf7["ota"]) - {"branch_ua", "segments", "nominal_code", "nominal_follower_na"}
-    assert counts["mr"] == 2 * flf7["ota"]["segments"]
+    assert counts["mr"] == 2 * 2 * flf7["ota"]["segments"]
     assert counts["input"] == 4
 
 

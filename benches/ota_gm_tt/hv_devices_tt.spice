@@ -8,14 +8,14 @@ Vd1 d1 0 0.806
 Vsg1 s1 g1 0
 XMIN d1 g1 s1 s1 sg13_hv_pmos w=10u l=1u ng=1 m=1
 
-* MR segment, 0.5/8, at 10 mV across: well at vdd as drawn, and well at its source for comparison
+* MR half segment, 0.5/16, at 10 mV across: well at vdd as drawn, and well at its source for comparison
 Vs2 s2 0 2.136
 Vd2 d2 0 2.126
 Vd3 d3 0 2.126
 Vdd vdd 0 3.3
 Vsg2 s2 g2 0
-XMRW d2 g2 s2 vdd sg13_hv_pmos w=0.5u l=8u ng=1 m=1
-XMRS d3 g2 s2 s2 sg13_hv_pmos w=0.5u l=8u ng=1 m=1
+XMRW d2 g2 s2 vdd sg13_hv_pmos w=0.5u l=16u ng=1 m=1
+XMRS d3 g2 s2 s2 sg13_hv_pmos w=0.5u l=16u ng=1 m=1
 
 * follower, 0.5/16, source at the MR gate node, drain at vdd
 Vs4 s4 0 0.713
@@ -43,9 +43,9 @@ meas dc g_mr_well_vdd find g_well_vdd at=1.423
 meas dc g_mr_well_source find g_well_source at=1.423
 meas dc g_0v9 find g_well_source at=0.9
 meas dc g_1v1 find g_well_source at=1.1
-let kp_p = (g_1v6 - g_1v4) / 0.2 / (0.5 / 8)
+let kp_p = (g_1v6 - g_1v4) / 0.2 / (0.5 / 16)
 let vt_p = 1.6 - g_1v6 / (g_1v6 - g_1v4) * 0.2
-let kp_p0 = (g_1v1 - g_0v9) / 0.2 / (0.5 / 8)
+let kp_p0 = (g_1v1 - g_0v9) / 0.2 / (0.5 / 16)
 let vt_p0 = 1.1 - g_1v1 / (g_1v1 - g_0v9) * 0.2
 print kp_p vt_p kp_p0 vt_p0
 

@@ -12,10 +12,15 @@ and writes the xschem schematic and symbol of each cell, netlists them with xsch
 and the kit's xschemrc, and draws the layout with Magic's IHP device generators.
 
 So far the unit OTA (`ota`) is built, from its hand-sized design file to a clean
-layout. Its design note is `doc/ota.md`, and the findings of the design review and
-the tests that cover them are in `doc/design_review.rst`. The filter itself, its
-bias, common-mode and boost cells and their benches follow. Every open item is a
-row of `signoff/pending`, which CI prints.
+layout. The design note *Unit OTA* in `doc/` describes the cell and its hand
+calculation, and *Design review* keeps the findings of the design review with the
+tests that cover them. The filter itself, its bias, common-mode and boost cells and
+their benches follow.
+
+Every open item is a row of `signoff/pending`, which CI prints. The rows named
+`flf7:` are rows of the specification that still fail. The rows named `fosic:` are
+the project's own open items (cells, benches, faults and review cases not built
+yet), and `dsm2:` stands for the next release.
 
 ## Use
 
@@ -50,7 +55,7 @@ The project needs these on the machine:
 | Magic | layout, through the kit's device generators |
 | ngspice | benches |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows |
-| Python 3.11 with numpy, scipy, sympy and pytest | Fosic itself (`pip install -e ".[test]"`) |
+| Python 3.11 with numpy, scipy, sympy and pytest | Fosic itself; `pyproject.toml` lists the packages, and `.ci/run` installs them |
 
 `signoff run signoff/flf7.toml` judges the design against the locked specification
 in `signoff/flf7.limits.toml`. Its last line is the verdict. Only a last line of
