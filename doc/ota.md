@@ -99,7 +99,7 @@ A first choice of sizes, with 0.5/12 segments and a 1/1 follower, gave only 0.18
 | inputs, outputs | 1.5 V | |
 | cs[1], cs[0] | 0 V, 3.3 V | code 1 |
 
-Every simulated figure in this note comes from one run of `benches/ota_gm_tt/run.sh` with ngspice-45 on the netlist of `designs/flf7.toml`. The hand figures use the device table above.
+Every simulated figure in this note comes from one run of `make ota-gm` (which calls `benches/ota_gm_tt/run.sh`) with ngspice-45 on the netlist of `designs/flf7.toml` at git commit b63bf04, unless it names another commit. The hand figures use the device table above.
 
 | code | segments on | Gm, hand (uS) | Gm, simulated (uS) | simulated over hand |
 |---|---|---|---|---|
@@ -147,7 +147,7 @@ At full scale the output pair is modulated to 0.35 of its branch current (Fosic 
 | slope at full scale over slope at zero | 0.671 | 0.955 |
 | shift of the MR gate (mean of vgp and vgn) at full scale | +41.0 mV | +0.12 mV |
 
-The right column is from `make ota-gm` on the design as it stands. The left column is the large-signal part of the same deck, run on the netlist of the first version (git commit 9132f27, vtune 0.526 V for 10 nA in its single sink, node v(x1.vg)). Both slopes at full scale are the same for a positive and a negative input, as a balanced circuit must give. The slope that remains, 4.5% down at full scale, comes from the odd-order terms of the MR and the input devices. We did not convert it into a THD figure here.
+The right column is from `make ota-gm` at git commit b63bf04. The left column is the large-signal part of the same deck, run on the netlist of the first version (git commit 9132f27, vtune 0.526 V for 10 nA in its single sink, node v(x1.vg)). Both slopes at full scale are the same for a positive and a negative input, as a balanced circuit must give. The slope that remains, 4.5% down at full scale, comes from the odd-order terms of the MR and the input devices. We did not convert it into a THD figure here.
 
 ## Not checked here
 
