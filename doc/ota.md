@@ -75,13 +75,13 @@ The device figures are those of single kit devices, from `benches/ota_gm_tt/hv_d
 
 Input device. The inversion coefficient is IC = ID / (2 n KP (W/L) UT^2) = 0.5 uA / 0.94 uA = 0.53, which is moderate inversion. Then gm = ID/(n UT) x 2/(1 + sqrt(1 + 4 IC)) = 12.5 uS x 0.72 = 9.06 uS, so 2/gm = 221 kOhm.
 
-MR gate drive. The pair sources sit at 1.5 + 0.636 = 2.136 V and vg at 1.5 - 0.788 = 0.712 V, so VSG of the MR is 1.424 V. The MR well is at vdd, so its VSB is 1.16 V, which raises |VT| from 0.66 V to 1.135 V and leaves an overdrive of 0.29 V. One half conducts KP (W/L)(VSG - |VT|) = 38.6 uA/V^2 x 0.5/16 x 0.288 V = 0.347 uS, and a segment of two halves 0.695 uS, which is 1.44 MOhm. Code 1 puts two segments in parallel, so R = 0.72 MOhm.
+MR gate drive. The pair sources sit at 1.5 + 0.636 = 2.136 V and vgp and vgn at 1.5 - 0.788 = 0.712 V, so VSG of the MR is 1.424 V. The MR well is at vdd, so its VSB is 1.16 V, which raises |VT| from 0.66 V to 1.135 V and leaves an overdrive of 0.29 V. One half conducts KP (W/L)(VSG - |VT|) = 38.6 uA/V^2 x 0.5/16 x 0.288 V = 0.347 uS, and a segment of two halves 0.695 uS, which is 1.44 MOhm. Code 1 puts two segments in parallel, so R = 0.72 MOhm.
 
 Pair. Each tail is a fixed current, so a signal current i through the MR is taken from one input device and added to the other. Going around the loop gives vid = i (R + 2/gm), and the pair's differential drain current is 2i, so Gm of one pair is 2/(R + 2/gm) = 2/(0.72 MOhm + 0.22 MOhm) = 2.13 uS.
 
 Output. o1p copies half of the a1 drain current and half of b1 (one mirror unit of the two in each diode), and o1n half of a2 and b2. Both pairs carry the same signal, so i(o1p) - i(o1n) equals one pair's differential current, not the sum of both pairs. The other half of each pair goes to the second copy. The output Gm is therefore 2.13 uS at code 1.
 
-The plan aims at about 2 uS at the nominal setting, and the sizes give 2.13 uS. The MR well is at vdd, and its body effect costs about 0.47 V of gate drive. With its well at its own source a half would conduct three times more (1.074 uS against 0.346 uS), but the MR joins two moving nodes, so a well of its own would have to follow one side of the pair. We keep the well at vdd and buy the gate drive back with a weak follower (0.5/16), whose VGS of 0.79 V at 5 nA sets vg low enough. R is 77% of R + 2/gm, so a 20 mV shift of the MR threshold or of the follower VGS still moves Gm by about 5%, which the tuning servo removes.
+The plan aims at about 2 uS at the nominal setting, and the sizes give 2.13 uS. The MR well is at vdd, and its body effect costs about 0.47 V of gate drive. With its well at its own source a half would conduct three times more (1.074 uS against 0.346 uS), but the MR joins two moving nodes, so a well of its own would have to follow one side of the pair. We keep the well at vdd and buy the gate drive back with a weak follower (0.5/16), whose VGS of 0.79 V at 5 nA sets vgp and vgn low enough. R is 77% of R + 2/gm, so a 20 mV shift of the MR threshold or of the follower VGS still moves Gm by about 5%, which the tuning servo removes.
 
 A first choice of sizes, with 0.5/12 segments and a 1/1 follower, gave only 0.18 V of overdrive and 1.05 uS at code 1 in the same bench (run on the netlist of git commit 447be73), about half the target. Its output halves were drawn at half the diode width and copied 2.5% less than half the diode current (narrow-width effects of the model), leaving 12.4 nA out of each output at zero input. Both were changed to the sizes above.
 
