@@ -3,7 +3,7 @@ PYTHON ?= python3
 DESIGN ?= designs/flf7.toml
 SIGNOFF ?= signoff
 
-.PHONY: all views check test signoff clean ota-gm
+.PHONY: all views check test signoff clean ota-gm ota-gm-extracted
 
 all: views
 
@@ -22,6 +22,10 @@ check: test signoff
 clean:
 	rm -rf build
 
-# Gm and operating point of the unit OTA at tt (doc/ota.md)
+# Gm and operating point of the unit OTA at tt, on the schematic and on the extracted layout
 ota-gm: views
 	sh benches/ota_gm_tt/run.sh build/spice/ota.spice
+
+ota-gm-extracted: views
+	$(SIGNOFF) extract signoff/flf7.toml ota
+	RUN_DIR=/tmp/fosic_ota_gm_extracted sh benches/ota_gm_tt/run.sh build/extracted/ota.spice ota_gm_tt

@@ -1,10 +1,13 @@
 #!/bin/sh
-# OTA Gm bench at tt, run in its own folder under /tmp
+# OTA benches at tt, run in their own folder under /tmp
+#   run.sh NETLIST [DECK ...]   decks default to all three; an extracted netlist takes ota_gm_tt alone
 set -eu
 
 bench=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$bench/../.." && pwd)
 netlist=${1:-$root/build/spice/ota.spice}
+[ $# -gt 0 ] && shift
+decks=${*:-hv_devices_tt ota_op_tt ota_gm_tt}
 run=${RUN_DIR:-/tmp/fosic_ota_gm_tt}
 
 export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
@@ -19,10 +22,17 @@ fi
 mkdir -p "$run"
 cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$run/"
 cp "$netlist" "$run/ota.spice"
-cp "$bench/hv_devices_tt.spice" "$bench/ota_gm_tt.spice" "$run/"
+cp "$bench/ota_tt.spice" "$run/"
+for deck in $decks; do
+    if [ ! -f "$bench/$deck.spice" ]; then
+        echo "run.sh: no deck $deck" >&2
+        exit 1
+    fi
+    cp "$bench/$deck.spice" "$run/"
+done
 cd "$run"
 
-for deck in hv_devices_tt ota_gm_tt; do
+for deck in $decks; do
     ngspice -b "$deck.spice" > "$deck.log" 2>&1
     # ngspice exits 0 after a failed measurement, so the log is checked as well
     if grep -qiE "error|failed" "$deck.log"; then
