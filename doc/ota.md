@@ -87,7 +87,7 @@ A first choice of sizes, with 0.5/12 segments and a 1/1 follower, gave only 0.18
 
 ## Simulation at tt
 
-`benches/ota_gm_tt/ota_gm_tt.spice` drives the OTA netlist from ideal sources and holds all four outputs at 1.5 V with voltage sources. It prints the operating point at zero input and code 1, then at each code sweeps v(inp) - v(inn) from -10 mV to +10 mV about 1.5 V and measures the slope of i(o1p) - i(o1n) at zero. The bias values were found by small ngspice sweeps of the same circuit at tt.
+The OTA benches in `benches/ota_gm_tt/` drive the OTA netlist from ideal sources and hold all four outputs at 1.5 V with voltage sources (`ota_tt.spice`). `ota_op_tt.spice` prints the operating point at zero input and code 1. `ota_gm_tt.spice` sweeps v(inp) - v(inn) from -10 mV to +10 mV about 1.5 V at each code and measures the slope of i(o1p) - i(o1n) at zero. It reads ports only, so it runs on the extracted layout as well. The bias values were found by small ngspice sweeps of the same circuit at tt.
 
 | source | value | set for |
 |---|---|---|
@@ -99,7 +99,7 @@ A first choice of sizes, with 0.5/12 segments and a 1/1 follower, gave only 0.18
 | inputs, outputs | 1.5 V | |
 | cs[1], cs[0] | 0 V, 3.3 V | code 1 |
 
-Every simulated figure in this note comes from one run of `make ota-gm` (which calls `benches/ota_gm_tt/run.sh`) with ngspice-45 on the netlist of `designs/flf7.toml` at git commit b63bf04, unless it names another commit. The hand figures use the device table above.
+Every simulated figure in this note comes from one run of `make ota-gm` (which calls `benches/ota_gm_tt/run.sh`) with ngspice-45 on the netlist of `designs/flf7.toml` at git commit b63bf04, unless it names another commit, and `make ota-gm` at commit 0c02385 gave the same figures. The hand figures use the device table above.
 
 | code | segments on | Gm, hand (uS) | Gm, simulated (uS) | simulated over hand |
 |---|---|---|---|---|
@@ -107,6 +107,8 @@ Every simulated figure in this note comes from one run of `make ota-gm` (which c
 | 1 | 2 | 2.127 | 2.189 | +2.9% |
 | 2 | 3 | 2.855 | 2.946 | +3.2% |
 | 3 | 4 | 3.445 | 3.563 | +3.4% |
+
+`make ota-gm-extracted` runs `ota_gm_tt.spice` on the netlist that `signoff extract` takes from the layout (devices and wiring capacitance). At commit 0c02385 it gave the same Gm at every code and the same full-scale figures to within 1 pA/V, which shows that the layout connects every device as the schematic does. Its capacitance does not act in a DC sweep, so the layout's effect on the OTA's phase is not checked here.
 
 The second copy gives the same 2.189 uS at code 1, and a positive input difference drives current out of o1p. The simulation sits 3% above the hand figure at every code. The simulated gm (9.59 uS) and half conductance (0.355 uS) put into the same formula give 2.191 uS at code 1, within 0.1% of the simulation. So the formula and the output ratio hold, and the 3% comes from the hand estimates of gm and of the MR conductance.
 
@@ -139,7 +141,7 @@ The degeneration drops are below the 0.4 V to 0.5 V that the plan counts on (Fos
 
 ## Large signal
 
-At full scale the output pair is modulated to 0.35 of its branch current (Fosic architecture, Budgets), so i(o1p) - i(o1n) = 2 x 0.35 x 0.5 uA = 0.35 uA. The same bench sweeps v(inp) - v(inn) from -300 mV to +300 mV at code 1 and reads the slope of the output current where it reaches full scale.
+At full scale the output pair is modulated to 0.35 of its branch current (Fosic architecture, Budgets), so i(o1p) - i(o1n) = 2 x 0.35 x 0.5 uA = 0.35 uA. `ota_gm_tt.spice` sweeps v(inp) - v(inn) from -300 mV to +300 mV at code 1 and reads the slope of the output current where it reaches full scale. `ota_op_tt.spice` reads the MR gate drive in the same sweep.
 
 | figure | first version, one follower node | split segments, two followers |
 |---|---|---|
@@ -147,19 +149,20 @@ At full scale the output pair is modulated to 0.35 of its branch current (Fosic 
 | slope at full scale over slope at zero | 0.671 | 0.955 |
 | shift of the MR gate (mean of vgp and vgn) at full scale | +41.0 mV | +0.12 mV |
 
-The right column is from `make ota-gm` at git commit b63bf04. The left column is the large-signal part of the same deck, run on the netlist of the first version (git commit 9132f27, vtune 0.526 V for 10 nA in its single sink, node v(x1.vg)). Both slopes at full scale are the same for a positive and a negative input, as a balanced circuit must give. The slope that remains, 4.5% down at full scale, comes from the odd-order terms of the MR and the input devices. We did not convert it into a THD figure here.
+The right column is from `make ota-gm` at git commit b63bf04. The left column is the large-signal part of the same decks, run on the netlist of the first version (git commit 9132f27, vtune 0.526 V for 10 nA in its single sink, node v(x1.vg)). Both slopes at full scale are the same for a positive and a negative input, as a balanced circuit must give. The slope that remains, 4.5% down at full scale, comes from the odd-order terms of the MR and the input devices. We did not convert it into a THD figure here.
 
 ## Not checked here
 
-This note does not cover the other corners, temperature and supply ends, mismatch, the extracted layout, harmonic distortion, noise, the mirror poles and excess phase, the output conductance, or the follower current that each code needs over the tuning range. The characterisation bench that comes later covers these.
+This note does not cover the other corners, temperature and supply ends, mismatch, the extracted layout in AC, harmonic distortion, noise, the mirror poles and excess phase, the output conductance, or the follower current that each code needs over the tuning range. The characterisation bench that comes later covers these.
 
 ## Running the bench
 
-From the repository root, `make` builds the netlist and `make ota-gm` runs the bench on it.
+From the repository root, `make` builds the netlist, `make ota-gm` runs every deck on it, and `make ota-gm-extracted` runs the Gm deck on the extracted layout.
 
 ```
 make
 make ota-gm
+make ota-gm-extracted
 ```
 
-`run.sh` copies both decks, the netlist and the kit's `.spiceinit` (which loads the PSP models) into `/tmp/fosic_ota_gm_tt` (or `$RUN_DIR`), runs both decks with one thread and prints the figures quoted above. A netlist path as the first argument replaces `build/spice/ota.spice`. The script fails when a deck reports an error or a failed measurement.
+`run.sh NETLIST [DECK ...]` copies the decks, the netlist and the kit's `.spiceinit` (which loads the PSP models) into `/tmp/fosic_ota_gm_tt` (or `$RUN_DIR`), runs each deck with one thread and prints the figures quoted above. The script fails when a deck reports an error or a failed measurement.
