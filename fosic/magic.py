@@ -318,7 +318,6 @@ def place_and_route(device_list, variants, ports):
         row_boxes.append(y)
         y += row_heights[index]
     channel_y[len(rows)] = y
-    top = y + channel_height(len(rows))
 
     # tracks: the lower half takes nets from the row below, the upper half the gates of the row above
     tracks = {}
