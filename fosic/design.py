@@ -1,5 +1,6 @@
 """Design file reader."""
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -47,10 +48,15 @@ def _number(table, key, where):
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise DesignError(f"{where}: '{key}' must be a number, not {value!r}")
+    # TOML has nan and inf, and every comparison with nan is false
+    if not math.isfinite(value):
+        raise DesignError(f"{where}: '{key}' must be a finite number, not {value!r}")
     return float(value)
 
 
 def _check_ota(ota):
+    if not isinstance(ota, dict):
+        raise DesignError("[ota] must be a table")
     for key in ("branch_ua", "nominal_follower_na"):
         if _number(ota, key, "[ota]") <= 0:
             raise DesignError(f"[ota]: '{key}' must be positive")
@@ -84,9 +90,13 @@ def load(path):
     """Read and check a design file; raise DesignError on any fault."""
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except OSError as error:
         raise DesignError(f"{path}: cannot read ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise DesignError(f"{path}: not UTF-8 text (byte {error.start})") from None
+    if not text.strip():
+        raise DesignError(f"{path}: the file is empty")
     try:
         design = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

@@ -87,3 +87,56 @@ def test_command_writes_nothing(tmp_path, capsys, case):
     error = capsys.readouterr().err.strip()
     assert error.startswith("fosic: ") and "\n" not in error
     assert not build.exists()
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+@pytest.mark.parametrize("old, table, key", [
+    ("[ota.input]\nw = 10.0", "[ota.input]", "w"),
+    ("[ota.mr]\nw = 0.5\nl = 16.0", "[ota.mr]", "l"),
+    ("branch_ua = 0.5", "[ota]", "branch_ua"),
+])
+def test_numbers_must_be_finite(tmp_path, value, old, table, key):
+    head, _, _ = old.rpartition(" = ")
+    with pytest.raises(DesignError, match=re.escape(f"{table}: '{key}' must be a finite number")):
+        design.load(variant(tmp_path, old, f"{head} = {value}"))
+
+
+def test_ota_must_be_a_table(tmp_path):
+    path = tmp_path / "design.toml"
+    path.write_text('name = "flf7"\nkit = "ihp-sg13g2"\nota = 3\n')
+    with pytest.raises(DesignError, match=r"\[ota\] must be a table"):
+        design.load(path)
+
+
+def unreadable(tmp_path, case):
+    """A design path that cannot be used, written into tmp_path."""
+    path = tmp_path / "design.toml"
+    if case == "latin-1":
+        path.write_bytes(FLF7.replace("Seventh-order", "Seventh-order \u00e9tude").encode("latin-1"))
+    elif case == "folder":
+        path.mkdir()
+    elif case == "empty":
+        path.write_text("")
+    elif case == "cut inside a table":
+        cut = FLF7.index("[ota.n_mirror]\nw = 1.0\n") + len("[ota.n_mirror]\nw = 1.0\n")
+        path.write_text(FLF7[:cut])
+    elif case == "cut inside a value":
+        path.write_text(FLF7[:FLF7.index("l = 4.0") + len("l = ")])
+    return path
+
+
+@pytest.mark.parametrize("case, message", [
+    ("latin-1", "not UTF-8"),
+    ("folder", "cannot read"),
+    ("empty", "the file is empty"),
+    ("cut inside a table", r"\[ota.n_mirror\]: 'l' is missing"),
+    ("cut inside a value", "not valid TOML"),
+])
+def test_unreadable_file_is_one_error_line(tmp_path, capsys, case, message):
+    path = unreadable(tmp_path, case)
+    build = tmp_path / "build"
+    assert cli.main(["write", str(path), "--build", str(build)]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith(f"fosic: {path}: ")
+    assert re.search(message, error)
+    assert not build.exists()
