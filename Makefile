@@ -1,17 +1,33 @@
 # Fosic: the reference filter from its design file, and its checks
-PYTHON ?= python3
 DESIGN ?= designs/flf7.toml
 SIGNOFF ?= signoff
 
-.PHONY: all views check test signoff clean ota-gm ota-gm-extracted
+# Fosic runs in a virtual environment of its own, made on first use with the
+# packages that pyproject.toml lists and nothing else.
+BASE_PYTHON ?= python3
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+INSTALLED = $(VENV)/installed
+
+.PHONY: all venv views check test signoff clean ota-gm ota-gm-extracted
 
 all: views
 
+venv: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	@$(BASE_PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || \
+		{ echo "make: Fosic needs Python 3.11 or newer as $(BASE_PYTHON)" >&2; exit 1; }
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print("\n".join(project["dependencies"] + project["optional-dependencies"]["test"]))' > $(VENV)/requirements.txt
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r $(VENV)/requirements.txt
+	touch $@
+
 # schematic, symbol, netlist and layout of every cell
-views:
+views: $(INSTALLED)
 	$(PYTHON) -m fosic write $(DESIGN)
 
-test:
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
 signoff: views
