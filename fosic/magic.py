@@ -193,7 +193,70 @@ def _magic_command(kit_root):
     return [magic, "-dnull", "-noconsole", "-rcfile", str(rc)]
 
 
-def run_magic(script, folder, kit_root, limit=600):
+# What Magic prints on every good run of our scripts: start-up, box reports, generator and GDS progress
+ROUTINE = [
+    r"Magic \d+\.\d+ revision \d+ - Compiled on .*",
+    r"Starting magic under Tcl interpreter",
+    r"Using the terminal as the console\.",
+    r"Using NULL graphics device\.",
+    r"Processing system \.magicrc file",
+    r"Switching to \w+ tool\.",
+    r"Sourcing design \.magicrc for technology ihp-sg13g2 \.\.\.",
+    r"\d+ Magic internal units = 1 Lambda",
+    r"Input style sg13g2\(\): scaleFactor=\d+, multiplier=\d+",
+    r"The following types are not handled by extraction and will be treated as non-electrical types:",
+    r"    [a-z0-9 ]+",
+    r"Scaled tech values by \d+ / \d+ to match internal grid scaling",
+    r"Loading ihp-sg13g2 Device Generator Menu \.\.\.",
+    r'Loading ".*" from command line\.',
+    r'Using technology "ihp-sg13g2", version [\d.]+',
+    r"Creating new cell",
+    r"Root cell box:",
+    r"\s*width x height\s+\(\s*llx,\s*lly\s*\),\s*\(\s*urx,\s*ury\s*\)(\s+area \(units\^2\))?",
+    r"\s*(microns|lambda|internal):[-\d.x(), ]+",
+    r'Moving label "\w+" from \w+ to \w+ in cell \w+\.',
+    r"\s*Generating output for cell \w+",
+    r"Writing '\w+'",
+    r"VARIANT \d+ \w+",
+]
+
+# Lines that read like errors but are not. Each is (line, the line that must come just
+# before it on the same stream or None, reason); {cell} is the cell that the script draws.
+HARMLESS = [
+    (r"WARNING: RLIMIT_NOFILE is above 1024 and Tcl_Version<9 this may cause runtime issues \[rlim_cur=\d+\]",
+     None, "Tcl 8 warns of a high open-file limit at start-up, and our scripts open few files"),
+    (r"Cell {cell} couldn't be read", None,
+     "the script loads the cell that it is about to draw, which has no file yet, so Magic creates it"),
+    (r"No such file or directory", r"Cell {cell} couldn't be read",
+     "the reason that Magic gives for the line before"),
+    (r"Can't write file named '\(UNNAMED\)'", None,
+     "writeall force in the probe also offers Magic's empty start-up cell, which has no name"),
+    (r"Writing '\(UNNAMED\)'", None, "the same empty start-up cell"),
+    (r"Must specify name for cell \(UNNAMED\)\.", r"Writing '\(UNNAMED\)'", "the same empty start-up cell"),
+]
+
+
+def _unexpected(output, cell):
+    """The first line of one output stream that is neither routine nor known to be harmless."""
+    routine = re.compile("|".join(f"(?:{pattern})" for pattern in ROUTINE))
+    harmless = [(re.compile(line.format(cell=re.escape(cell))),
+                 re.compile(before.format(cell=re.escape(cell))) if before else None)
+                for line, before, _ in HARMLESS]
+    previous = ""
+    for line in output.splitlines():
+        if not line.strip():
+            continue
+        known = routine.fullmatch(line) or any(
+            pattern.fullmatch(line) and (before is None or before.fullmatch(previous))
+            for pattern, before in harmless)
+        if not known:
+            return line
+        previous = line
+    return None
+
+
+def run_magic(script, folder, kit_root, cell, limit=600):
+    """Run a Magic script; fail on an exit code or on any line that is not known to be harmless."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     command = _magic_command(kit_root) + [str(Path(script).resolve())]
@@ -203,9 +266,16 @@ def run_magic(script, folder, kit_root, limit=600):
                                 stdin=subprocess.DEVNULL, env=environment)
     except subprocess.TimeoutExpired:
         raise ToolError(f"magic did not finish {script} within {limit} s") from None
-    (folder / "magic.out").write_text(result.stdout + result.stderr)
+    log = folder / "magic.out"
+    log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise ToolError(f"magic failed on {script} (exit {result.returncode}); see {folder / 'magic.out'}")
+        raise ToolError(f"magic failed on {script} (exit {result.returncode}); see {log}")
+
+    # Magic exits 0 after a Tcl error in the script, so its output is read line by line
+    for stream in (result.stderr, result.stdout):
+        line = _unexpected(stream, cell)
+        if line is not None:
+            raise ToolError(f"magic reported '{line.strip()}' on {script}; see {log}")
     return result.stdout
 
 
@@ -222,7 +292,7 @@ def probe(device_list, folder, kit_root):
     lines += ["writeall force", "quit -noprompt"]
     script = folder / "probe.tcl"
     script.write_text("\n".join(lines) + "\n")
-    output = run_magic(script, folder, kit_root)
+    output = run_magic(script, folder, kit_root, "probe")
 
     found = dict(re.findall(r"^VARIANT (\d+) (\S+)$", output, re.M))
     variants = {}

@@ -94,9 +94,9 @@ def test_port_without_device(drawn):
 def test_magic_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ToolError, match="magic is not on PATH"):
-        magic.run_magic(tmp_path / "none.tcl", tmp_path, tmp_path)
+        magic.run_magic(tmp_path / "none.tcl", tmp_path, tmp_path, "none")
 
 
 def test_kit_missing(tmp_path):
     with pytest.raises(ToolError, match="magicrc is missing"):
-        magic.run_magic(tmp_path / "none.tcl", tmp_path, tmp_path / "nokit")
+        magic.run_magic(tmp_path / "none.tcl", tmp_path, tmp_path / "nokit", "none")
