@@ -58,6 +58,7 @@ def drawn():
 
 def test_every_device_placed_once(drawn):
     device_list, layout = drawn
+    assert len(device_list) == 100
     assert sorted(device.name for device, _, _ in layout.placements) == sorted(device.name for device in device_list)
 
 
@@ -68,7 +69,11 @@ def test_every_port_labelled_on_metal(drawn):
 
 
 def test_shapes_are_proper(drawn):
-    _, layout = drawn
+    device_list, layout = drawn
+    # one bulk via1 for each device, and a via2 for each of its four terminal stubs
+    layers = [layer for layer, _ in layout.shapes]
+    assert len(device_list) == 100
+    assert layers.count("via1") == 100 and layers.count("via2") == 400
     for layer, rect in layout.shapes:
         assert rect.x1 < rect.x2 and rect.y1 < rect.y2, (layer, rect)
         assert all(value % magic.UNIT_NM == 0 for value in (rect.x1, rect.y1, rect.x2, rect.y2)), (layer, rect)

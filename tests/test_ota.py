@@ -32,7 +32,9 @@ def test_input_devices_in_their_own_wells(device_list):
 
 
 def test_tails_degenerated_from_vdd(device_list):
-    for device in by_role(device_list, "input"):
+    inputs = by_role(device_list, "input")
+    assert len(inputs) == 4
+    for device in inputs:
         tail = [other for other in by_role(device_list, "tail") if other.drain == device.source]
         assert len(tail) == 1 and tail[0].gate == "vbp"
         degeneration = [other for other in by_role(device_list, "tail_degeneration") if other.drain == tail[0].source]
@@ -40,16 +42,20 @@ def test_tails_degenerated_from_vdd(device_list):
 
 
 def test_degeneration_gates_at_the_rail(device_list):
-    for device in device_list:
-        if device.role.endswith("degeneration"):
-            on = "vss" if device.model == "sg13_hv_pmos" else "vdd"
-            assert device.gate == on, device.name
-            assert device.l >= 20 * design.MIN_LENGTH[device.model], device.name
+    degenerations = [device for device in device_list if device.role.endswith("degeneration")]
+    # four tails, two units in each of four diodes and eight output units, four PMOS sources
+    assert len(degenerations) == 4 + 8 + 8 + 4
+    for device in degenerations:
+        on = "vss" if device.model == "sg13_hv_pmos" else "vdd"
+        assert device.gate == on, device.name
+        assert device.l >= 20 * design.MIN_LENGTH[device.model], device.name
 
 
 def test_mr_joins_the_sources_of_one_pair(device_list):
     inputs = {device.source: device for device in by_role(device_list, "input")}
-    for device in by_role(device_list, "mr"):
+    segments = by_role(device_list, "mr")
+    assert len(inputs) == 4 and len(segments) == 2 * 2 * design.SEGMENTS
+    for device in segments:
         ends = channel(device)
         assert ends <= set(inputs), device.name
         assert sorted(inputs[end].gate for end in ends) == ["inn", "inp"], device.name
@@ -73,7 +79,9 @@ def test_code_sets_the_segments(device_list, code):
     followers = {device.source for device in by_role(device_list, "follower")}
     on = {"a": [], "b": []}
     ties = {"a": [], "b": []}
-    for device in by_role(device_list, "mr"):
+    segments = by_role(device_list, "mr")
+    assert len(segments) == 2 * 2 * design.SEGMENTS
+    for device in segments:
         if device.gate in followers:
             gate = device.gate
         else:
@@ -107,6 +115,7 @@ def test_diodes_and_output_mirrors(device_list):
     inputs = {device.drain: device for device in by_role(device_list, "input")}
     cascodes = {device.drain: device for device in by_role(device_list, "n_cascode")}
     mirrors = by_role(device_list, "n_mirror")
+    assert len(inputs) == 4 and len(cascodes) == 8 and len(mirrors) == 16
     for drain in inputs:
         # cascoded diode: the mirror gate is the input drain, on top of the cascode
         assert cascodes[drain].gate == "vcn"
@@ -137,6 +146,8 @@ def test_nothing_floats(device_list):
             terminals[net] = terminals.get(net, 0) + 1
     ports = {name for name, _ in ota.PORTS}
     inner = {net for net in terminals if net not in ports}
+    # pair sources, drains and tails, switched gates, followers, NMOS diodes and outputs, PMOS sources
+    assert len(inner) == 4 * 3 + 8 + 2 + 4 * 2 + 4 + 8 + 4 * 2
     # an inner net that only one terminal touches is open
     assert not [net for net in inner if terminals[net] < 2]
     assert not [net for net in inner if all(net in {device.gate, device.bulk} for device in device_list

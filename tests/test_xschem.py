@@ -24,6 +24,7 @@ def netlist(flf7, tmp_path_factory):
 
 def test_devices_match_design(flf7, netlist):
     _, instances = netlist
+    assert len(instances) == 100
     # the kit symbols put spiceprefix X in front of every device name
     found = {item.name.removeprefix("X"): (item.nodes, item.model, item.params["w"], item.params["l"])
              for item in instances}
@@ -36,6 +37,7 @@ def test_devices_match_design(flf7, netlist):
 def test_sizes_are_the_design_files(flf7, netlist):
     _, instances = netlist
     roles = {device.name: device.role for device in ota.devices(flf7)}
+    assert len(instances) == len(roles) == 100
     counts = {}
     for item in instances:
         role = roles[item.name.removeprefix("X")]
