@@ -199,7 +199,7 @@ time. Its phase margin at every corner is a row of the CMFB cell's own bench
 Cases from the second review
 ----------------------------
 
-A second review of the plan (issue 7) brought five cases, worked by hand from the
+A second review of the plan brought five cases, worked by hand from the
 plan and the specification. We checked each on the normalised model above with
 ``python3 doc/review_cases.py``, which prints every figure in the table below. Four
 cases hold as stated. Case 2 holds for its stability edge, and the model also shows
