@@ -31,6 +31,11 @@ Two commands do all the set-up and checking, from the repository's root:
 | `make` | builds every view of the reference design from `designs/flf7.toml` into `build/` |
 | `make check` | runs the tests (pytest), the build and `signoff run signoff/flf7.toml` |
 
+Both commands first make the project's own Python environment in `.venv` when it is
+missing, with the packages that `pyproject.toml` lists and nothing else, and run
+Fosic and pytest from it. The system's python3 must be 3.11 or newer and have the
+venv module, and no Python package needs to be installed by hand.
+
 The build writes:
 
 | file | contents |
@@ -39,6 +44,13 @@ The build writes:
 | `build/spice/ota.spice` | xschem's netlist of the OTA, `.subckt ota` |
 | `build/flf7/magic/ota.tcl` | the Magic script that draws the OTA |
 | `build/gds/ota.gds` | the OTA's layout, every port labelled on metal4 in the top cell |
+
+The views are made in a staging folder inside `build/` and moved into place only when
+xschem and Magic have both succeeded, so a failed build leaves the earlier views as
+they were. The failed attempt, with its tool logs, is kept in `build/.failed-write/`.
+Magic exits 0 even after an error in its script, so Fosic reads every line that
+Magic prints and fails on any line that is neither routine progress nor one of the
+harmless lines listed with their reasons in `fosic/magic.py`.
 
 The schematic and symbol are also committed in `xschem/`. They are generated, and
 the sign-off holds them equal to a fresh build, so change the design file and
@@ -55,7 +67,7 @@ The project needs these on the machine:
 | Magic | layout, through the kit's device generators |
 | ngspice | benches |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows |
-| Python 3.11 with numpy, scipy, sympy and pytest | Fosic itself; `pyproject.toml` lists the packages, and `.ci/run` installs them |
+| Python 3.11 or newer, with its venv module | Fosic itself; `make` installs numpy, scipy, sympy and pytest from `pyproject.toml` into `.venv` |
 
 `signoff run signoff/flf7.toml` judges the design against the locked specification
 in `signoff/flf7.limits.toml`. Its last line is the verdict. Only a last line of
