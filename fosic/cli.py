@@ -7,7 +7,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import design, magic, ota, xschem
+from . import benches, design, magic, ota, xschem
 from .tools import ToolError
 
 
@@ -27,6 +27,7 @@ FAILED = ".failed-write"
 def _views(name):
     """Every view that a write makes, relative to the build folder."""
     return {"schematic": Path(name) / "xschem", "layout script": Path(name) / "magic",
+            "benches": Path(name) / "benches",
             "netlist": Path("spice") / f"{xschem.CELL}.spice", "layout": Path("gds") / f"{xschem.CELL}.gds"}
 
 
@@ -37,6 +38,11 @@ def _build_views(loaded, kit, folder, label):
     # schematic and netlist
     xschem.write_ota(loaded, views["schematic"], source=label)
     xschem.netlist(views["schematic"] / f"{xschem.CELL}.sch", views["netlist"], kit)
+
+    # bench decks and the settings that their scripts read
+    views["benches"].mkdir(parents=True)
+    (views["benches"] / "ota_char.spice").write_text(benches.ota_char(loaded, label))
+    (views["benches"] / "ota_char.json").write_text(benches.ota_settings(loaded, label))
 
     # layout; the script names the GDS relative to its own folder, so it stays valid after the move
     device_list = ota.devices(loaded)
@@ -85,7 +91,8 @@ def write(design_path, build):
         raise ToolError(str(error).replace(str(staging), str(failed))) from None
     shutil.rmtree(staging)
     return {"schematic": build / views["schematic"] / f"{xschem.CELL}.sch",
-            "netlist": build / views["netlist"], "layout": build / views["layout"]}
+            "netlist": build / views["netlist"], "layout": build / views["layout"],
+            "benches": build / views["benches"]}
 
 
 def main(argv=None):

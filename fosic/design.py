@@ -30,8 +30,22 @@ OTA_ROLES = {
     "p_degeneration": "sg13_hv_pmos",
 }
 
+# Keys of [ota] beside the device roles
+OTA_SETTINGS = ("branch_ua", "segments", "nominal_code", "nominal_follower_na", "follower_range_na")
+
+# Bias voltages that the bias cell will provide, in V: vcn above vss, vcp below vdd
+BIAS_KEYS = ("vcm", "vcn", "vcp_below_vdd")
+
 # Roles whose input-side diode is two unit devices in parallel
 DOUBLED_ROLES = ("n_mirror", "n_degeneration")
+
+# The follower current that the code leaves to the servo (Fosic architecture, Unit OTA):
+# within two decades and not below 1 nA, so that the MR gate nodes settle
+FOLLOWER_FLOOR_NA = 1.0
+FOLLOWER_SPAN = 100.0
+
+# The lowest supply of the specification's corners, in V
+MIN_SUPPLY = 3.0
 
 # cs<1:0> switches on 1 + cs segments: one always on, one for cs<0>, two for cs<1>
 CODE_BITS = 2
@@ -54,19 +68,37 @@ def _number(table, key, where):
     return float(value)
 
 
+def _range(table, key, where):
+    """A [low, high] pair of positive numbers, low below high."""
+    value = table.get(key)
+    if not isinstance(value, list) or len(value) != 2:
+        raise DesignError(f"{where}: '{key}' must be a list of two numbers, low and high")
+    low, high = (_number({key: item}, key, where) for item in value)
+    if not 0 < low < high:
+        raise DesignError(f"{where}: '{key}' must rise from a positive low end, not {value}")
+    return low, high
+
+
 def _check_ota(ota):
     if not isinstance(ota, dict):
         raise DesignError("[ota] must be a table")
     for key in ("branch_ua", "nominal_follower_na"):
         if _number(ota, key, "[ota]") <= 0:
             raise DesignError(f"[ota]: '{key}' must be positive")
+    low, high = _range(ota, "follower_range_na", "[ota]")
+    if low < FOLLOWER_FLOOR_NA:
+        raise DesignError(f"[ota]: 'follower_range_na' starts at {low:g} nA, below the {FOLLOWER_FLOOR_NA:g} nA floor")
+    if high > FOLLOWER_SPAN * low:
+        raise DesignError(f"[ota]: 'follower_range_na' spans {high / low:.4g} times, more than two decades")
+    if not low <= ota["nominal_follower_na"] <= high:
+        raise DesignError("[ota]: 'nominal_follower_na' lies outside 'follower_range_na'")
     if ota.get("segments") != SEGMENTS:
         raise DesignError(f"[ota]: 'segments' must be {SEGMENTS} for a {CODE_BITS}-bit code")
     code = ota.get("nominal_code")
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2**CODE_BITS:
         raise DesignError(f"[ota]: 'nominal_code' must be a whole number from 0 to {2**CODE_BITS - 1}")
 
-    unknown = set(ota) - set(OTA_ROLES) - {"branch_ua", "segments", "nominal_code", "nominal_follower_na"}
+    unknown = set(ota) - set(OTA_ROLES) - set(OTA_SETTINGS)
     if unknown:
         raise DesignError(f"[ota]: unknown keys {sorted(unknown)}")
 
@@ -84,6 +116,18 @@ def _check_ota(ota):
         unknown = set(table) - {"w", "l"}
         if unknown:
             raise DesignError(f"{where}: unknown keys {sorted(unknown)}")
+
+
+def _check_bias(bias):
+    if not isinstance(bias, dict):
+        raise DesignError("the [bias] table is missing")
+    for key in BIAS_KEYS:
+        value = _number(bias, key, "[bias]")
+        if not 0 < value < MIN_SUPPLY:
+            raise DesignError(f"[bias]: '{key}' = {value} V lies outside the {MIN_SUPPLY} V supply")
+    unknown = set(bias) - set(BIAS_KEYS)
+    if unknown:
+        raise DesignError(f"[bias]: unknown keys {sorted(unknown)}")
 
 
 def load(path):
@@ -112,6 +156,7 @@ def load(path):
         raise DesignError(f"{path}: the [ota] table is missing")
     try:
         _check_ota(design["ota"])
+        _check_bias(design.get("bias"))
     except DesignError as error:
         raise DesignError(f"{path}: {error}") from None
     return design

@@ -45,6 +45,27 @@ def test_reference_design():
     ("nominal_code = 1", "nominal_code = 1\nnominal_cod = 2", "unknown keys"),
     ("nominal_code = 1", "nominal_code = 4", "'nominal_code'"),
     ("[ota.tail]\nw = 1.0\n", "[ota.tail]\nw = 1.0\nm = 2\n", "unknown keys"),
+    ("follower_range_na = [1.0, 100.0]", "", "'follower_range_na' must be a list of two"),
+    ("follower_range_na = [1.0, 100.0]", "follower_range_na = [1.0]", "list of two"),
+    ("follower_range_na = [1.0, 100.0]", "follower_range_na = [1.0, 10.0, 100.0]", "list of two"),
+    ("follower_range_na = [1.0, 100.0]", "follower_range_na = 1.0", "list of two"),
+    ("follower_range_na = [1.0, 100.0]", 'follower_range_na = [1.0, "high"]', "must be a number"),
+    ("follower_range_na = [1.0, 100.0]", "follower_range_na = [1.0, nan]", "finite"),
+    ("follower_range_na = [1.0, 100.0]", "follower_range_na = [100.0, 1.0]", "must rise"),
+    ("follower_range_na = [1.0, 100.0]", "follower_range_na = [5.0, 5.0]", "must rise"),
+    ("follower_range_na = [1.0, 100.0]", "follower_range_na = [0.0, 100.0]", "positive low end"),
+    ("follower_range_na = [1.0, 100.0]", "follower_range_na = [0.99, 50.0]", "below the 1 nA floor"),
+    ("follower_range_na = [1.0, 100.0]", "follower_range_na = [1.0, 100.1]", "more than two decades"),
+    ("follower_range_na = [1.0, 100.0]", "follower_range_na = [3.0, 301.0]", "more than two decades"),
+    ("follower_range_na = [1.0, 100.0]", "follower_range_na = [5.01, 100.0]", "outside 'follower_range_na'"),
+    ("follower_range_na = [1.0, 100.0]", "follower_range_na = [1.0, 4.99]", "outside 'follower_range_na'"),
+    ("vcm = 1.5", "vcm = 3.0", "'vcm' = 3.0 V lies outside"),
+    ("vcm = 1.5", "vcm = 0.0", "'vcm' = 0.0 V lies outside"),
+    ("vcn = 1.25", "vcn = -0.1", "'vcn' = -0.1 V lies outside"),
+    ("vcp_below_vdd = 2.2", "vcp_below_vdd = 3.01", "'vcp_below_vdd' = 3.01 V lies outside"),
+    ("vcp_below_vdd = 2.2", "vcp_below_vdd = inf", "finite"),
+    ("vcn = 1.25", "", "'vcn' is missing"),
+    ("vcn = 1.25", "vcn = 1.25\nvbn = 1.0", r"\[bias\]: unknown keys"),
 ])
 def test_faults(tmp_path, old, new, message):
     with pytest.raises(DesignError, match=message):
@@ -140,3 +161,25 @@ def test_unreadable_file_is_one_error_line(tmp_path, capsys, case, message):
     assert error.count("\n") == 1 and error.startswith(f"fosic: {path}: ")
     assert re.search(message, error)
     assert not build.exists()
+
+
+def test_edges_of_the_ranges_are_accepted(tmp_path):
+    text = FLF7.replace("follower_range_na = [1.0, 100.0]", "follower_range_na = [5.0, 5.001]")
+    text = text.replace("vcm = 1.5", "vcm = 2.999").replace("vcn = 1.25", "vcn = 0.001")
+    path = tmp_path / "design.toml"
+    path.write_text(text)
+    loaded = design.load(path)
+    assert loaded["ota"]["follower_range_na"] == [5.0, 5.001]
+    assert loaded["bias"]["vcm"] == 2.999
+    # the floor and the span of the follower range, each at its edge
+    for edge in ("[1.0, 50.0]", "[3.0, 300.0]"):
+        path.write_text(FLF7.replace("follower_range_na = [1.0, 100.0]", f"follower_range_na = {edge}"))
+        design.load(path)
+
+
+def test_missing_bias_table(tmp_path):
+    start = FLF7.index("# Bias voltages")
+    path = tmp_path / "design.toml"
+    path.write_text(FLF7[:start])
+    with pytest.raises(DesignError, match=r"the \[bias\] table is missing"):
+        design.load(path)

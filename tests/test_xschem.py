@@ -45,7 +45,7 @@ def test_sizes_are_the_design_files(flf7, netlist):
         assert (item.params["ng"], item.params["m"]) == (1, 1), item.name
         counts[role] = counts.get(role, 0) + 1
     # every role of the design file is drawn, two halves to a segment and four segments to a pair
-    assert set(counts) == set(flf7["ota"]) - {"branch_ua", "segments", "nominal_code", "nominal_follower_na"}
+    assert set(counts) == set(flf7["ota"]) - set(design.OTA_SETTINGS)
     assert counts["mr"] == 2 * 2 * flf7["ota"]["segments"]
     assert counts["input"] == 4
 
