@@ -27,10 +27,15 @@ model gives tau_1 to tau_7 = 0.19106, 0.26568, 0.42897, 0.60015,
 ripple of 0.47% up to the cut-off. The cut-off fc is the -3 dB point of the
 boost-off response, 1.00003 rad/s in the normalised model.
 
-So far the project contains the unit OTA's schematic and layout writers and the
-OTA's DRC, LVS and extraction in signoff. None of the tests or rows that cover the
-findings below is built yet. Each row names the check that will cover it and the
-row of the pending list in signoff that stands for it until then.
+So far the project contains the unit OTA's schematic and layout writers, the
+OTA's DRC, LVS and extraction in signoff, and the OTA's characterisation bench,
+whose ``ota_`` rows signoff runs on the extracted cell at every corner. Those rows
+cover findings 1, 2 and 7 at the cell level. None of the filter-level tests or rows
+that cover the findings below is built yet. Each row names the check that will
+cover it and the row of the pending list in signoff that stands for it until then.
+The figures quoted for the ``ota_`` rows come from ``signoff run
+signoff/flf7.toml`` on the commit that added the bench, as the OTA's design note
+gives them per corner.
 
 Findings of the design review
 -----------------------------
@@ -64,7 +69,12 @@ medium when the fault measures at the wrong point or leaves a check unable to fa
        fail.
      - Rows fc_low_khz, fc_high_khz and uncovered_points of the tune bench, and a
        sizing test of both ends. The segments and ``cs<1:0>`` are drawn in the
-       unit OTA. The rows and the sizing test are not built yet (pending
+       unit OTA. At the cell level, rows ota_gm_min_us (at most 1.08 uS) and
+       ota_gm_max_us (at least 3.3 uS) of the OTA bench take the lowest and the
+       highest Gm over every code and the follower range at every corner on the
+       extracted cell. ota_gm_max_us is met (3.61 uS at ss_hot); ota_gm_min_us
+       is not (1.143 uS at ff_cold, pending ``flf7:spec:ota_gm_min_us``). The
+       filter rows and the sizing test are not built yet (pending
        ``flf7:spec:fc_low_khz``, ``flf7:spec:fc_high_khz``,
        ``flf7:spec:uncovered_points``).
    * - 2
@@ -76,7 +86,11 @@ medium when the fault measures at the wrong point or leaves a check unable to fa
      - The budget sets the full scale (a modulation of about 0.35), and the
        segments keep the MR overdrive healthy at both ends.
      - Row thd_pct at 60 and 150 kHz at every corner, and thd_mc_pct. Not built
-       yet (pending ``flf7:spec:thd_pct``, ``flf7:spec:thd_mc_pct``).
+       yet (pending ``flf7:spec:thd_pct``, ``flf7:spec:thd_mc_pct``). At the
+       cell level, row ota_thd_pct of the OTA bench drives the output pair to a
+       modulation of 0.35 at 10 kHz at both tuning ends at every corner. The top
+       end gives 0.47% to 0.57%; the low end, at the 1 nA follower floor, gives
+       4.5% to 8.1%, so the row is not met (pending ``flf7:spec:ota_thd_pct``).
    * - 3
      - The noise budget left out most sources.
      - Nodes 2 to 7 and the direct output copies add noise, and the total is 5.3
@@ -132,7 +146,13 @@ medium when the fault measures at the wrong point or leaves a check unable to fa
      - A replica servo in the bias cell makes Gm proportional to ``itune``. The
        segments keep the follower current within two decades and above 1 nA.
      - The bias cell bench (tuning law, settling after a step) and the power-up
-       bench. Not built yet (pending ``fosic:cell:bias``).
+       bench. Not built yet (pending ``fosic:cell:bias``). At the cell level, the
+       design reader holds the follower range of the design file to at most two
+       decades and no lower end below 1 nA (pytest of the design reader), and the
+       OTA bench measures every ``ota_`` row at both ends of that range. The OTA
+       bench shows that 1 nA is too slow for the low end's THD and phase at
+       10 kHz and 1.5 MHz (pending ``flf7:spec:ota_thd_pct`` and
+       ``flf7:spec:ota_pole_mhz``).
    * - 8
      - The bench tuned on the boosted response.
      - With boost on, the response peaks at 1.32 fc and falls to -3 dB only at

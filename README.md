@@ -12,8 +12,9 @@ and writes the xschem schematic and symbol of each cell, netlists them with xsch
 and the kit's xschemrc, and draws the layout with Magic's IHP device generators.
 
 So far the unit OTA (`ota`) is built, from its hand-sized design file to a clean
-layout. The design note *Unit OTA* in `doc/` describes the cell and its hand
-calculation, and *Design review* keeps the findings of the design review with the
+layout, with a characterisation bench that signoff runs on the extracted cell at
+every corner (Gm range, supply current, THD and excess phase). The design note *Unit
+OTA* in `doc/` describes the cell, its hand calculation and its characterisation, and *Design review* keeps the findings of the design review with the
 tests that cover them. The filter itself, its bias, common-mode and boost cells and
 their benches follow.
 
@@ -44,6 +45,7 @@ The build writes:
 | `build/spice/ota.spice` | xschem's netlist of the OTA, `.subckt ota` |
 | `build/flf7/magic/ota.tcl` | the Magic script that draws the OTA |
 | `build/gds/ota.gds` | the OTA's layout, every port labelled on metal4 in the top cell |
+| `build/flf7/benches/ota_char.spice`, `ota_char.json` | the OTA's characterisation deck and the settings of its script, which signoff runs at every corner |
 
 The views are made in a staging folder inside `build/` and moved into place only when
 xschem and Magic have both succeeded, so a failed build leaves the earlier views as
@@ -78,10 +80,10 @@ of `signoff/pending`, and the design is not signed off.
 
 | folder | contents |
 |---|---|
-| `fosic/` | the Python package: design file reader, OTA device list, xschem and Magic writers, command line |
+| `fosic/` | the Python package: design file reader, OTA device list, xschem and Magic writers, bench decks and the OTA bench's script, command line |
 | `designs/` | design files |
 | `xschem/` | generated schematics and symbols, committed |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `benches/` | ngspice benches |
+| `benches/` | ngspice benches run by hand, and probes; the characterisation deck is generated from `fosic/templates/` |
 | `tests/` | pytest, with own inputs in `tests/cases/` and outside files in `tests/fixtures/` |
 | `doc/` | design notes and the design review table |

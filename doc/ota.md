@@ -151,13 +151,98 @@ At full scale the output pair is modulated to 0.35 of its branch current (Fosic 
 
 The right column is from `make ota-gm` at git commit b63bf04. The left column is the large-signal part of the same decks, run on the netlist of the first version (git commit 9132f27, vtune 0.526 V for 10 nA in its single sink, node v(x1.vg)). Both slopes at full scale are the same for a positive and a negative input, as a balanced circuit must give. The slope that remains, 4.5% down at full scale, comes from the odd-order terms of the MR and the input devices. We did not convert it into a THD figure here.
 
-## Not checked here
+## Characterisation at every corner
 
-This note does not cover the other corners, temperature and supply ends, mismatch, the extracted layout in AC, harmonic distortion, noise, the mirror poles and excess phase, the output conductance, or the follower current that each code needs over the tuning range. The characterisation bench that comes later covers these.
+The characterisation bench measures the rows `ota_` of `signoff/flf7.toml` on the extracted cell at each of the five corners of the specification. `fosic write` fills the deck `build/flf7/benches/ota_char.spice` from the template `fosic/templates/ota_char.spice` and the design file, and writes beside it `ota_char.json`, the settings that the bench's script reads. signoff adds the models, temperature and supply of each corner and the extracted netlist, runs the deck in its own folder, and then runs `python -m fosic.ota_bench`, which reads the tables that the deck wrote and prints every figure.
+
+### The bench
+
+Everything outside the OTA is a source or a kit device, set from the design file.
+
+| element | connection | value | stands for |
+|---|---|---|---|
+| Vdd, Vmeas | vdd, vdd_ota | the corner's supply; Vmeas reads the OTA's own current | supply |
+| Ibias, MBT, MBD | vbp | 0.5 uA into a diode of the tail stack (1/10 over 0.5/24) | the bias cell's tail bias |
+| Itune, MBS | vtune | the follower current into a diode of the follower sink (1/4) | the bias cell's servo |
+| Vcp | vcp | 2.2 V below vdd | PMOS cascode bias |
+| Vcn | vcn | 1.25 V | NMOS cascode bias |
+| Vcs1, Vcs0 | cs[1], cs[0] | 0 V or the supply | the code |
+| Vid, Einp, Einn | inp, inn | vcm plus and minus half of v(vid) | differential input about vcm |
+| Vo1p to Vo2n | o1p, o1n, o2p, o2n | vcm = 1.5 V | the integrator nodes, held at vcm |
+
+The deck makes these runs, each at a fixed number of steps:
+
+| run | setting | figure |
+|---|---|---|
+| DC sweep of v(vid), -10 mV to +10 mV in 1 mV steps | every code at the lowest and the highest follower current of `follower_range_na` (1 nA and 100 nA) | Gm of both copies at zero input, from a cubic fit; `gm_min_us`, `gm_max_us` |
+| the same sweep | the nominal setting, code 1 and 5 nA | `gm_nominal_us`, and `gm_copy_ratio` of the second copy to the first |
+| operating point | the top setting, code 3 and 100 nA, zero input | `idd_ua`, the current in Vmeas |
+| AC, 20 points a decade from 1 kHz to 10 MHz | the low end (code 0, 1 nA) and the top setting | phase of Gm at 1.5 MHz against its phase at 1 kHz; `pole_mhz` is the single pole whose phase has that size, a lead counted by its size too |
+| transient, 3 periods of a 10 kHz tone, 2000 steps a period | both ends | THD of harmonics 2 to 9 of i(o1p) - i(o1n) over the last period; `thd_pct` is the worse end |
+
+The THD is taken at the full-scale modulation of 0.35 (Fosic architecture, Budgets), a peak of i(o1p) - i(o1n) = 0.35 uA. The deck finds the input amplitude for it in a bounded search: a first guess from a DC sweep of -600 mV to +600 mV, then four tone runs, each scaling the amplitude by the full scale over the peak that the last one gave. The script fails the run when the peak of the last tone is more than 2% from full scale, so a search that does not settle cannot give a THD at the wrong level.
+
+The script fails on a missing table, an empty or garbled one, a value that is not finite, traces that do not share one sweep, a DC sweep that does not span zero, a tone that is not sampled uniformly over whole periods, a phase beyond what one pole can give, and settings that are missing or not positive numbers. Its tests (`tests/test_ota_bench.py`) hold each measurement against synthetic tables with known answers, with a case just past each limit and the worst end in both orders. `tests/test_ota_char.py` runs the deck with ngspice on the schematic netlist at tt and holds `gm_nominal_us` within 10% of the hand figure of 2.127 uS above, and `idd_ua` within 5% of the hand sum of 4.2 uA (four tails and four PMOS output sources of 0.5 uA, and two followers of 100 nA).
+
+### Results
+
+From `signoff run signoff/flf7.toml` on git commit b30edfe, extracted cell, ngspice-45.
+
+| corner | process, supply, temperature | Gm min (uS) | Gm max (uS) | Gm nominal (uS) | IDD (uA) | THD low end (%) | THD top (%) | phase low end (deg) | phase top (deg) | pole (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | tt, 3.3 V, 27 C | 1.029 | 4.861 | 2.192 | 4.196 | 7.41 | 0.520 | -12.1 | 30.0 | 2.60 |
+| ss_hot | ss, 3.0 V, 125 C | 0.662 | 3.610 | 1.496 | 4.181 | 4.53 | 0.570 | 1.0 | 36.8 | 2.01 |
+| ff_cold | ff, 3.6 V, -40 C | 1.143 | 5.751 | 2.474 | 4.198 | 7.66 | 0.471 | -22.9 | 23.3 | 3.48 |
+| sf | sf, 3.3 V, 27 C | 1.106 | 4.997 | 2.316 | 4.196 | 6.20 | 0.523 | -10.9 | 31.1 | 2.49 |
+| fs | fs, 3.3 V, 27 C | 0.948 | 4.713 | 2.060 | 4.196 | 8.13 | 0.516 | -13.4 | 28.8 | 2.73 |
+
+A positive phase is a lag. The second copy carries the same Gm as the first at every corner (`gm_copy_ratio` 1.000).
+
+| row | limit of the specification | worst | corner | state |
+|---|---|---|---|---|
+| ota_gm_min_us | at most 1.08 uS | 1.143 | ff_cold | not met |
+| ota_gm_max_us | at least 3.3 uS | 3.610 | ss_hot | met |
+| ota_idd_ua | at most 5.5 uA | 4.198 | ff_cold | met |
+| ota_thd_pct | at most 0.7% | 8.13 | fs | not met |
+| ota_pole_mhz | at least 6 MHz | 2.01 | ss_hot | not met |
+
+The three rows that the hand-sized cell does not meet are in `signoff/pending` with these figures. The tuning range is wide enough at the top (3.61 uS at ss_hot against 3.3) but not at the bottom in the fast corners, and the low end is too slow for both the THD and the phase rows.
+
+### What would move the unmet rows
+
+Two probes in `benches/ota_char_probes/` look for the causes. Neither is part of CI.
+
+`tone_and_floor.py` runs the bench on the schematic at tt as built, with a 1 kHz tone, and with follower floors of 3 nA and 10 nA. On git commit b30edfe it gave:
+
+| variant | Gm min (uS) | THD low end (%) | THD top (%) | pole of the low end (MHz) |
+|---|---|---|---|---|
+| as built, 10 kHz, 1 nA floor | 1.029 | 1.56 | 0.520 | 7.05 |
+| 1 kHz tone | 1.029 | 0.654 | 0.521 | 7.05 |
+| 3 nA floor | 1.165 | 0.298 | 0.520 | 9.13 |
+| 10 nA floor | 1.355 | 0.219 | 0.520 | 13.5 |
+
+The low-end THD is almost all third harmonic (1.55% of the 1.56% as built; the even harmonics cancel in the balanced output), and it falls with a slower tone and with a higher follower current. So it comes from the followers' speed: at 1 nA the MR gates do not keep up with the input at 10 kHz. The extracted cell adds wiring capacitance and gives 7.41% at tt against 1.56% on the schematic. The low end's phase lead shrinks with the follower current as well. A higher floor also raises the lowest Gm, which is already above its limit in the fast corners, so the MR segment has to grow longer with it (or the lowest code must switch on less conductance). The sizing from gm/ID tables chooses the floor and the segment length together: at 3 nA the low end already gives 0.30% at tt on the schematic, and the segment must then bring 1.165 uS at tt below 1.08 uS at ff_cold.
+
+`mirror_wiring.sh` takes one corner's run folder of `signoff sim signoff/flf7.toml ota` and runs an AC point at 1.5 MHz with all the extracted wiring capacitance, with none, and without the wiring on the four input-drain nets, which are the diode and gate nets of the NMOS mirrors. On the extracted netlist of git commit b30edfe it gave (phase of Gm, positive a lead):
+
+| corner | wiring | top setting (deg) | low end (deg) |
+|---|---|---|---|
+| tt | all | -30.0 | +12.2 |
+| tt | none | -6.5 | +12.5 |
+| tt | all but the input-drain nets | -1.8 | +41.1 |
+| ss_hot | all | -36.8 | -0.8 |
+| ss_hot | none | -8.7 | +21.0 |
+| ss_hot | all but the input-drain nets | -2.3 | +34.6 |
+
+Each input-drain net carries about 0.13 pF of wiring in the extraction, and these four nets give nearly all of the lag at the top setting. A shorter route for them in the layout, or a higher gm of the mirror diode per unit of capacitance on its node, would move the top end. The low end has a lead of its own, which the lag of the same nets partly cancels, so removing that lag alone makes the low end worse (34.6 degrees at ss_hot). The lead falls with the follower current (above), so the follower floor and the mirror wiring have to move together for ota_pole_mhz.
+
+### Not checked here
+
+The bench runs without mismatch, and no noise, output conductance, common-mode or headroom figure is taken, nor the follower current that each code needs over the tuning range. The bias sources stand for cells not built yet (the bias cell and the servo), so the bench checks the OTA at the follower currents of the design file, not at what a servo would set. signoff notes the bench's three bias devices as kit devices that are in no layout; they belong to the bias cell that comes later.
 
 ## Running the bench
 
-From the repository root, `make` builds the netlist, `make ota-gm` runs every deck on it, and `make ota-gm-extracted` runs the Gm deck on the extracted layout.
+From the repository root, `make` builds the netlist, `make ota-gm` runs every tt deck of `benches/ota_gm_tt/` on it, and `make ota-gm-extracted` runs the Gm deck on the extracted layout. The characterisation bench runs in `make check` with the rest of the sign-off, or alone with `signoff sim signoff/flf7.toml ota` (add `--schematic` for the schematic netlist, `--corner tt` for one corner).
 
 ```
 make
