@@ -1,13 +1,14 @@
 """The fosic command: build every view of a design from its design file."""
 
 import argparse
+import json
 import os
 import shutil
 import sys
 import tempfile
 from pathlib import Path
 
-from . import benches, design, magic, ota, xschem
+from . import benches, design, magic, ota, synth, xschem
 from .tools import ToolError
 
 
@@ -95,13 +96,45 @@ def write(design_path, build):
             "benches": build / views["benches"]}
 
 
+def synthesis_table(result):
+    """tau_k, F_k and beta_k, one OTA to a line; beta_0 is the input fed forward."""
+    lines = [f"{'k':>2}  {'tau_k':>10}  {'F_k':>8}  {'beta_k':>10}"]
+    if 0 in result.beta:
+        lines.append(f"{0:>2}  {'':>10}  {'':>8}  {result.beta[0]:>10.6g}")
+    for index, (tau, weight) in enumerate(zip(result.tau, result.feedback), start=1):
+        beta = f"{result.beta[index]:>10.6g}" if index in result.beta else f"{'':>10}"
+        lines.append(f"{index:>2}  {tau:>10.6g}  {weight:>8.6g}  {beta}".rstrip())
+    return "\n".join(lines)
+
+
+def synthesis_json(result):
+    return json.dumps({"tau": list(result.tau), "feedback": list(result.feedback),
+                       "beta": {str(index): value for index, value in result.beta.items()}})
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fosic")
     commands = parser.add_subparsers(dest="command", required=True)
     writer = commands.add_parser("write", help="build the views of a design")
     writer.add_argument("design", help="design file, such as designs/flf7.toml")
     writer.add_argument("--build", default="build", help="build folder (default: build)")
+    synthesiser = commands.add_parser("synth", help="time constants and weights of a design's prototype")
+    synthesiser.add_argument("design", help="design file, such as designs/flf7.toml")
+    synthesiser.add_argument("--json", action="store_true", help="print one JSON object")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "synth":
+        try:
+            loaded = design.load_prototype(arguments.design)
+            result = synth.from_design(loaded)
+        except design.DesignError as error:
+            print(f"fosic: {error}", file=sys.stderr)
+            return 1
+        except synth.SynthesisError as error:
+            print(f"fosic: {arguments.design}: {error}", file=sys.stderr)
+            return 1
+        print(synthesis_json(result) if arguments.json else synthesis_table(result))
+        return 0
 
     try:
         views = write(arguments.design, arguments.build)

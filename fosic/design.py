@@ -36,6 +36,10 @@ OTA_SETTINGS = ("branch_ua", "segments", "nominal_code", "nominal_follower_na", 
 # Bias voltages that the bias cell will provide, in V: vcn above vss, vcp below vdd
 BIAS_KEYS = ("vcm", "vcn", "vcp_below_vdd")
 
+# Keys of [prototype]: D(s) and N(s) from the highest power of s down, the feedback weights
+# F_1 to F_n, and, for polynomials in s in rad/s, the frequency at which they are normalised
+PROTOTYPE_KEYS = ("denominator", "numerator", "feedback", "normalised_at_hz")
+
 # Roles whose input-side diode is two unit devices in parallel
 DOUBLED_ROLES = ("n_mirror", "n_degeneration")
 
@@ -130,8 +134,28 @@ def _check_bias(bias):
         raise DesignError(f"[bias]: unknown keys {sorted(unknown)}")
 
 
-def load(path):
-    """Read and check a design file; raise DesignError on any fault."""
+def _coefficients(table, key, where):
+    value = table.get(key)
+    if not isinstance(value, list) or not value:
+        raise DesignError(f"{where}: '{key}' must be a list of numbers, highest power of s first")
+    return [_number({key: item}, key, where) for item in value]
+
+
+def _check_prototype(prototype):
+    if not isinstance(prototype, dict):
+        raise DesignError("[prototype] must be a table")
+    unknown = set(prototype) - set(PROTOTYPE_KEYS)
+    if unknown:
+        raise DesignError(f"[prototype]: unknown keys {sorted(unknown)}")
+    for key in ("denominator", "numerator", "feedback"):
+        prototype[key] = _coefficients(prototype, key, "[prototype]")
+    if "normalised_at_hz" in prototype:
+        if _number(prototype, "normalised_at_hz", "[prototype]") <= 0:
+            raise DesignError("[prototype]: 'normalised_at_hz' must be positive")
+
+
+def _read(path):
+    """The parsed design file, with its name and kit checked."""
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
@@ -152,11 +176,33 @@ def load(path):
     kit = design.get("kit")
     if kit not in KITS:
         raise DesignError(f"{path}: unknown kit {kit!r}; Fosic knows {', '.join(KITS)}")
+    return design
+
+
+def load(path):
+    """Read and check a design file for its views; raise DesignError on any fault."""
+    path = Path(path)
+    design = _read(path)
     if "ota" not in design:
         raise DesignError(f"{path}: the [ota] table is missing")
     try:
         _check_ota(design["ota"])
         _check_bias(design.get("bias"))
+        if "prototype" in design:
+            _check_prototype(design["prototype"])
+    except DesignError as error:
+        raise DesignError(f"{path}: {error}") from None
+    return design
+
+
+def load_prototype(path):
+    """Read a design file for its synthesis: name, kit and [prototype]."""
+    path = Path(path)
+    design = _read(path)
+    if "prototype" not in design:
+        raise DesignError(f"{path}: the [prototype] table is missing")
+    try:
+        _check_prototype(design["prototype"])
     except DesignError as error:
         raise DesignError(f"{path}: {error}") from None
     return design

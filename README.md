@@ -37,6 +37,12 @@ missing, with the packages that `pyproject.toml` lists and nothing else, and run
 Fosic and pytest from it. The system's python3 must be 3.11 or newer and have the
 venv module, and no Python package needs to be installed by hand.
 
+`fosic synth designs/flf7.toml` prints the time constants tau_k, feedback weights
+F_k and output weights beta_k that coefficient matching gives for the design file's
+`[prototype]` (D(s), N(s) and F_1 to F_n), and `--json` prints them as one JSON
+object. The index 0 of beta stands for the input current fed forward, which a
+numerator of the denominator's degree needs.
+
 The build writes:
 
 | file | contents |
