@@ -9,42 +9,17 @@ import json
 import math
 import os
 import sys
-import warnings
 from pathlib import Path
 
 import numpy as np
 
+from .measure import MeasureError, harmonics, read_table, thd_percent
+
 CODES = range(4)
 ENDS = ("low", "top")
-HARMONICS = range(2, 10)
 
 # the tone's peak must come out within this fraction of the full-scale current
 FULL_SCALE_TOLERANCE = 0.02
-
-
-class MeasureError(Exception):
-    """Simulator output that is missing, garbled or cannot give the figure."""
-
-
-def read_table(path, columns):
-    """A wrdata table with the given number of columns, every value finite."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path.name} is missing")
-    try:
-        with warnings.catch_warnings():
-            # an empty file is reported below, as an error
-            warnings.simplefilter("ignore", UserWarning)
-            table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path.name} cannot be read ({error})") from None
-    if table.size == 0:
-        raise MeasureError(f"{path.name} is empty")
-    if table.shape[1] != columns:
-        raise MeasureError(f"{path.name} has {table.shape[1]} columns, not {columns}")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path.name} holds values that are not finite")
-    return table
 
 
 def _sweep(table, name):
@@ -79,36 +54,6 @@ def transconductance(path):
 
 
 # Distortion
-
-def harmonics(time, signal, frequency):
-    """Amplitudes of harmonics 1 to 9 over the last whole period of a uniformly sampled tone."""
-    time = np.asarray(time, float)
-    signal = np.asarray(signal, float)
-    period = 1 / frequency
-    steps = np.diff(time)
-    if len(time) < 64 or not np.all(steps > 0):
-        raise MeasureError("the tone is not a rising time series of at least 64 points")
-    if np.ptp(steps) > 1e-6 * steps.mean():
-        raise MeasureError("the tone is not sampled uniformly")
-    samples = int(round(period / steps.mean()))
-    if abs(samples * steps.mean() - period) > 1e-6 * period:
-        raise MeasureError("the sampling step does not divide the period")
-    if time[-1] - time[0] < 2 * period - steps.mean() / 2:
-        raise MeasureError("the tone is shorter than two periods")
-    last = signal[-samples - 1:-1] if len(signal) > samples else signal
-    spectrum = np.fft.rfft(last) * 2 / samples
-    if len(spectrum) <= max(HARMONICS):
-        raise MeasureError("too few samples a period for the ninth harmonic")
-    return np.abs(spectrum[1:max(HARMONICS) + 1])
-
-
-def thd_percent(amplitudes):
-    """THD of harmonics 2 to 9 over the fundamental, in percent."""
-    fundamental = amplitudes[0]
-    if fundamental <= 0:
-        raise MeasureError("the tone has no fundamental")
-    return 100 * math.sqrt(sum(amplitudes[k - 1] ** 2 for k in HARMONICS)) / fundamental
-
 
 def tone(path, frequency, full_scale):
     """THD of the first output pair, and its peak over the last period against the full-scale current."""

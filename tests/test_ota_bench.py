@@ -157,10 +157,16 @@ def test_tone_that_cannot_give_a_thd(change, message):
         ota_bench.thd_percent(ota_bench.harmonics(*change(time, signal), TONE_HZ))
 
 
-def test_too_few_samples_for_the_ninth_harmonic():
-    time = np.arange(3 * 16 + 1) / (16 * TONE_HZ)
-    with pytest.raises(MeasureError):
-        ota_bench.harmonics(time, np.sin(2 * math.pi * TONE_HZ * time), TONE_HZ)
+@pytest.mark.parametrize("samples, passes", [(18, False), (19, True)])
+def test_ninth_harmonic_must_lie_below_the_nyquist_bin(samples, passes):
+    time = np.arange(5 * samples + 1) / (samples * TONE_HZ)
+    signal = np.sin(2 * math.pi * TONE_HZ * time) + 0.01 * np.sin(2 * math.pi * 9 * TONE_HZ * time)
+    if passes:
+        thd = ota_bench.thd_percent(ota_bench.harmonics(time, signal, TONE_HZ))
+        assert thd == pytest.approx(1.0, rel=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="18 samples a period are too few"):
+            ota_bench.harmonics(time, signal, TONE_HZ)
 
 
 # Phase
