@@ -11,12 +11,15 @@ boost, tuned around 100 kHz. Its design file is `designs/flf7.toml`. Fosic reads
 and writes the xschem schematic and symbol of each cell, netlists them with xschem
 and the kit's xschemrc, and draws the layout with Magic's IHP device generators.
 
-So far the unit OTA (`ota`) is built, from its hand-sized design file to a clean
-layout, with a characterisation bench that signoff runs on the extracted cell at
-every corner (Gm range, supply current, THD and excess phase). The design note *Unit
-OTA* in `doc/` describes the cell, its hand calculation and its characterisation, and *Design review* keeps the findings of the design review with the
-tests that cover them. The filter itself, its bias, common-mode and boost cells and
-their benches follow.
+So far Fosic has its synthesis step (coefficient matching, the normalised model, the
+ideal response and the measurement functions of the benches), and the unit OTA
+(`ota`) is built, from its hand-sized design file to a clean layout, with a
+characterisation bench that signoff runs on the extracted cell at every corner (Gm
+range, supply current, THD and excess phase). In `doc/`, the design note *Synthesis
+and the normalised model* describes the first, *Unit OTA* the cell, its hand
+calculation and its characterisation, and *Design review* keeps the findings of the
+design review with the tests that cover them. The filter itself, its bias,
+common-mode and boost cells and their benches follow.
 
 Every open item is a row of `signoff/pending`, which CI prints. The rows named
 `flf7:` are rows of the specification that still fail. The rows named `fosic:` are
@@ -86,7 +89,7 @@ of `signoff/pending`, and the design is not signed off.
 
 | folder | contents |
 |---|---|
-| `fosic/` | the Python package: design file reader, OTA device list, xschem and Magic writers, bench decks and the OTA bench's script, command line |
+| `fosic/` | the Python package: design file reader, synthesis, normalised model, ideal netlist, measurement functions, OTA device list, xschem and Magic writers, bench decks and the OTA bench's script, command line |
 | `designs/` | design files |
 | `xschem/` | generated schematics and symbols, committed |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
