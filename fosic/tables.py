@@ -1,0 +1,660 @@
+"""gm/ID tables of the kit's 3.3 V devices from ngspice sweeps, and interpolation on them."""
+
+import math
+import os
+import shutil
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from .design import MIN_LENGTH
+from .measure import MeasureError, read_table
+
+KIT = "ihp-sg13g2"
+DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+# Quantities and their PSP names
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "vth")
+PROBES = {"id": "ids", "gm": "gm", "gds": "gds", "gmb": "gmb", "cgg": "cgg", "vth": "vth"}
+
+# Widths of the swept devices, one finger each, in um. The kit's current per um moves with W
+# (at L = 16 um in weak inversion a 0.5 um device carries 17% less per um than a 1 um one, and
+# a 10 um device 25% more), so each width has its own table and a device takes the blend of the
+# two around its width, in log W. Above the widest, the edge effects are taken as spent.
+WIDTHS = (0.5, 1.0, 10.0)
+W_REF = 1.0
+
+# Grid, in um and V. The lengths reach 256 um for the triode degeneration devices: at the rail
+# and a drop of 0.4 V, 250 nA in a 0.5 um wide NMOS needs about 200 um. A step of |VSB| moves
+# vth as a step of |VGS| 0.3 to 0.45 times as long would, so |VSB| takes 0.125 V steps: halfway
+# between two steps, id in moderate inversion at L = 2 um is then up to 1.5% (NMOS) and 3% (PMOS)
+# off, against 5% and 10% at 0.25 V. |VDS| is coarse in saturation, where id is nearly straight,
+# and |VGS| above 1.6 V, which keeps the build near two minutes of CPU. Both reach 3.6 V, the
+# highest supply of the corners, where a degeneration device has its gate at the rail.
+LONG_LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0, 256.0)
+GATE_SWEEPS = ((0.0, 1.6, 0.025), (1.65, 3.6, 0.05))
+DRAIN_SWEEPS = ((0.0, 0.5, 0.025), (0.6, 1.2, 0.1), (1.5, 3.6, 0.3))
+SOURCE_BULK = tuple(0.125 * step for step in range(17))
+
+# Passes that settle a width on its own table
+WIDTH_PASSES = 4
+
+# Guard on one run, in s
+RUN_LIMIT = 600
+
+
+class TablesError(Exception):
+    """A table that cannot be built, read or interpolated."""
+
+
+def _points(start, stop, step):
+    count = round((stop - start) / step) + 1
+    return np.round(start + step * np.arange(count), 9)
+
+
+def lengths(device):
+    return np.array((MIN_LENGTH[device],) + LONG_LENGTHS)
+
+
+# Corners
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+
+
+def read_corners(path):
+    """The [[corner]] tables of a limits file: name, process and temperature of each."""
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except FileNotFoundError:
+        raise TablesError(f"{path}: no limits file") from None
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TablesError(f"{path}: cannot read the limits ({error})") from None
+
+    entries = limits.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise TablesError(f"{path}: no [[corner]] tables")
+    # each corner
+    corners = []
+    for number, entry in enumerate(entries, start=1):
+        for key in ("name", "process", "temp"):
+            if key not in entry:
+                raise TablesError(f"{path}: corner {number} has no '{key}'")
+        name, process, temp = entry["name"], entry["process"], entry["temp"]
+        if not isinstance(name, str) or not name.isidentifier():
+            raise TablesError(f"{path}: corner {number} has the name {name!r}, not a plain word")
+        if process not in PROCESSES:
+            raise TablesError(f"{path}: corner {name} has the process {process!r}, not one of {', '.join(PROCESSES)}")
+        if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not -273.15 < temp < 400:
+            raise TablesError(f"{path}: corner {name} has the temperature {temp!r}, not a number in degrees C")
+        corners.append(Corner(name, process, float(temp)))
+    names = [corner.name for corner in corners]
+    if len(set(names)) != len(names):
+        raise TablesError(f"{path}: corner names repeat")
+    return corners
+
+
+# Decks
+
+def _polarity(device):
+    return -1 if device == "sg13_hv_pmos" else 1
+
+
+def _number(value):
+    # without the added zero, a negated 0 would be written as -0
+    return f"{value + 0.0:g}"
+
+
+def _vectors(device, count):
+    model = "n" + device
+    return [f"@n.xm{index}.{model}[{PROBES[name]}]" for index in range(1, count + 1) for name in QUANTITIES]
+
+
+def sweep_files():
+    """The wrdata file of every |VSB| and part of the gate and drain sweeps."""
+    return [f"sweep_{bulk}_{gate}_{drain}.txt" for bulk in range(len(SOURCE_BULK))
+            for gate in range(len(GATE_SWEEPS)) for drain in range(len(DRAIN_SWEEPS))]
+
+
+def deck(device, corner, width=W_REF):
+    """A deck that sweeps one device of every grid length over |VGS| and |VDS| at each |VSB|."""
+    sign = _polarity(device)
+    grid = lengths(device)
+    vectors = " ".join(["v(d)", "v(b)"] + _vectors(device, len(grid)))
+
+    # sources and devices
+    lines = [f"* Generated by Fosic: gm/ID sweep of {device}, W = {width:g} um, at {corner.name} "
+             f"({corner.process}, {corner.temp:g} C)",
+             f".lib cornerMOShv.lib mos_{corner.process}",
+             f".temp {corner.temp:g}",
+             "vg g 0 0",
+             "vd d 0 0",
+             "vb b 0 0"]
+    lines += [f"xm{index} d g 0 b {device} w={width:g}u l={length:g}u ng=1 m=1"
+              for index, length in enumerate(grid, start=1)]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", f"save {vectors}"]
+
+    # sweeps, bulk outermost
+    files = iter(sweep_files())
+    for bulk in SOURCE_BULK:
+        lines.append(f"alter vb dc = {_number(-sign * bulk)}")
+        for gate in GATE_SWEEPS:
+            for drain in DRAIN_SWEEPS:
+                gate_sweep = " ".join(_number(sign * value) for value in gate)
+                drain_sweep = " ".join(_number(sign * value) for value in drain)
+                lines.append(f"dc vg {gate_sweep} vd {drain_sweep}")
+                lines.append(f"wrdata {next(files)} {vectors}")
+                lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Runs
+
+def kit_folder(kit=None):
+    if kit is None:
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise TablesError("PDK_ROOT is not set, so the kit cannot be found")
+        kit = Path(root) / KIT
+    kit = Path(kit)
+    if not (kit / "libs.tech" / "ngspice" / ".spiceinit").is_file():
+        raise TablesError(f"{kit} holds no libs.tech/ngspice/.spiceinit, so it is not the {KIT} kit")
+    return kit
+
+
+def run_ngspice(folder, kit, limit=RUN_LIMIT):
+    """Run folder/run.sp in batch mode; fail on an exit status or on 'error' in the log."""
+    folder = Path(folder)
+    kit = Path(kit)
+    if shutil.which("ngspice") is None:
+        raise TablesError(f"{folder}: ngspice is not on PATH")
+    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit.parent), OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
+                                text=True, timeout=limit, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise TablesError(f"{folder}: ngspice did not finish within {limit} s") from None
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise TablesError(f"{folder}: ngspice exited with status {result.returncode}; see run.log")
+    errors = [line.strip() for line in log.splitlines() if "error" in line.lower()]
+    if errors:
+        raise TablesError(f"{folder}: ngspice reported '{errors[0]}'; see run.log")
+
+
+def read_run(folder, device, width=W_REF):
+    """Grid axes and quantities per um of width from the files of one finished run."""
+    folder = Path(folder)
+    sign = _polarity(device)
+    grid = lengths(device)
+    gates = [_points(*sweep) for sweep in GATE_SWEEPS]
+    drains = [_points(*sweep) for sweep in DRAIN_SWEEPS]
+    shape = (len(grid), sum(map(len, gates)), sum(map(len, drains)), len(SOURCE_BULK))
+    values = {name: np.full(shape, np.nan) for name in QUANTITIES}
+    columns = 3 + len(QUANTITIES) * len(grid)
+
+    files = iter(sweep_files())
+    for bulk_index, bulk in enumerate(SOURCE_BULK):
+        gate_start = 0
+        for gate in gates:
+            drain_start = 0
+            for drain in drains:
+                # one file each
+                name = next(files)
+                try:
+                    table = read_table(folder / name, columns)
+                except MeasureError as error:
+                    raise TablesError(f"{folder}: {error}") from None
+                if len(table) != len(gate) * len(drain):
+                    raise TablesError(f"{folder}: {name} has {len(table)} rows, not {len(gate) * len(drain)}")
+
+                # grid columns; wrdata gives the gate sweep inside the drain sweep
+                expected = (np.tile(gate, len(drain)), np.repeat(drain, len(gate)), np.full(len(table), -bulk))
+                for column, axis in enumerate(expected):
+                    if not np.allclose(sign * table[:, column], axis, rtol=0, atol=1e-6):
+                        raise TablesError(f"{folder}: {name} column {column + 1} does not follow the grid")
+
+                # quantities per um of W
+                block = table[:, 3:].reshape(len(drain), len(gate), len(grid), len(QUANTITIES))
+                for index, quantity in enumerate(QUANTITIES):
+                    part = block[:, :, :, index].transpose(2, 1, 0)
+                    scale = 1.0 if quantity == "vth" else 1 / width
+                    values[quantity][:, gate_start:gate_start + len(gate), drain_start:drain_start + len(drain),
+                                     bulk_index] = part * scale
+                drain_start += len(drain)
+            gate_start += len(gate)
+
+    axes = {"l": grid, "vgs": np.concatenate(gates), "vds": np.concatenate(drains), "vsb": np.array(SOURCE_BULK)}
+    try:
+        _check_values(axes, values)
+    except TablesError as error:
+        raise TablesError(f"{folder}: {error}") from None
+    return axes, values
+
+
+def _check_values(axes, values):
+    """Every quantity finite and of the grid's shape, and positive where the table relies on it."""
+    for name in QUANTITIES:
+        if values[name].shape != tuple(len(axis) for axis in axes.values()):
+            raise TablesError(f"{name} does not have the shape of the grid")
+        if not np.all(np.isfinite(values[name])):
+            raise TablesError(f"{name} holds values that are not finite")
+
+    # The table takes the logarithm of id above VDS = 0 and of gds at VDS = 0, and holds cgg and
+    # vth as magnitudes. gm, gds and gmb may take either sign: PSP's gm and gmb hold the drain's
+    # GIDL, which falls with |VGS|, so that a PMOS near VGS = 0 at high VDS has a negative gm, and
+    # gds dips below zero just past saturation in long NMOS at ff_cold.
+    positive = {"id": values["id"][:, :, 1:, :], "gds": values["gds"][:, :, :1, :],
+                "cgg": values["cgg"], "vth": values["vth"]}
+    for name, part in positive.items():
+        if not np.all(part > 0):
+            index = np.unravel_index(np.argmin(part), part.shape)
+            if name == "id":
+                index = (index[0], index[1], index[2] + 1, index[3])
+            point = ", ".join(f"{axis} = {axes[axis][at]:g}" for axis, at in zip(axes, index))
+            raise TablesError(f"{name} is {values[name][index]:.3g} at {point}, where it must be positive")
+
+
+def table_path(folder, device, corner, width=W_REF):
+    return Path(folder) / f"{device}_{corner.name}_w{width:g}.npz"
+
+
+def _build_one(folder, device, corner, kit, keep_runs, width=W_REF):
+    run = Path(folder) / "runs" / f"{device}_{corner.name}_w{width:g}"
+    target = table_path(folder, device, corner, width)
+
+    # a table or a file of an earlier run must not outlive a failed one
+    target.unlink(missing_ok=True)
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+
+    # run
+    (run / "run.sp").write_text(deck(device, corner, width))
+    run_ngspice(run, kit)
+
+    # table
+    axes, values = read_run(run, device, width)
+    stored = {name: value.astype(np.float32) for name, value in values.items()}
+    np.savez(target, device=device, corner=corner.name, process=corner.process, temp=corner.temp, w_ref=width,
+             **axes, **stored)
+    if not keep_runs:
+        for name in sweep_files():
+            (run / name).unlink()
+    return target
+
+
+def build_tables(folder, corners, jobs=2, kit=None, keep_runs=False, widths=WIDTHS, devices=DEVICES):
+    """Sweep both devices at every corner and width and store a table of each in folder; returns
+    the paths.
+
+    Each run has its own folder, folder/runs/DEVICE_CORNER_wWIDTH, and at most 'jobs' ngspice
+    processes run at a time. The kit defaults to $PDK_ROOT/ihp-sg13g2. A run's sweep files,
+    some 50 MB, are removed once its table is stored unless keep_runs is set; a failed run
+    keeps them.
+    """
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+        raise TablesError(f"jobs must be a positive whole number, not {jobs!r}")
+    if not corners:
+        raise TablesError("no corners to build tables for")
+    kit = kit_folder(kit)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # one run per device, corner and width
+    tasks = [(device, corner, width) for corner in corners for device in devices for width in widths]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(_build_one, folder, device, corner, kit, keep_runs, width)
+                   for device, corner, width in tasks]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            # runs not yet started are dropped; the running ones finish before the error is raised
+            for future in futures:
+                future.cancel()
+            raise
+
+
+# Interpolation
+
+def _check_drain(vds):
+    # at VDS = 0 there is no drain current, and no gm/ID
+    if not vds > 0:
+        raise TablesError(f"a drain current needs a VDS above 0, not {vds!r}")
+
+
+def _weights(fractions):
+    return np.einsum("i,j,k->ijk", *[np.array([1 - fraction, fraction]) for fraction in fractions])
+
+
+class Table:
+    """One device at one corner: quantities per um of W against L, |VGS|, |VDS| and |VSB|.
+
+    Lengths and widths are in um, voltages in V, currents in A. Between grid points the table is
+    linear in log L, |VGS|, |VDS| and |VSB|: id and cgg in their logarithm, gm, gds and gmb as
+    their ratio to id, vth as it is. From VDS = 0, where id vanishes, to the first VDS step the
+    table is straight in VDS, with gds at VDS = 0 in its logarithm. A point off the grid is refused.
+    """
+
+    def __init__(self, axes, values, device="", corner="", temp=27.0, w_ref=W_REF):
+        self.axes = {name: np.asarray(axes[name], float) for name in ("l", "vgs", "vds", "vsb")}
+        self.values = {name: np.asarray(values[name], float) for name in QUANTITIES}
+        self.device = device
+        self.corner = corner
+        self.temp = float(temp)
+        self.w_ref = float(w_ref)
+        for name, axis in self.axes.items():
+            if axis.ndim != 1 or len(axis) < 2 or not np.all(np.diff(axis) > 0):
+                raise TablesError(f"the {name} axis does not rise over at least two points")
+        if not self.axes["l"][0] > 0 or self.axes["vds"][0] != 0 or len(self.axes["vds"]) < 3:
+            raise TablesError("the table must start at a positive L and at VDS = 0, with two VDS steps at least")
+        _check_values(self.axes, self.values)
+        self._log_l = np.log(self.axes["l"])
+        self._ratios = {name: self.values[name][:, :, 1:, :] / self.values["id"][:, :, 1:, :]
+                        for name in ("gm", "gds", "gmb")}
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        try:
+            with np.load(path) as stored:
+                fields = {key: stored[key] for key in stored.files}
+        except FileNotFoundError:
+            raise TablesError(f"{path}: no table") from None
+        except (OSError, ValueError) as error:
+            raise TablesError(f"{path}: cannot read the table ({error})") from None
+        missing = [key for key in ("l", "vgs", "vds", "vsb", "device", "corner", "temp", "w_ref") + QUANTITIES
+                   if key not in fields]
+        if missing:
+            raise TablesError(f"{path}: the table holds no {', '.join(missing)}")
+        try:
+            return cls(fields, fields, str(fields["device"]), str(fields["corner"]), fields["temp"], fields["w_ref"])
+        except TablesError as error:
+            raise TablesError(f"{path}: {error}") from None
+
+    # Points
+
+    def _bracket(self, name, value):
+        axis = self.axes[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+            raise TablesError(f"{name} = {value!r} is not a number")
+        if not axis[0] <= value <= axis[-1]:
+            raise TablesError(f"{name} = {value!r} lies outside the {axis[0]:g} to {axis[-1]:g} "
+                              f"of the table of {self._where()}")
+        index = min(int(np.searchsorted(axis, value, side="right")) - 1, len(axis) - 2)
+        if name == "l":
+            logarithm = math.log(value)
+            return index, float((logarithm - self._log_l[index]) / (self._log_l[index + 1] - self._log_l[index]))
+        return index, float((value - axis[index]) / (axis[index + 1] - axis[index]))
+
+    def _point(self, l, vgs, vds, vsb):
+        brackets = [self._bracket(name, value) for name, value in zip(("l", "vgs", "vds", "vsb"), (l, vgs, vds, vsb))]
+        return tuple(zip(*brackets))
+
+    def _plane(self, array, indices, fractions, drain, logarithm=False):
+        """Interpolation in L, VGS and VSB at one VDS grid index."""
+        block = array[indices[0]:indices[0] + 2, indices[1]:indices[1] + 2, drain, indices[3]:indices[3] + 2]
+        weights = _weights((fractions[0], fractions[1], fractions[3]))
+        if logarithm:
+            return math.exp(float(np.sum(weights * np.log(block))))
+        return float(np.sum(weights * block))
+
+    def _along_drain(self, array, indices, fractions, logarithm=False):
+        drain, along = indices[2], fractions[2]
+        low = self._plane(array, indices, fractions, drain, logarithm)
+        high = self._plane(array, indices, fractions, drain + 1, logarithm)
+        if logarithm:
+            return math.exp((1 - along) * math.log(low) + along * math.log(high))
+        return (1 - along) * low + along * high
+
+    def _current(self, indices, fractions):
+        if indices[2] > 0:
+            return self._along_drain(self.values["id"], indices, fractions, logarithm=True)
+        zero = self._plane(self.values["id"], indices, fractions, 0)
+        first = self._plane(self.values["id"], indices, fractions, 1, logarithm=True)
+        return (1 - fractions[2]) * zero + fractions[2] * first
+
+    def _small_signal(self, name, indices, fractions):
+        """gm, gds or gmb, from its ratio to id; the ratios start at the first VDS step."""
+        if indices[2] > 0:
+            shifted = indices[:2] + (indices[2] - 1,) + indices[3:]
+            return self._current(indices, fractions) * self._along_drain(self._ratios[name], shifted, fractions)
+        zero = self._plane(self.values[name], indices, fractions, 0, logarithm=name == "gds")
+        first = (self._plane(self.values["id"], indices, fractions, 1, logarithm=True)
+                 * self._plane(self._ratios[name], indices, fractions, 0))
+        return (1 - fractions[2]) * zero + fractions[2] * first
+
+    def at(self, l, vgs, vds, vsb):
+        """Every quantity at a point, per um of W but vth."""
+        indices, fractions = self._point(l, vgs, vds, vsb)
+        values = {"id": self._current(indices, fractions)}
+        for name in ("gm", "gds", "gmb"):
+            values[name] = self._small_signal(name, indices, fractions)
+        values["cgg"] = self._along_drain(self.values["cgg"], indices, fractions, logarithm=True)
+        values["vth"] = self._along_drain(self.values["vth"], indices, fractions)
+        return {name: float(values[name]) for name in QUANTITIES}
+
+    def current_per_width(self, l, vgs, vds, vsb):
+        """id alone, per um of W."""
+        return self._id(l, vgs, vds, vsb)
+
+    def channel_conductance(self, l, vgs, vsb):
+        """gds at VDS = 0, per um of W, for a device used as a resistor."""
+        indices, fractions = self._point(l, vgs, 0.0, vsb)
+        return self._plane(self.values["gds"], indices, fractions, 0, logarithm=True)
+
+    # Searches
+
+    def _gm_id(self, l, vgs, vds, vsb):
+        point = self._point(l, vgs, vds, vsb)
+        return self._small_signal("gm", *point) / self._current(*point)
+
+    def _id(self, l, vgs, vds, vsb):
+        return self._current(*self._point(l, vgs, vds, vsb))
+
+    def _where(self):
+        return f"{self.device} at {self.corner}" if self.corner else self.device
+
+    def vgs_for_gm_id(self, gm_id, l, vds, vsb):
+        """The |VGS| above the gm/ID peak of weak inversion where gm/ID equals the target, in 1/V."""
+        _check_drain(vds)
+        gates = self.axes["vgs"]
+        curve = np.array([self._gm_id(l, vgs, vds, vsb) for vgs in gates])
+
+        # falling part, from the peak to the end of strong inversion
+        peak = int(np.argmax(curve))
+        falling = curve[peak:]
+        bias = f"L = {l:g}, VDS = {vds:g}, VSB = {vsb:g}"
+        if not np.all(np.diff(falling) < 0):
+            raise TablesError(f"gm/ID of {self._where()} does not fall steadily above its peak at "
+                              f"VGS = {gates[peak]:g} V ({bias})")
+        if not falling[-1] <= gm_id <= falling[0]:
+            raise TablesError(f"gm/ID = {gm_id:g} /V lies outside the {falling[-1]:.4g} to {falling[0]:.4g} /V "
+                              f"of {self._where()} from its weak-inversion peak to VGS = {gates[-1]:g} V ({bias})")
+
+        # crossing between two grid points
+        if gm_id == falling[0]:
+            return float(gates[peak])
+        index = peak + 1 + int(np.flatnonzero(falling[1:] <= gm_id)[0])
+        if curve[index] == gm_id:
+            return float(gates[index])
+        return optimize.brentq(lambda vgs: self._gm_id(l, vgs, vds, vsb) - gm_id, gates[index - 1], gates[index],
+                               xtol=1e-12)
+
+    def width(self, gm_id, l, current, vds, vsb):
+        """W in um for a gm/ID, L and drain current."""
+        if not current > 0:
+            raise TablesError(f"the drain current must be positive, not {current!r}")
+        vgs = self.vgs_for_gm_id(gm_id, l, vds, vsb)
+        return current / self._id(l, vgs, vds, vsb)
+
+    def _target(self, current, w, vds):
+        if not (current > 0 and w > 0):
+            raise TablesError(f"the current and the width must be positive, not {current!r} and {w!r}")
+        _check_drain(vds)
+        return current / w
+
+    def vgs_for_current(self, current, w, l, vds, vsb):
+        """The |VGS| at which a device of width W and length L carries the current."""
+        target = self._target(current, w, vds)
+        gates = self.axes["vgs"]
+        curve = np.array([self._id(l, vgs, vds, vsb) for vgs in gates])
+        bias = f"L = {l:g}, VDS = {vds:g}, VSB = {vsb:g}"
+        if not np.all(np.diff(curve) > 0):
+            raise TablesError(f"id of {self._where()} does not rise steadily with VGS ({bias})")
+        if not curve[0] <= target <= curve[-1]:
+            raise TablesError(f"{current:g} A in W = {w:g} um lies outside the {curve[0] * w:.3g} to "
+                              f"{curve[-1] * w:.3g} A that VGS = {gates[0]:g} to {gates[-1]:g} V give ({bias})")
+        # crossing between two grid points
+        index = int(np.searchsorted(curve, target))
+        if curve[index] == target:
+            return float(gates[index])
+        return optimize.brentq(lambda vgs: math.log(self._id(l, vgs, vds, vsb) / target),
+                               gates[index - 1], gates[index], xtol=1e-12)
+
+    def length_for_current(self, current, w, vgs, vds, vsb):
+        """The L, between grid lengths, at which a device of width W at this bias carries the current."""
+        target = self._target(current, w, vds)
+        grid = self.axes["l"]
+        curve = np.array([self._id(length, vgs, vds, vsb) for length in grid])
+        bias = f"VGS = {vgs:g}, VDS = {vds:g}, VSB = {vsb:g}"
+        if not np.all(np.diff(curve) < 0):
+            raise TablesError(f"id of {self._where()} does not fall steadily with L ({bias})")
+        if not curve[-1] <= target <= curve[0]:
+            raise TablesError(f"{current:g} A in W = {w:g} um lies outside the {curve[-1] * w:.3g} to "
+                              f"{curve[0] * w:.3g} A that L = {grid[0]:g} to {grid[-1]:g} um give ({bias})")
+        # crossing between two grid lengths
+        index = int(np.flatnonzero(curve <= target)[0])
+        if curve[index] == target:
+            return float(grid[index])
+        logarithm = optimize.brentq(lambda value: math.log(self._id(math.exp(value), vgs, vds, vsb) / target),
+                                    self._log_l[index - 1], self._log_l[index], xtol=1e-14)
+        return min(max(math.exp(logarithm), grid[index - 1]), grid[index])
+
+
+def _solve(function, ends, device):
+    """The root between the answers of the two tables around a width."""
+    try:
+        return optimize.brentq(function, *ends, xtol=1e-12)
+    except ValueError:
+        raise TablesError(f"the blend of two {device} tables does not lie between them") from None
+
+
+class Device:
+    """The tables of one device at one corner over every width, blended in log W between the
+    two widths around a device's own."""
+
+    def __init__(self, tables):
+        self.tables = sorted(tables, key=lambda table: table.w_ref)
+        if not self.tables:
+            raise TablesError("no tables to blend")
+        self.widths = np.array([table.w_ref for table in self.tables])
+        if len(set(self.widths)) != len(self.widths):
+            raise TablesError("two tables of the same width")
+        self.device, self.corner, self.temp = self.tables[0].device, self.tables[0].corner, self.tables[0].temp
+
+    @classmethod
+    def load(cls, folder, device, corner, widths=WIDTHS):
+        return cls([Table.load(table_path(folder, device, corner, width)) for width in widths])
+
+    def _blend(self, w):
+        """The two tables around w and the weight of the upper one, in log W."""
+        if isinstance(w, bool) or not isinstance(w, (int, float, np.integer, np.floating)) or not w >= self.widths[0]:
+            raise TablesError(f"W = {w!r} um lies below the narrowest table of {self.device}, "
+                              f"{self.widths[0]:g} um")
+        if len(self.tables) == 1 or w >= self.widths[-1]:
+            return self.tables[-1], self.tables[-1], 0.0
+        index = min(int(np.searchsorted(self.widths, w, side="right")) - 1, len(self.widths) - 2)
+        fraction = math.log(w / self.widths[index]) / math.log(self.widths[index + 1] / self.widths[index])
+        return self.tables[index], self.tables[index + 1], fraction
+
+    def at(self, w, l, vgs, vds, vsb):
+        """Every quantity of a device of width w at a point, per um of W but vth."""
+        lower, upper, fraction = self._blend(w)
+        low, high = lower.at(l, vgs, vds, vsb), upper.at(l, vgs, vds, vsb)
+        values = {name: (1 - fraction) * low[name] + fraction * high[name] for name in QUANTITIES}
+        for name in ("id", "cgg"):
+            if low[name] > 0 and high[name] > 0:
+                values[name] = math.exp((1 - fraction) * math.log(low[name]) + fraction * math.log(high[name]))
+
+        # gm, gds and gmb as their ratio to id, as in a table, so that gm/ID blends straight
+        if low["id"] > 0 and high["id"] > 0:
+            for name in ("gm", "gds", "gmb"):
+                ratio = (1 - fraction) * low[name] / low["id"] + fraction * high[name] / high["id"]
+                values[name] = ratio * values["id"]
+        return values
+
+    def current(self, w, l, vgs, vds, vsb):
+        """Drain current of a device of width w, in A."""
+        lower, upper, fraction = self._blend(w)
+        low, high = lower.current_per_width(l, vgs, vds, vsb), upper.current_per_width(l, vgs, vds, vsb)
+        if low > 0 and high > 0:
+            return math.exp((1 - fraction) * math.log(low) + fraction * math.log(high)) * w
+        return ((1 - fraction) * low + fraction * high) * w
+
+    def channel_conductance(self, w, l, vgs, vsb):
+        """Conductance at VDS = 0 of a device of width w, in S."""
+        lower, upper, fraction = self._blend(w)
+        low, high = lower.channel_conductance(l, vgs, vsb), upper.channel_conductance(l, vgs, vsb)
+        return math.exp((1 - fraction) * math.log(low) + fraction * math.log(high)) * w
+
+    def vgs_for_current(self, current, w, l, vds, vsb):
+        lower, upper, fraction = self._blend(w)
+        if fraction == 0.0:
+            return lower.vgs_for_current(current, w, l, vds, vsb)
+        # the VGS of the two tables bracket the blend's
+        ends = sorted((lower.vgs_for_current(current, w, l, vds, vsb), upper.vgs_for_current(current, w, l, vds, vsb)))
+        if ends[0] == ends[1]:
+            return ends[0]
+        return _solve(lambda vgs: math.log(self.current(w, l, vgs, vds, vsb) / current), ends, self.device)
+
+    def length_for_current(self, current, w, vgs, vds, vsb):
+        lower, upper, fraction = self._blend(w)
+        if fraction == 0.0:
+            return lower.length_for_current(current, w, vgs, vds, vsb)
+        ends = sorted((lower.length_for_current(current, w, vgs, vds, vsb),
+                       upper.length_for_current(current, w, vgs, vds, vsb)))
+        if ends[0] == ends[1]:
+            return ends[0]
+        logarithm = _solve(lambda value: math.log(self.current(w, math.exp(value), vgs, vds, vsb) / current),
+                           (math.log(ends[0]), math.log(ends[1])), self.device)
+        return math.exp(logarithm)
+
+    def width(self, gm_id, l, current, vds, vsb):
+        """W in um for a gm/ID, L and drain current; the width's own table is found in a few passes."""
+        width = self.tables[0].width(gm_id, l, current, vds, vsb) if len(self.tables) == 1 else \
+            self._table_near(W_REF).width(gm_id, l, current, vds, vsb)
+        for _ in range(WIDTH_PASSES):
+            vgs = self.vgs_for_gm_id(gm_id, width, l, vds, vsb)
+            width = current / self.at(width, l, vgs, vds, vsb)["id"]
+        return width
+
+    def vgs_for_gm_id(self, gm_id, w, l, vds, vsb):
+        lower, upper, fraction = self._blend(w)
+        if fraction == 0.0:
+            return lower.vgs_for_gm_id(gm_id, l, vds, vsb)
+        ends = sorted((lower.vgs_for_gm_id(gm_id, l, vds, vsb), upper.vgs_for_gm_id(gm_id, l, vds, vsb)))
+        if ends[0] == ends[1]:
+            return ends[0]
+
+        def error(vgs):
+            point = self.at(w, l, vgs, vds, vsb)
+            return point["gm"] / point["id"] - gm_id
+        return _solve(error, ends, self.device)
+
+    def _table_near(self, width):
+        return self.tables[int(np.argmin(np.abs(np.log(self.widths / width))))]
