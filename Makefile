@@ -23,8 +23,17 @@ $(INSTALLED): pyproject.toml
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r $(VENV)/requirements.txt
 	touch $@
 
-# schematic, symbol, netlist and layout of every cell
-views: $(INSTALLED)
+# gm/ID tables of the kit's devices at every corner of the specification
+TABLES = build/tables/built
+LIMITS = signoff/flf7.limits.toml
+
+$(TABLES): $(INSTALLED) fosic/tables.py $(LIMITS)
+	$(PYTHON) -m fosic tables --limits $(LIMITS)
+	touch $@
+
+# sizes from the tables, then schematic, symbol, netlist and layout of every cell
+views: $(TABLES)
+	$(PYTHON) -m fosic size $(DESIGN) --limits $(LIMITS)
 	$(PYTHON) -m fosic write $(DESIGN)
 
 test: $(INSTALLED)

@@ -8,7 +8,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import benches, design, magic, ota, synth, xschem
+from . import benches, design, magic, ota, sizing, synth, tables, xschem
 from .tools import ToolError
 
 
@@ -58,12 +58,18 @@ def _build_views(loaded, kit, folder, label):
         raise ToolError(f"magic wrote no GDS for {xschem.CELL}; see {work / 'magic.out'}")
 
 
-def write(design_path, build):
-    """Schematic, symbol, netlist, layout script and GDS of the OTA, under build."""
+def write(design_path, build, sizing_path=None):
+    """Schematic, symbol, netlist, layout script and GDS of the OTA, under build, with the sizes
+    that fosic size wrote (build/NAME/sizing.json unless sizing_path names another)."""
     source = Path(design_path)
-    loaded = design.load(source)
-    kit = kit_root(loaded["kit"])
+    choices = design.load(source)
     build = Path(build).resolve()
+    sizing_path = Path(sizing_path) if sizing_path else build / choices["name"] / sizing.FILE
+    try:
+        loaded = design.sized(choices, sizing.read_devices(sizing_path))
+    except design.DesignError as error:
+        raise sizing.SizingError(f"{sizing_path}: {error}") from None
+    kit = kit_root(loaded["kit"])
     views = _views(loaded["name"])
 
     # Every view is made in a staging folder beside its target and moved into place only
@@ -118,10 +124,46 @@ def main(argv=None):
     writer = commands.add_parser("write", help="build the views of a design")
     writer.add_argument("design", help="design file, such as designs/flf7.toml")
     writer.add_argument("--build", default="build", help="build folder (default: build)")
+    writer.add_argument("--sizing", help="sizes to draw (default: BUILD/NAME/sizing.json from fosic size)")
+    tabulator = commands.add_parser("tables", help="gm/ID tables of the kit's 3.3 V devices at every corner")
+    tabulator.add_argument("--limits", default="signoff/flf7.limits.toml", help="the specification's corners")
+    tabulator.add_argument("--build", default="build", help="build folder (default: build)")
+    tabulator.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (default: 2)")
+    sizer = commands.add_parser("size", help="size the unit OTA of a design from the gm/ID tables")
+    sizer.add_argument("design", help="design file, such as designs/flf7.toml")
+    sizer.add_argument("--limits", default="signoff/flf7.limits.toml", help="the specification's corners")
+    sizer.add_argument("--config", default=None, help="signoff configuration with the OTA's rows "
+                       "(default: signoff/NAME.toml)")
+    sizer.add_argument("--build", default="build", help="build folder (default: build)")
     synthesiser = commands.add_parser("synth", help="time constants and weights of a design's prototype")
     synthesiser.add_argument("design", help="design file, such as designs/flf7.toml")
     synthesiser.add_argument("--json", action="store_true", help="print one JSON object")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "tables":
+        try:
+            corners = tables.read_corners(arguments.limits)
+            for path in tables.build_tables(Path(arguments.build) / "tables", corners, jobs=arguments.jobs):
+                print(f"table: {os.path.relpath(path)}")
+        except (tables.TablesError, ToolError) as error:
+            print(f"fosic: {error}", file=sys.stderr)
+            return 1
+        return 0
+
+    if arguments.command == "size":
+        try:
+            loaded = design.load(arguments.design)
+            config = arguments.config or f"signoff/{loaded['name']}.toml"
+            corners = sizing.read_corners(arguments.limits, Path(arguments.build) / "tables")
+            record = sizing.size(loaded, corners, sizing.read_targets(config))
+            path = Path(arguments.build) / loaded["name"] / sizing.FILE
+            sizing.write(record, path, Path(arguments.design).as_posix())
+        except (design.DesignError, sizing.SizingError, tables.TablesError) as error:
+            print(f"fosic: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(sizing.report_lines(record)))
+        print(f"sizing: {os.path.relpath(path)}")
+        return 0
 
     if arguments.command == "synth":
         try:
@@ -137,8 +179,8 @@ def main(argv=None):
         return 0
 
     try:
-        views = write(arguments.design, arguments.build)
-    except (design.DesignError, ToolError) as error:
+        views = write(arguments.design, arguments.build, arguments.sizing)
+    except (design.DesignError, sizing.SizingError, ToolError) as error:
         print(f"fosic: {error}", file=sys.stderr)
         return 1
     for kind, path in views.items():

@@ -30,8 +30,26 @@ OTA_ROLES = {
     "p_degeneration": "sg13_hv_pmos",
 }
 
+# What the design file chooses for each role; fosic size turns the choices into W and L.
+# Saturated devices get a gm/ID and a length, the triode degeneration devices (gate at the
+# rail) a drop and a width, the MR a width and the range of lengths to search, and the
+# followers and switches their size itself.
+ROLE_KINDS = {
+    "input": "saturated", "tail": "saturated", "follower_sink": "saturated",
+    "n_cascode": "saturated", "n_mirror": "saturated", "p_cascode": "saturated",
+    "p_mirror": "copy", "p_degeneration": "copy",
+    "tail_degeneration": "resistor", "n_degeneration": "resistor",
+    "mr": "mr",
+    "follower": "fixed", "switch_n": "fixed", "switch_p": "fixed",
+}
+CHOICES = {"saturated": ("gm_id", "l"), "resistor": ("drop_v", "w"), "mr": ("w", "lengths"), "fixed": ("w", "l")}
+
+# The PMOS output sources share vbp with the tails, so they take the tails' sizes
+COPIED_FROM = {"p_mirror": "tail", "p_degeneration": "tail_degeneration"}
+
 # Keys of [ota] beside the device roles
-OTA_SETTINGS = ("branch_ua", "segments", "nominal_code", "nominal_follower_na", "follower_range_na")
+OTA_SETTINGS = ("branch_ua", "segments", "nominal_code", "nominal_follower_na", "follower_range_na",
+                "full_scale_modulation")
 
 # Bias voltages that the bias cell will provide, in V: vcn above vss, vcp below vdd
 BIAS_KEYS = ("vcm", "vcn", "vcp_below_vdd")
@@ -106,20 +124,61 @@ def _check_ota(ota):
     if unknown:
         raise DesignError(f"[ota]: unknown keys {sorted(unknown)}")
 
+    modulation = _number(ota, "full_scale_modulation", "[ota]")
+    if not 0 < modulation < 1:
+        raise DesignError(f"[ota]: 'full_scale_modulation' must lie between 0 and 1, not {modulation:g}")
+
     for role, model in OTA_ROLES.items():
         where = f"[ota.{role}]"
         table = ota.get(role)
+        if role in COPIED_FROM:
+            if table is not None:
+                raise DesignError(f"{where}: the role takes its size from [ota.{COPIED_FROM[role]}] and has no table")
+            continue
         if not isinstance(table, dict):
             raise DesignError(f"{where} is missing")
-        width = _number(table, "w", where)
-        length = _number(table, "l", where)
+        keys = CHOICES[ROLE_KINDS[role]]
+        unknown = set(table) - set(keys)
+        if unknown:
+            raise DesignError(f"{where}: unknown keys {sorted(unknown)}; a {ROLE_KINDS[role]} device takes "
+                              f"{' and '.join(keys)}")
+        if "w" in keys and _number(table, "w", where) < MIN_WIDTH:
+            raise DesignError(f"{where}: w = {table['w']} um is below the {MIN_WIDTH} um that Fosic draws")
+        if "l" in keys and _number(table, "l", where) < MIN_LENGTH[model]:
+            raise DesignError(f"{where}: l = {table['l']} um is below the {MIN_LENGTH[model]} um of {model}")
+        if "gm_id" in keys and _number(table, "gm_id", where) <= 0:
+            raise DesignError(f"{where}: 'gm_id' must be positive")
+        if "drop_v" in keys and not 0 < _number(table, "drop_v", where) < MIN_SUPPLY:
+            raise DesignError(f"{where}: 'drop_v' must lie between 0 and the {MIN_SUPPLY} V supply")
+        if "lengths" in keys:
+            low, _ = _range(table, "lengths", where)
+            if low < MIN_LENGTH[model]:
+                raise DesignError(f"{where}: 'lengths' starts at {low} um, below the {MIN_LENGTH[model]} um of {model}")
+
+
+def sized(design, sizes):
+    """The design with W and L of every role from a sizing, for the writers."""
+    result = dict(design)
+    ota = dict(design["ota"])
+    for role, model in OTA_ROLES.items():
+        where = f"the sizing of {role}"
+        size = sizes.get(role)
+        if size is None:
+            raise DesignError(f"{where} is missing")
+        if not isinstance(size, dict):
+            raise DesignError(f"{where} must be a table of w and l, not {size!r}")
+        width = _number(size, "w", where)
+        length = _number(size, "l", where)
         if width < MIN_WIDTH:
             raise DesignError(f"{where}: w = {width} um is below the {MIN_WIDTH} um that Fosic draws")
         if length < MIN_LENGTH[model]:
             raise DesignError(f"{where}: l = {length} um is below the {MIN_LENGTH[model]} um of {model}")
-        unknown = set(table) - {"w", "l"}
-        if unknown:
-            raise DesignError(f"{where}: unknown keys {sorted(unknown)}")
+        ota[role] = {"w": width, "l": length}
+    for role, source in COPIED_FROM.items():
+        if ota[role] != ota[source]:
+            raise DesignError(f"the sizing of {role} must equal that of {source}, whose gate bias it shares")
+    result["ota"] = ota
+    return result
 
 
 def _check_bias(bias):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from fosic import design, magic, ota
+from fosic import magic, ota
 from fosic.tools import ToolError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -47,9 +47,8 @@ def test_device_without_fixed_box():
 
 
 @pytest.fixture(scope="module")
-def drawn():
-    loaded = design.load(ROOT / "designs" / "flf7.toml")
-    device_list = ota.devices(loaded)
+def drawn(sized_flf7):
+    device_list = ota.devices(sized_flf7)
     variant = magic.variant_from_mag(FIXTURE)
     # every device drawn with the fixture's geometry: enough for placement and labels
     variants = {magic.variant_key(device): variant for device in device_list}

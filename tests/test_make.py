@@ -31,6 +31,16 @@ def test_commands_make_the_venv_first(tmp_path, target):
     assert all(lines[number].startswith(f"{venv}/bin/python ") for number in runs)
 
 
+def test_views_are_sized_from_the_tables_before_the_write(tmp_path):
+    lines = dry_run("views", tmp_path / "venv")
+    steps = [line.split(" -m fosic ", 1)[1].split() for line in lines if " -m fosic " in line]
+    assert [step[0] for step in steps] == ["tables", "size", "write"]
+    # size and write of the same design, in the same build folder, so the write finds the sizing
+    _, size, write = steps
+    assert size[1] == write[1] == "designs/flf7.toml"
+    assert not {"--build", "--sizing"} & set(size + write)
+
+
 def test_venv_gets_what_pyproject_lists(tmp_path):
     venv = tmp_path / "venv"
     listing = next(line for line in dry_run("venv", venv) if "requirements.txt" in line and "tomllib" in line)

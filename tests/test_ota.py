@@ -1,18 +1,15 @@
 """The OTA's connections against the plan's description of the cell, net by net."""
 
-from pathlib import Path
-
 import pytest
 
 from fosic import design, ota
 
-ROOT = Path(__file__).resolve().parents[1]
 RAILS = {"vdd", "vss"}
 
 
 @pytest.fixture(scope="module")
-def device_list():
-    return ota.devices(design.load(ROOT / "designs" / "flf7.toml"))
+def device_list(sized_flf7):
+    return ota.devices(sized_flf7)
 
 
 def by_role(device_list, role):

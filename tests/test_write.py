@@ -1,5 +1,6 @@
 """fosic write moves its views into place only when every tool has succeeded."""
 
+import json
 import os
 import re
 import shutil
@@ -7,11 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from fosic import cli, magic
+from fosic import cli, magic, sizing, xschem
 from fosic.tools import ToolError
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "flf7.toml"
+SIZING = ROOT / "tests" / "cases" / "flf7_sizing.json"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 # the first lines of every Magic run, as this kit's Magic prints them
@@ -39,7 +41,10 @@ def snapshot(build):
 
 @pytest.fixture(scope="module")
 def earlier(tmp_path_factory):
+    # the sizing where fosic size writes it, which the write takes by default
     build = tmp_path_factory.mktemp("earlier") / "build"
+    (build / "flf7").mkdir(parents=True)
+    shutil.copyfile(SIZING, build / "flf7" / sizing.FILE)
     cli.write(DESIGN, build)
     return build
 
@@ -60,6 +65,65 @@ def test_write_makes_every_view(earlier):
     # nothing of the staging folder is left, and the netlist names the schematic where it now lies
     assert sorted(path.name for path in build.iterdir()) == ["flf7", "gds", "spice"]
     assert f"sch_path: {build / 'flf7/xschem/ota.sch'}" in (build / "spice/ota.spice").read_text()
+    # the sizing stays beside the views, as it was
+    assert (build / "flf7" / sizing.FILE).read_bytes() == SIZING.read_bytes()
+
+
+def test_write_draws_the_sizing_it_is_given(tmp_path):
+    devices = json.loads(SIZING.read_text())["devices"]
+    devices["follower_sink"]["w"] = 1.5
+    given = tmp_path / "given.json"
+    given.write_text(json.dumps({"devices": devices}))
+    build = tmp_path / "build"
+    views = cli.write(DESIGN, build, given)
+    assert not (build / "flf7" / sizing.FILE).exists()
+    _, instances = xschem.read_subckt(views["netlist"], "ota")
+    sinks = [item for item in instances if item.name.removeprefix("X").startswith("MFS")]
+    assert len(instances) == 100 and len(sinks) == 2
+    assert all((item.params["w"], item.params["l"]) == (1.5, 4.0) for item in sinks)
+
+
+def test_write_without_a_sizing_writes_nothing(tmp_path, capsys):
+    build = tmp_path / "build"
+    assert cli.main(["write", str(DESIGN), "--build", str(build)]) == 1
+    error = capsys.readouterr().err
+    assert error == f"fosic: {build / 'flf7' / sizing.FILE}: no sizing; run fosic size first\n"
+    assert not build.exists()
+
+
+def test_write_without_a_sizing_leaves_earlier_views(build, capsys):
+    (build / "flf7" / sizing.FILE).unlink()
+    before = snapshot(build)
+    assert len(before) > 5
+    assert cli.main(["write", str(DESIGN), "--build", str(build)]) == 1
+    assert capsys.readouterr().err == f"fosic: {build / 'flf7' / sizing.FILE}: no sizing; run fosic size first\n"
+    assert snapshot(build) == before
+    assert sorted(path.name for path in build.iterdir()) == ["flf7", "gds", "spice"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled", "cannot read the sizing"),
+    ("no devices", "the sizing holds no 'devices' table"),
+    ("incomplete", "the sizing of p_mirror is missing"),
+    ("narrow", "the sizing of input: w = 0.3 um is below the 0.5 um"),
+])
+def test_bad_sizing_is_one_error_line(tmp_path, capsys, case, message):
+    devices = json.loads(SIZING.read_text())["devices"]
+    record = {"devices": devices}
+    if case == "no devices":
+        record = {"sizes": devices}
+    elif case == "incomplete":
+        del devices["p_mirror"]
+    elif case == "narrow":
+        devices["input"]["w"] = 0.3
+    path = tmp_path / "sizing.json"
+    path.write_text(SIZING.read_text()[:200] if case == "garbled" else json.dumps(record))
+    build = tmp_path / "build"
+    assert cli.main(["write", str(DESIGN), "--build", str(build), "--sizing", str(path)]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith(f"fosic: {path}: ")
+    assert message in error
+    assert not build.exists()
 
 
 @pytest.mark.parametrize("tool, output", [
@@ -70,7 +134,7 @@ def test_failing_tool_leaves_earlier_views(build, tmp_path, monkeypatch, capsys,
     before = snapshot(build)
     folder = stand_in(tmp_path / "bin", tool, output, status=1)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    assert cli.main(["write", str(DESIGN), "--build", str(build)]) == 1
+    assert cli.main(["write", str(DESIGN), "--build", str(build), "--sizing", str(SIZING)]) == 1
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and f"{tool} failed" in error
     assert snapshot(build) == before
@@ -82,7 +146,7 @@ def test_magic_error_line_leaves_earlier_views(build, tmp_path, monkeypatch, cap
     before = snapshot(build)
     folder = stand_in(tmp_path / "bin", "magic", START + 'Error parsing "probe.tcl": invalid command name "x"\n')
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    assert cli.main(["write", str(DESIGN), "--build", str(build)]) == 1
+    assert cli.main(["write", str(DESIGN), "--build", str(build), "--sizing", str(SIZING)]) == 1
     assert "magic reported 'Error parsing" in capsys.readouterr().err
     assert snapshot(build) == before
 

@@ -10,19 +10,14 @@ CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture(scope="module")
-def flf7():
-    return design.load(ROOT / "designs" / "flf7.toml")
-
-
-@pytest.fixture(scope="module")
-def netlist(flf7, tmp_path_factory):
+def netlist(sized_flf7, tmp_path_factory):
     folder = tmp_path_factory.mktemp("xschem")
-    schematic = xschem.write_ota(flf7, folder, source="designs/flf7.toml")
+    schematic = xschem.write_ota(sized_flf7, folder, source="designs/flf7.toml")
     path = xschem.netlist(schematic, folder / "build" / "spice" / "ota.spice")
     return xschem.read_subckt(path, "ota")
 
 
-def test_devices_match_design(flf7, netlist):
+def test_devices_match_design(sized_flf7, netlist):
     _, instances = netlist
     assert len(instances) == 100
     # the kit symbols put spiceprefix X in front of every device name
@@ -30,24 +25,42 @@ def test_devices_match_design(flf7, netlist):
              for item in instances}
     expected = {device.name: ((device.drain, device.gate, device.source, device.bulk),
                               device.model, device.w, device.l)
-                for device in ota.devices(flf7)}
+                for device in ota.devices(sized_flf7)}
     assert found == expected
 
 
-def test_sizes_are_the_design_files(flf7, netlist):
+def test_sizes_are_the_sizings(sized_flf7, netlist):
     _, instances = netlist
-    roles = {device.name: device.role for device in ota.devices(flf7)}
+    roles = {device.name: device.role for device in ota.devices(sized_flf7)}
     assert len(instances) == len(roles) == 100
     counts = {}
     for item in instances:
         role = roles[item.name.removeprefix("X")]
-        assert (item.params["w"], item.params["l"]) == (flf7["ota"][role]["w"], flf7["ota"][role]["l"]), item.name
+        size = sized_flf7["ota"][role]
+        assert (item.params["w"], item.params["l"]) == (size["w"], size["l"]), item.name
         assert (item.params["ng"], item.params["m"]) == (1, 1), item.name
         counts[role] = counts.get(role, 0) + 1
-    # every role of the design file is drawn, two halves to a segment and four segments to a pair
-    assert set(counts) == set(flf7["ota"]) - set(design.OTA_SETTINGS)
-    assert counts["mr"] == 2 * 2 * flf7["ota"]["segments"]
+    # every role is drawn, two halves to a segment and four segments to a pair
+    assert set(counts) == set(sized_flf7["ota"]) - set(design.OTA_SETTINGS) == set(design.OTA_ROLES)
+    assert counts["mr"] == 2 * 2 * sized_flf7["ota"]["segments"]
     assert counts["input"] == 4
+
+
+def test_netlist_follows_the_sizing(sized_flf7, tmp_path):
+    devices = {role: dict(sized_flf7["ota"][role]) for role in design.OTA_ROLES}
+    devices["input"]["w"] = 12.5
+    schematic = xschem.write_ota(design.sized(sized_flf7, devices), tmp_path)
+    _, instances = xschem.read_subckt(xschem.netlist(schematic, tmp_path / "ota.spice"), "ota")
+    roles = {device.name: device.role for device in ota.devices(sized_flf7)}
+    assert len(instances) == len(roles) == 100
+    inputs = [item for item in instances if roles[item.name.removeprefix("X")] == "input"]
+    assert len(inputs) == 4
+    assert all((item.params["w"], item.params["l"]) == (12.5, 1.0) for item in inputs)
+    # the other roles keep their sizes
+    for item in instances:
+        role = roles[item.name.removeprefix("X")]
+        if role != "input":
+            assert (item.params["w"], item.params["l"]) == (devices[role]["w"], devices[role]["l"]), item.name
 
 
 def test_ports_in_order(netlist):
@@ -55,11 +68,11 @@ def test_ports_in_order(netlist):
     assert ports == [name for name, _ in ota.PORTS]
 
 
-def test_writes_are_repeatable(flf7, tmp_path):
+def test_writes_are_repeatable(sized_flf7, tmp_path):
     first = tmp_path / "first"
     second = tmp_path / "second"
-    xschem.write_ota(flf7, first, source="designs/flf7.toml")
-    xschem.write_ota(flf7, second, source="designs/flf7.toml")
+    xschem.write_ota(sized_flf7, first, source="designs/flf7.toml")
+    xschem.write_ota(sized_flf7, second, source="designs/flf7.toml")
     for name in ("ota.sch", "ota.sym"):
         text = (first / name).read_bytes()
         assert text == (second / name).read_bytes()
@@ -82,22 +95,22 @@ def test_reader_faults(path, name, message):
         xschem.read_subckt(path, name)
 
 
-def test_netlist_needs_xschem(flf7, tmp_path, monkeypatch):
-    schematic = xschem.write_ota(flf7, tmp_path)
+def test_netlist_needs_xschem(sized_flf7, tmp_path, monkeypatch):
+    schematic = xschem.write_ota(sized_flf7, tmp_path)
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ToolError, match="xschem is not on PATH"):
         xschem.netlist(schematic, tmp_path / "ota.spice")
 
 
-def test_netlist_with_a_missing_symbol(flf7, tmp_path):
-    schematic = xschem.write_ota(flf7, tmp_path)
+def test_netlist_with_a_missing_symbol(sized_flf7, tmp_path):
+    schematic = xschem.write_ota(sized_flf7, tmp_path)
     text = schematic.read_text().replace("sg13g2_pr/sg13_hv_nmos.sym", "sg13g2_pr/nokit_nmos.sym")
     schematic.write_text(text)
     with pytest.raises(ToolError, match="Symbol not found: sg13g2_pr/nokit_nmos.sym"):
         xschem.netlist(schematic, tmp_path / "ota.spice")
 
 
-def test_netlist_needs_the_kit(flf7, tmp_path):
-    schematic = xschem.write_ota(flf7, tmp_path)
+def test_netlist_needs_the_kit(sized_flf7, tmp_path):
+    schematic = xschem.write_ota(sized_flf7, tmp_path)
     with pytest.raises(ToolError, match="xschemrc is missing"):
         xschem.netlist(schematic, tmp_path / "ota.spice", kit_root=tmp_path / "nokit")

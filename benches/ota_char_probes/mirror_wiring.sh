@@ -23,6 +23,14 @@ mkdir -p "$probe"
 cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$probe/"
 cd "$probe"
 
+# the two ends of the follower range, as the deck sets them
+low=$(awk '/alter @itune\[dc\] =/ { print $4; exit }' "$source_folder/run.sp")
+high=$(awk '/alter @itune\[dc\] =/ { count++; if (count == 2) { print $4; exit } }' "$source_folder/run.sp")
+if [ -z "$low" ] || [ -z "$high" ]; then
+    echo "mirror_wiring.sh: run.sp sets no follower range" >&2
+    exit 1
+fi
+
 # the extracted names of the input-drain nets: of each input device's two channel ends, the one
 # that is not its well (extraction may name either end first)
 drains=$(awk '$1 ~ /^X/ && ($3 == "inp" || $3 == "inn") && / sg13_hv_pmos / { print ($2 == $5) ? $4 : $2 }' "$source_folder/cells.spice" | sort -u)
@@ -39,19 +47,19 @@ awk -v nets="$drains" 'BEGIN { split(nets, list); for (i in list) drain[list[i]]
 
 for variant in all none no_drain_wiring; do
     sed -n '/^\.control/q;p' "$source_folder/run.sp" | sed "s/^\.include cells\.spice/.include $variant.spice/" > $variant.sp
-    cat >> $variant.sp <<'DECK'
+    cat >> $variant.sp <<DECK
 .control
 set num_threads=1
-* top setting: highest code, 100 nA followers
-alter @itune[dc] = 100n
+* top setting: highest code, top of the follower range
+alter @itune[dc] = $high
 alter @vcs1[dc] = 3.3
 alter @vcs0[dc] = 3.3
 ac lin 1 1.5meg 1.5meg
 let gm = i(vo1p) - i(vo1n)
 let top_deg = 180 / pi * ph(gm)
 print top_deg
-* low end: lowest code, 1 nA followers
-alter @itune[dc] = 1n
+* low end: lowest code, bottom of the follower range
+alter @itune[dc] = $low
 alter @vcs1[dc] = 0
 alter @vcs0[dc] = 0
 ac lin 1 1.5meg 1.5meg

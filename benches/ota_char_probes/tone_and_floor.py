@@ -1,9 +1,10 @@
 """Probe of the OTA bench's low-end distortion on the schematic at tt: the bench as built, a
 1 kHz tone in place of 10 kHz, and follower floors of 3 nA and 10 nA in place of 1 nA.
 
-    .venv/bin/python benches/ota_char_probes/tone_and_floor.py [RUN_FOLDER]
+    .venv/bin/python benches/ota_char_probes/tone_and_floor.py [RUN_FOLDER [SIZING]]
 
-Run from the project's root with PDK_ROOT set; RUN_FOLDER defaults to /tmp/fosic_ota_probe.
+Run from the project's root with PDK_ROOT set; RUN_FOLDER defaults to /tmp/fosic_ota_probe and
+SIZING to build/flf7/sizing.json, which fosic size writes.
 Each variant runs in its own folder, one ngspice thread each, and the figures of the bench's
 script are printed per variant. Not part of CI: the four runs take about a minute each.
 """
@@ -18,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from fosic import benches, design, ota_bench, xschem  # noqa: E402
+from fosic import benches, design, ota_bench, sizing, xschem  # noqa: E402
 from fosic.cli import kit_root  # noqa: E402
 
 HEADER = ".lib cornerMOShv.lib mos_tt\n.temp 27\n.param vdd=3.3\n.include ../ota.spice\n"
@@ -28,7 +29,8 @@ VARIANTS = {"as_built": (10e3, None), "tone_1khz": (1e3, None),
 
 def main():
     run = Path(sys.argv[1] if len(sys.argv) > 1 else "/tmp/fosic_ota_probe")
-    loaded = design.load(ROOT / "designs" / "flf7.toml")
+    sizes = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build" / "flf7" / sizing.FILE
+    loaded = design.sized(design.load(ROOT / "designs" / "flf7.toml"), sizing.read_devices(sizes))
     kit = kit_root(loaded["kit"])
     run.mkdir(parents=True, exist_ok=True)
     xschem.write_ota(loaded, run / "xschem", source="designs/flf7.toml")

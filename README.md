@@ -13,11 +13,12 @@ and the kit's xschemrc, and draws the layout with Magic's IHP device generators.
 
 So far Fosic has its synthesis step (coefficient matching, the normalised model, the
 ideal response and the measurement functions of the benches), and the unit OTA
-(`ota`) is built, from its hand-sized design file to a clean layout, with a
+(`ota`) is built, sized from gm/ID tables of the kit's devices, to a clean layout, with a
 characterisation bench that signoff runs on the extracted cell at every corner (Gm
 range, supply current, THD and excess phase). In `doc/`, the design note *Synthesis
-and the normalised model* describes the first, *Unit OTA* the cell, its hand
-calculation and its characterisation, and *Design review* keeps the findings of the
+and the normalised model* describes the first, *gm/ID tables and the sizing of the
+unit OTA* the sizing, *Unit OTA* the cell, its hand calculation and its
+characterisation, and *Design review* keeps the findings of the
 design review with the tests that cover them. The filter itself, its bias,
 common-mode and boost cells and their benches follow.
 
@@ -32,7 +33,7 @@ Two commands do all the set-up and checking, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | builds every view of the reference design from `designs/flf7.toml` into `build/` |
+| `make` | builds the gm/ID tables, sizes the OTA and builds every view of the reference design from `designs/flf7.toml` into `build/` |
 | `make check` | runs the tests (pytest), the build and `signoff run signoff/flf7.toml` |
 
 Both commands first make the project's own Python environment in `.venv` when it is
@@ -46,10 +47,18 @@ F_k and output weights beta_k that coefficient matching gives for the design fil
 object. The index 0 of beta stands for the input current fed forward, which a
 numerator of the denominator's degree needs.
 
+`make` first runs `fosic tables`, which sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice
+at every corner of the specification (about 6 minutes of CPU, with two runs at a time),
+then `fosic size designs/flf7.toml`, which turns the design file's choices into W and L
+and prints the OTA's Gm range, follower currents and THD estimate at every corner, and
+then `fosic write designs/flf7.toml`, which draws the views from that sizing.
+
 The build writes:
 
 | file | contents |
 |---|---|
+| `build/tables/*.npz` | gm/ID tables, one per device, corner and width |
+| `build/flf7/sizing.json` | the OTA's W and L for every role, and the sizing report of every corner |
 | `build/flf7/xschem/ota.sch`, `ota.sym` | the OTA's schematic and symbol, with the kit's sg13g2_pr symbols |
 | `build/spice/ota.spice` | xschem's netlist of the OTA, `.subckt ota` |
 | `build/flf7/magic/ota.tcl` | the Magic script that draws the OTA |
