@@ -30,7 +30,8 @@ boost-off response, 1.00003 rad/s in the normalised model.
 So far the project contains the synthesis (``fosic synth``), the normalised
 model, the ideal netlist and the measurement functions of the benches (design note
 *Synthesis and the normalised model*), which cover findings 5, 6, 8 and 9 at the
-level of the model. It also contains the unit OTA's schematic and layout writers, the
+level of the model. It also contains the gm/ID tables and the sizing of the unit OTA from them, which cover
+findings 1, 2 and 7 at the cell level, and the unit OTA's schematic and layout writers, the
 OTA's DRC, LVS and extraction in signoff, and the OTA's characterisation bench,
 whose ``ota_`` rows signoff runs on the extracted cell at every corner. Those rows
 cover findings 1, 2 and 7 at the cell level. None of the filter-level tests or rows
@@ -72,12 +73,14 @@ medium when the fault measures at the wrong point or leaves a check unable to fa
        fail.
      - Rows fc_low_khz, fc_high_khz and uncovered_points of the tune bench, and a
        sizing test of both ends. The segments and ``cs<1:0>`` are drawn in the
-       unit OTA. At the cell level, rows ota_gm_min_us (at most 1.08 uS) and
+       unit OTA. ``fosic size`` chooses the MR length for both ends at ss_hot
+       and ff_cold from the gm/ID tables and reports the factor by which each
+       holds, and ``tests/test_sizing.py`` holds both ends and a case just past
+       each limit. At the cell level, rows ota_gm_min_us (at most 1.08 uS) and
        ota_gm_max_us (at least 3.3 uS) of the OTA bench take the lowest and the
        highest Gm over every code and the follower range at every corner on the
-       extracted cell. ota_gm_max_us is met (3.61 uS at ss_hot); ota_gm_min_us
-       is not (1.143 uS at ff_cold, pending ``flf7:spec:ota_gm_min_us``). The
-       filter rows and the sizing test are not built yet (pending
+       extracted cell, and both are met with the sized OTA (0.917 uS at ff_cold,
+       3.66 uS at ss_hot). The filter rows are not built yet (pending
        ``flf7:spec:fc_low_khz``, ``flf7:spec:fc_high_khz``,
        ``flf7:spec:uncovered_points``).
    * - 2
@@ -92,8 +95,13 @@ medium when the fault measures at the wrong point or leaves a check unable to fa
        yet (pending ``flf7:spec:thd_pct``, ``flf7:spec:thd_mc_pct``). At the
        cell level, row ota_thd_pct of the OTA bench drives the output pair to a
        modulation of 0.35 at 10 kHz at both tuning ends at every corner. The top
-       end gives 0.47% to 0.57%; the low end, at the 1 nA follower floor, gives
-       4.5% to 8.1%, so the row is not met (pending ``flf7:spec:ota_thd_pct``).
+       end gives 0.44% to 0.56%; the low end, at the 5 nA follower floor of the
+       sized OTA, gives 0.91% to 4.23% (4.5% to 8.1% with the first hand sizes
+       at 1 nA), so the row is not met (pending ``flf7:spec:ota_thd_pct``).
+       ``fosic size`` estimates the THD at both ends at every corner; the
+       estimate holds at the top end and reads the low end low, because it does
+       not see the followers' speed (design note *gm/ID tables and the sizing of
+       the unit OTA*).
    * - 3
      - The noise budget left out most sources.
      - Nodes 2 to 7 and the direct output copies add noise, and the total is 5.3
@@ -128,8 +136,10 @@ medium when the fault measures at the wrong point or leaves a check unable to fa
        mirrors are drawn in the unit OTA. The normalised model has a gain on
        every output copy, and ``tests/test_model.py`` gives 4.108% with OTA 5's
        feedback copy 1% high. The same copy 1% low gives 5.16%, above the
-       review's range, and stays in as a listed miss. The rows and the
-       sensitivity pytest are not built yet (pending
+       review's range, and stays in as a listed miss. The sizing from gm/ID
+       tables keeps the degeneration drops of the first OTA, which the matching
+       budget has yet to set. The rows and the sensitivity pytest are not built
+       yet (pending
        ``flf7:spec:gd_ripple_mc_pct``, ``flf7:spec:gd_ripple_mc_cold_pct``).
    * - 6
      - The mirrors' excess phase uses up the ripple budget.
@@ -161,8 +171,12 @@ medium when the fault measures at the wrong point or leaves a check unable to fa
        design reader holds the follower range of the design file to at most two
        decades and no lower end below 1 nA (pytest of the design reader), and the
        OTA bench measures every ``ota_`` row at both ends of that range. The OTA
-       bench shows that 1 nA is too slow for the low end's THD and phase at
-       10 kHz and 1.5 MHz (pending ``flf7:spec:ota_thd_pct`` and
+       bench showed that 1 nA is too slow for the low end's THD and phase at
+       10 kHz and 1.5 MHz, so the sized OTA uses 5 nA to 500 nA. ``fosic size``
+       reports the follower current that reaches each end's Gm at every corner
+       (11.5 nA to 249 nA for 3.3 uS at code 3, 14.7 nA to 142 nA for 1.08 uS at
+       code 0), all inside that range. The low end is still too slow for the THD
+       and phase rows (pending ``flf7:spec:ota_thd_pct`` and
        ``flf7:spec:ota_pole_mhz``).
    * - 8
      - The bench tuned on the boosted response.
