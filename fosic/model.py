@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.integrate import simpson
 
 from fosic import measure
 
@@ -33,8 +34,12 @@ class Copies:
     output: dict | None = None  # by the keys of beta, 0 for the input fed forward
 
 
+def _is_number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float, np.integer, np.floating))
+
+
 def _positive(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+    if not _is_number(value):
         raise ModelError(f"{what} is {value!r}; it must be a number")
     if not 0 < value < math.inf:
         raise ModelError(f"{what} is {value:g}; it must be positive and finite")
@@ -63,14 +68,24 @@ def _poles(poles, order):
             for k, pole in enumerate(poles, start=1)]
 
 
-def _output_gains(output, beta):
+def _output_gains(output, beta, name="output gain"):
     gains = dict.fromkeys(beta, 1.0)
     for key, value in (output or {}).items():
         if key not in beta:
-            raise ModelError(f"an output gain for copy {key!r}, which the synthesis does not have; "
+            raise ModelError(f"an {name} for copy {key!r}, which the synthesis does not have; "
                              f"its output copies are {sorted(beta)}")
-        gains[key] = _positive(value, f"the output gain of copy {key}")
+        gains[key] = _positive(value, f"the {name} of copy {key}")
     return gains
+
+
+def _frequencies(frequency_hz):
+    frequency = np.atleast_1d(np.asarray(frequency_hz, dtype=float))
+    if frequency.ndim != 1 or frequency.size == 0:
+        raise ModelError("the frequencies must be a number or a non-empty one-dimensional list")
+    bad = frequency[~((frequency > 0) & np.isfinite(frequency))]
+    if bad.size:
+        raise ModelError(f"frequency {bad[0]:g} Hz; every frequency must be positive and finite")
+    return frequency
 
 
 def state_space(synthesis, copies=None, gm=None, poles=None, boost=True):
@@ -133,12 +148,7 @@ def state_space(synthesis, copies=None, gm=None, poles=None, boost=True):
 def response(synthesis, frequency_hz, unit_hz, copies=None, gm=None, poles=None, boost=True):
     """V_1 / I_in to V_n / I_in, one row per frequency, and I_out / I_in, with s = 1 at unit_hz."""
     unit_hz = _positive(unit_hz, "unit_hz")
-    frequency = np.atleast_1d(np.asarray(frequency_hz, dtype=float))
-    if frequency.ndim != 1 or frequency.size == 0:
-        raise ModelError("the frequencies must be a number or a non-empty one-dimensional list")
-    bad = frequency[~((frequency > 0) & np.isfinite(frequency))]
-    if bad.size:
-        raise ModelError(f"frequency {bad[0]:g} Hz; every frequency must be positive and finite")
+    frequency = _frequencies(frequency_hz)
 
     a, b, c, d = state_space(synthesis, copies, gm, poles, boost)
     s = 1j * frequency / unit_hz
@@ -158,3 +168,165 @@ def ripple_pct(synthesis, copies=None, gm=None, poles=None, boost=True):
     fc = cut_off(synthesis, copies, gm, poles)
     _, output = response(synthesis, SWEEP, 1.0, copies, gm, poles, boost)
     return measure.group_delay_ripple_pct(SWEEP, output, fc)
+
+
+# Noise
+#
+# Each noise current of OTA k is a density a + b/f, in A^2/Hz with b in A^2, at one unit
+# copy, and adds to the copies' currents after any excess pole. The shared part comes from
+# the input pair, the MR and the followers that every copy mirrors, so it enters each copy
+# with that copy's gain and sign: forward 1, feedback -F_k, output beta_k. The own part of
+# a copy of u units is u times the unit's and independent of every other copy. A copy whose
+# gain g differs from its units is taken as its units followed by an ideal mirror of g/u,
+# as OTA 5's output copy feeds the boost path, so its own part reaches the target as
+# g^2/u times the unit's.
+
+# Band of the integrated noise, from 1 Hz to the boost-off cut-off, integrated by Simpson's
+# rule in log frequency. At 100 points a decade the rms noise of the reference, shared and
+# own sources with 1/f corners near 1 kHz, is within 5e-7 of a grid of 20000 points a decade,
+# where trapezoids would be 1e-4 off.
+NOISE_START_HZ = 1.0
+NOISE_POINTS_PER_DECADE = 100
+
+# The output sum, as a target of a copy beside nodes 1 to n
+OUTPUT_SUM = 0
+
+
+def _density(pair, what):
+    if not isinstance(pair, (list, tuple, np.ndarray)) or len(pair) != 2:
+        raise ModelError(f"{what} must be a pair (a, b) of the density a + b/f, not {pair!r}")
+    values = []
+    for part, value in zip(("white", "flicker"), pair):
+        if not _is_number(value):
+            raise ModelError(f"the {part} part of {what} is {value!r}; it must be a number")
+        if not 0 <= value < math.inf:
+            raise ModelError(f"the {part} part of {what} is {value:g}; it must be zero or positive, and finite")
+        values.append(float(value))
+    return values
+
+
+def densities(values, order, name):
+    """(a, b) of OTA 1 to n as an n by 2 array, from one pair for every OTA or a list of one per OTA."""
+    if isinstance(values, (list, tuple, np.ndarray)) and len(values) == 2 and all(map(_is_number, values)):
+        return np.tile(_density(values, f"the {name} density"), (order, 1))
+    if not isinstance(values, (list, tuple, np.ndarray)) or len(values) != order:
+        raise ModelError(f"the {name} density must be one pair (a, b) for every OTA or a list of {order} "
+                         f"pairs, OTA 1 to {order}, not {values!r}")
+    return np.array([_density(pair, f"the {name} density of OTA {k}") for k, pair in enumerate(values, start=1)])
+
+
+def unit_counts(synthesis, units=None):
+    """Unit output devices of every copy, as Copies with every field filled.
+
+    Left out, each forward and feedback copy has as many units as its weight, 1 and F_k,
+    and each output copy one; the input fed forward is no OTA copy and has none."""
+    order = synthesis.order
+    units = units or Copies()
+    forward = _vector(units.forward, order - 1, "the forward unit count")
+    feedback = (np.array(synthesis.feedback) if units.feedback is None
+                else _vector(units.feedback, order, "the feedback unit count"))
+    if 0 in (units.output or {}):
+        raise ModelError("a unit count for copy 0, the input fed forward, which is no OTA copy")
+    output = _output_gains(units.output, synthesis.beta, "output unit count")
+    output.pop(0, None)
+    return Copies(tuple(forward), tuple(feedback), output)
+
+
+def _noise_copies(synthesis, units, copies, boost):
+    """Every copy as (OTA, target node or OUTPUT_SUM, gain, units)."""
+    order = synthesis.order
+    copies = copies or Copies()
+    forward = _vector(copies.forward, order - 1, "the forward gain")
+    feedback = _vector(copies.feedback, order, "the feedback gain")
+    output = _output_gains(copies.output, synthesis.beta)
+    units = unit_counts(synthesis, units)
+    summed = synthesis.beta if boost else {order}
+
+    result = []
+    for k in range(1, order + 1):
+        if k < order:
+            result.append((k, k + 1, forward[k - 1], units.forward[k - 1]))
+        result.append((k, 1, -feedback[k - 1] * synthesis.feedback[k - 1], units.feedback[k - 1]))
+        if k in summed:
+            result.append((k, OUTPUT_SUM, output[k] * synthesis.beta[k], units.output[k]))
+    return result
+
+
+def node_transfer(synthesis, frequency_hz, unit_hz, copies=None, gm=None, poles=None, boost=True):
+    """I_out over a current injected into node m, one row per frequency and one column per node from node 1."""
+    unit_hz = _positive(unit_hz, "unit_hz")
+    frequency = _frequencies(frequency_hz)
+
+    a, _, c, _ = state_space(synthesis, copies, gm, poles, boost)
+    order = synthesis.order
+    injected = np.zeros((len(a), order))
+    injected[:order, :order] = np.diag(1 / np.array(synthesis.tau))
+    s = 1j * frequency / unit_hz
+    states = np.linalg.solve(s[:, None, None] * np.eye(len(a)) - a,
+                             np.broadcast_to(injected, (len(s),) + injected.shape))
+    return c[-1] @ states
+
+
+def output_noise(synthesis, frequency_hz, unit_hz, shared, own, units=None, copies=None, gm=None, poles=None,
+                 boost=True):
+    """Output noise current density in A^2/Hz at each frequency in Hz, with s = 1 at unit_hz.
+
+    shared and own are pairs (a, b) of a + b/f at one unit copy, for every OTA or a list of
+    one per OTA; units is a Copies of unit devices, as unit_counts takes it."""
+    order = synthesis.order
+    shared = densities(shared, order, "shared")
+    own = densities(own, order, "own")
+    taps = _noise_copies(synthesis, units, copies, boost)
+    frequency = _frequencies(frequency_hz)
+    nodes = node_transfer(synthesis, frequency, unit_hz, copies, gm, poles, boost)
+
+    # the output sum takes a current as it comes
+    transfer = np.column_stack((np.ones(len(frequency)), nodes))
+
+    # shared parts add in amplitude, own parts in power
+    coherent = np.zeros((len(frequency), order), complex)
+    independent = np.zeros((len(frequency), order))
+    for k, target, gain, count in taps:
+        coherent[:, k - 1] += gain * transfer[:, target]
+        independent[:, k - 1] += gain**2 / count * np.abs(transfer[:, target]) ** 2
+
+    shared_density = shared[:, 0] + shared[:, 1] / frequency[:, None]
+    own_density = own[:, 0] + own[:, 1] / frequency[:, None]
+    return np.sum(shared_density * np.abs(coherent) ** 2 + own_density * independent, axis=1)
+
+
+def noise_band(synthesis, unit_hz, copies=None, gm=None, poles=None):
+    """NOISE_START_HZ and the boost-off cut-off fc, in Hz: the band of the integrated noise."""
+    unit_hz = _positive(unit_hz, "unit_hz")
+    fc = cut_off(synthesis, copies, gm, poles) * unit_hz
+    if not fc > NOISE_START_HZ:
+        raise ModelError(f"the cut-off is {fc:g} Hz, not above the {NOISE_START_HZ:g} Hz where the noise band starts")
+    return NOISE_START_HZ, fc
+
+
+def rms_noise(synthesis, unit_hz, shared, own, units=None, copies=None, gm=None, poles=None, boost=True):
+    """The rms output noise current in A from 1 Hz to the boost-off cut-off, as output_noise takes its sources."""
+    low, high = noise_band(synthesis, unit_hz, copies, gm, poles)
+    points = math.ceil(NOISE_POINTS_PER_DECADE * math.log10(high / low)) + 1
+    frequency = np.geomspace(low, high, points)
+    density = output_noise(synthesis, frequency, unit_hz, shared, own, units, copies, gm, poles, boost)
+    return math.sqrt(simpson(density * frequency, x=np.log(frequency)))
+
+
+def dc_gain(synthesis, copies=None, gm=None, poles=None, boost=True):
+    """I_out / I_in at DC."""
+    a, b, c, d = state_space(synthesis, copies, gm, poles, boost)
+    return float(c[-1] @ np.linalg.solve(-a, b[:, 0]) + d[-1, 0])
+
+
+def full_scale_rms(synthesis, peak_a, copies=None, gm=None, poles=None, boost=True):
+    """The rms output current in A of a low-frequency tone of peak input current peak_a."""
+    peak_a = _positive(peak_a, "the full-scale peak input current")
+    return abs(dc_gain(synthesis, copies, gm, poles, boost)) * peak_a / math.sqrt(2)
+
+
+def dynamic_range_db(signal_rms, noise_rms):
+    """20 log10 of the rms signal over the rms noise."""
+    signal_rms = _positive(signal_rms, "the rms signal")
+    noise_rms = _positive(noise_rms, "the rms noise")
+    return 20 * math.log10(signal_rms / noise_rms)
