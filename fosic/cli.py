@@ -8,7 +8,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import benches, design, magic, ota, sizing, synth, tables, xschem
+from . import benches, budget, design, magic, noise, ota, sizing, synth, tables, xschem
 from .tools import ToolError
 
 
@@ -135,6 +135,12 @@ def main(argv=None):
     sizer.add_argument("--config", default=None, help="signoff configuration with the OTA's rows "
                        "(default: signoff/NAME.toml)")
     sizer.add_argument("--build", default="build", help="build folder (default: build)")
+    budgeter = commands.add_parser("budget", help="the filter's budget from the OTA's sizing")
+    budgeter.add_argument("design", help="design file, such as designs/flf7.toml")
+    budgeter.add_argument("--json", action="store_true", help="print one JSON object")
+    budgeter.add_argument("--limits", default="signoff/flf7.limits.toml", help="the specification's corners")
+    budgeter.add_argument("--build", default="build", help="build folder (default: build)")
+    budgeter.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (default: 2)")
     synthesiser = commands.add_parser("synth", help="time constants and weights of a design's prototype")
     synthesiser.add_argument("design", help="design file, such as designs/flf7.toml")
     synthesiser.add_argument("--json", action="store_true", help="print one JSON object")
@@ -150,19 +156,35 @@ def main(argv=None):
             return 1
         return 0
 
+    failures = (design.DesignError, sizing.SizingError, tables.TablesError, budget.BudgetError, noise.NoiseError,
+                ToolError)
     if arguments.command == "size":
         try:
             loaded = design.load(arguments.design)
+            budget.check(loaded)
             config = arguments.config or f"signoff/{loaded['name']}.toml"
             corners = sizing.read_corners(arguments.limits, Path(arguments.build) / "tables")
             record = sizing.size(loaded, corners, sizing.read_targets(config))
             path = Path(arguments.build) / loaded["name"] / sizing.FILE
             sizing.write(record, path, Path(arguments.design).as_posix())
-        except (design.DesignError, sizing.SizingError, tables.TablesError) as error:
+            report = budget.run(arguments.design, arguments.build, arguments.limits)
+            budget_path = path.parent / budget.FILE
+            budget_path.write_text(budget.table(report))
+        except failures as error:
             print(f"fosic: {error}", file=sys.stderr)
             return 1
         print("\n".join(sizing.report_lines(record)))
         print(f"sizing: {os.path.relpath(path)}")
+        print(f"budget: {os.path.relpath(budget_path)}")
+        return 0
+
+    if arguments.command == "budget":
+        try:
+            report = budget.run(arguments.design, arguments.build, arguments.limits, jobs=arguments.jobs)
+        except failures as error:
+            print(f"fosic: {error}", file=sys.stderr)
+            return 1
+        print(budget.as_json(report) if arguments.json else budget.table(report), end="" if not arguments.json else "\n")
         return 0
 
     if arguments.command == "synth":

@@ -1,0 +1,475 @@
+"""The filter's closed budget: feedback weights, full scale, supply current and dynamic range."""
+
+import json
+import math
+import os
+import shutil
+import subprocess
+from fractions import Fraction
+from pathlib import Path
+
+import numpy as np
+
+from . import ideal, model, recovery, synth
+
+FILE = "budget.md"
+
+# Feedback weights are ratios n/m of unit output devices
+LARGEST_UNITS = 8
+
+# Coordinate passes of the weight search, each trying every ratio on every free weight
+SEARCH_PASSES = 2
+
+# Frequencies at which the passband peaks are sought, from DC to fc and out to 1.5 fc
+PEAK_POINTS = 400
+OUT_OF_BAND = 1.5
+
+# The THD of an output pair grows as the square of its modulation, since the third harmonic leads
+THD_LIMIT_PCT = 0.7
+
+# The noise check: the ideal netlist's unit Gm, and its run's guard in s
+NOISE_CHECK_GM = 1e-6
+NOISE_CHECK_LIMIT = 300
+
+
+class BudgetError(Exception):
+    """A budget that cannot be computed from its inputs."""
+
+
+def ratios():
+    """Every ratio n/m of unit devices with 1 <= n, m <= 8, once each, rising."""
+    return sorted({Fraction(n, m) for n in range(1, LARGEST_UNITS + 1) for m in range(1, LARGEST_UNITS + 1)})
+
+
+def units(weight):
+    """Feedback and forward units (n, m) of a weight n/m in its lowest terms."""
+    fraction = Fraction(weight).limit_denominator(LARGEST_UNITS)
+    if fraction <= 0 or fraction.numerator > LARGEST_UNITS or fraction.denominator > LARGEST_UNITS:
+        raise BudgetError(f"the feedback weight {weight} is no ratio of at most {LARGEST_UNITS} unit devices")
+    if abs(float(fraction) - float(weight)) > 1e-9:
+        raise BudgetError(f"the feedback weight {weight} is no ratio of at most {LARGEST_UNITS} unit devices")
+    return fraction.numerator, fraction.denominator
+
+
+def resynthesise(prototype, weights):
+    """The synthesis of the prototype with these feedback weights."""
+    return synth.synthesise(prototype.denominator[::-1], prototype.numerator[::-1], [float(w) for w in weights])
+
+
+def forward_units(weights):
+    """Units of each OTA's forward copy; OTA n has no forward copy."""
+    return [units(weight)[1] for weight in weights[:-1]] + [0]
+
+
+def peak_modulation(synthesis, weights, full_scale, branch, upper=1.0):
+    """Each OTA's peak output-pair modulation from DC to upper times fc, for a full-scale input.
+
+    The node voltage drives m forward units, so one unit's current is the normalised node
+    voltage over m; OTA n drives its feedback copy alone, of n units."""
+    fc = model.cut_off(synthesis)
+    frequency = np.linspace(fc * 1e-3, upper * fc, PEAK_POINTS)
+    nodes, _ = model.response(synthesis, frequency, 1.0, boost=True)
+    result = []
+    for index, weight in enumerate(weights):
+        feedback, forward = units(weight)
+        per_unit = forward if index < len(weights) - 1 else feedback
+        result.append(float(np.abs(nodes[:, index]).max()) / per_unit * full_scale / branch)
+    return result
+
+
+def supply_ua(design, weights, follower_top_na):
+    """Supply current of the filter at the top tuning current, with the allowances of the design file."""
+    ota = design["ota"]
+    allowances = design["budget"]["allowances_ua"]
+    branch = ota["branch_ua"]
+    cores = 4 * branch + 2 * follower_top_na * 1e-3
+    outputs = sum(sum(units(weight)) for weight in weights[:-1]) + units(weights[-1])[0] + 1
+    boost = cores + 2 * 2 * branch
+    integrators = len(weights) * cores + 2 * branch * outputs
+    return integrators + boost + sum(allowances.values()), {"integrators": integrators, "boost": boost,
+                                                            **{f"{name} (allowance)": value
+                                                               for name, value in allowances.items()}}
+
+
+def modulation_limit(thd_pct):
+    """The modulation at which THD reaches its limit, from THD at 0.35, worst of every end given."""
+    if not thd_pct:
+        raise BudgetError("no THD estimate to set the modulation limit from")
+    worst = max(thd_pct)
+    if not worst > 0:
+        raise BudgetError(f"a THD of {worst!r} cannot set a modulation limit")
+    return 0.35 * math.sqrt(THD_LIMIT_PCT / worst)
+
+
+def line(name, value, limit, sense, unit, note=""):
+    if sense not in ("at least", "at most"):
+        raise BudgetError(f"a line is 'at least' or 'at most', not {sense!r}")
+    holds = value >= limit if sense == "at least" else value <= limit
+    return {"name": name, "value": value, "limit": limit, "sense": sense, "unit": unit, "pass": bool(holds),
+            "note": note}
+
+
+def worst(values):
+    """The key of the least value of a mapping; the first of equals."""
+    if not values:
+        raise BudgetError("nothing to pick the worst of")
+    return min(values, key=lambda key: values[key])
+
+
+# Capacitors and noise of a set of weights
+
+def capacitors_pf(synthesis, weights, unit_gm, unit_hz):
+    """C_k of every node, in pF, with OTA k's forward copy of m_k units of Gm unit_gm.
+
+    Node k's voltage is scaled by the units of the OTA that senses it, so that the model's unit
+    Gm is every forward copy's: C_k = tau_k m_k Gm / (2 pi unit_hz), with OTA n counted by its
+    feedback units."""
+    forward = forward_units(weights)
+    gms = [forward[k] * unit_gm if forward[k] else units(weights[k])[0] * unit_gm for k in range(len(weights))]
+    return [tau * gm / (2 * math.pi * unit_hz) * 1e12 for tau, gm in zip(synthesis.tau, gms)]
+
+
+def noise_sources(weights, shared, own):
+    """The model's shared and own densities per OTA, and its unit counts, from one unit copy's.
+
+    The normalised forward copy of OTA k is m_k units, so a unit's current is 1/m_k of it:
+    shared and own densities in the model's units are m_k squared times a unit's."""
+    order = len(weights)
+    scales, forward, feedback = [], [], []
+    for index, weight in enumerate(weights):
+        n, m = units(weight)
+        per_unit = m if index < order - 1 else n
+        scales.append(per_unit ** 2)
+        feedback.append(n)
+        if index < order - 1:
+            forward.append(m)
+    shared_pairs = [(scale * shared[0], scale * shared[1]) for scale in scales]
+    own_pairs = [(scale * own[0], scale * own[1]) for scale in scales]
+    return shared_pairs, own_pairs, model.Copies(forward=tuple(forward), feedback=tuple(feedback))
+
+
+def density_at(results, gm):
+    """White and flicker of the shared and own parts at a Gm, between the low and top settings in
+    log-log; beyond them the nearer setting stands, and the second value says so."""
+    low, top = results["low"], results["top"]
+    if not low.gm < top.gm:
+        raise BudgetError(f"the low setting's Gm {low.gm:.3g} S is not below the top setting's {top.gm:.3g} S")
+    inside = low.gm <= gm <= top.gm
+    fraction = min(max(math.log(gm / low.gm) / math.log(top.gm / low.gm), 0.0), 1.0)
+
+    def blend(a, b):
+        if a <= 0 or b <= 0:
+            return (1 - fraction) * a + fraction * b
+        return math.exp((1 - fraction) * math.log(a) + fraction * math.log(b))
+
+    shared = (blend(low.shared.white, top.shared.white), blend(low.shared.flicker, top.shared.flicker))
+    own = (blend(low.own.white, top.own.white), blend(low.own.flicker, top.own.flicker))
+    return shared, own, inside
+
+
+def dynamic_range(synthesis, weights, full_scale, shared, own, cutoff_hz, allowance_db):
+    """DR in dB of a full-scale input over the output noise from 1 Hz to the cut-off, boost on,
+    less the noise allowance of the cells not built yet."""
+    fc = model.cut_off(synthesis)
+    shared_pairs, own_pairs, counts = noise_sources(weights, shared, own)
+    noise = model.rms_noise(synthesis, cutoff_hz / fc, shared_pairs, own_pairs, counts, boost=True)
+    signal = model.full_scale_rms(synthesis, full_scale, boost=True)
+    return model.dynamic_range_db(signal, noise) - allowance_db
+
+
+# The weight search
+
+def evaluate(prototype, weights, context):
+    """Full scale, supply, capacitors and the dynamic range at the search's case for one set of weights."""
+    synthesis = resynthesise(prototype, weights)
+    peaks = peak_modulation(synthesis, weights, 1.0, context["branch"])
+    full_scale = context["modulation_limit"] / max(peaks)
+    supply, _ = supply_ua(context["design"], weights, context["follower_top_na"])
+    capacitors = capacitors_pf(synthesis, weights, context["unit_gm"], context["unit_hz"])
+    shared, own = context["search_noise"]
+    dr = dynamic_range(synthesis, weights, full_scale, shared, own, context["search_cutoff_hz"],
+                       context["allowance_db"])
+    return {"weights": list(weights), "synthesis": synthesis, "full_scale": full_scale, "supply_ua": supply,
+            "smallest_pf": min(capacitors), "dr_db": dr, "peaks": peaks}
+
+
+def acceptable(trial, context):
+    return (trial["supply_ua"] <= context["supply_limit_ua"]
+            and trial["smallest_pf"] >= context["parasitic_pf"] / context["parasitic_share"])
+
+
+def search(prototype, context, passes=SEARCH_PASSES):
+    """Weights F_1 to F_(n-1) from ratios of unit devices, F_n = 1, in coordinate passes: each free
+    weight in turn takes the ratio that gives the highest dynamic range within the supply and the
+    capacitor limit. Returns the best trial and the number of trials."""
+    order = len(prototype.tau)
+    best = evaluate(prototype, [Fraction(1)] * order, context)
+    if not acceptable(best, context):
+        best["refused"] = True
+    count = 1
+    candidates = ratios()
+    for _ in range(passes):
+        for index in range(order - 1):
+            for value in candidates:
+                if value == best["weights"][index]:
+                    continue
+                weights = list(best["weights"])
+                weights[index] = value
+                trial = evaluate(prototype, weights, context)
+                count += 1
+                if acceptable(trial, context) and (best.get("refused") or trial["dr_db"] > best["dr_db"]):
+                    best = trial
+    return best, count
+
+
+# The budget
+
+def cap_factors(limits):
+    """The MIM capacitance of each corner over its typical value."""
+    factors = {"wcs": 1.1, "bcs": 0.9}
+    return {corner["name"]: factors.get(corner.get("cap"), 1.0) for corner in limits.get("corner", [])}
+
+
+def compute(design, prototype, sizing_record, noise_results, limits):
+    """Every line of the budget, as the JSON object that fosic budget prints."""
+    ota = design["ota"]
+    budget = design["budget"]
+    declared = design["filter"]["full_scale_na"] * 1e-9
+    cutoffs = [value * 1e3 for value in design["filter"]["cutoffs_khz"]]
+    corners = sizing_record["corners"]
+    thd = [corners[name][f"thd_{end}_pct"] for name in corners for end in ("low", "top")]
+    if any(value is None for value in thd):
+        raise BudgetError("the sizing has no THD estimate at some corner, so no modulation limit")
+    nominal_gm = corners["tt"]["gm_nominal_us"] * 1e-6
+    fc = model.cut_off(prototype)
+    capacitance = cap_factors(limits)
+    missing = sorted(set(corners) - set(noise_results))
+    if missing:
+        raise BudgetError(f"no noise runs at {', '.join(missing)}")
+
+    def needed_gm(corner, cutoff):
+        return nominal_gm * cutoff / 100e3 * capacitance.get(corner, 1.0)
+
+    search_corner, search_cutoff = budget["search_corner"], budget["search_cutoff_khz"] * 1e3
+    shared, own, _ = density_at(noise_results[search_corner], needed_gm(search_corner, search_cutoff))
+    context = {
+        "design": design, "branch": ota["branch_ua"] * 1e-6,
+        "modulation_limit": modulation_limit(thd),
+        "follower_top_na": ota["follower_range_na"][1],
+        "unit_gm": nominal_gm, "unit_hz": 100e3 / fc,
+        "search_noise": (shared, own), "search_cutoff_hz": search_cutoff,
+        "allowance_db": budget["noise_allowance_db"],
+        "supply_limit_ua": budget["supply_ua"],
+        "parasitic_pf": budget["node_parasitic_pf"], "parasitic_share": budget["parasitic_share"],
+    }
+
+    # unit weights beside the chosen ones
+    unit = evaluate(prototype, [Fraction(1)] * prototype.order, context)
+    chosen, trials = search(prototype, context)
+    weights = chosen["weights"]
+    synthesis = chosen["synthesis"]
+
+    # full scale against the passband peaks, and the equalised weights' full scale
+    peaks = peak_modulation(synthesis, weights, declared, context["branch"])
+    unit_peaks = peak_modulation(prototype, [Fraction(1)] * prototype.order, 1.0, context["branch"])
+    equalised = context["modulation_limit"] / unit_peaks[-1]
+    frequency = 1.5 * model.cut_off(synthesis)
+    nodes, _ = model.response(synthesis, [frequency], 1.0, boost=True)
+    out_of_band = [float(abs(nodes[0, index])) / (units(w)[1] if index < len(weights) - 1 else units(w)[0])
+                   * declared / context["branch"] for index, w in enumerate(weights)]
+
+    # dynamic range at every corner and cut-off
+    dr = {}
+    outside = []
+    for name in corners:
+        dr[name] = {}
+        for cutoff in cutoffs:
+            shared, own, inside = density_at(noise_results[name], needed_gm(name, cutoff))
+            if not inside:
+                outside.append(f"{name} at {cutoff * 1e-3:g} kHz")
+            dr[name][f"{cutoff * 1e-3:g}"] = dynamic_range(synthesis, weights, declared, shared, own, cutoff,
+                                                           budget["noise_allowance_db"])
+    worst_case = {(name, key): value for name, values in dr.items() for key, value in values.items()}
+    worst_name, worst_key = worst(worst_case)
+
+    supply, parts = supply_ua(design, weights, ota["follower_range_na"][1])
+    lines = [
+        line("supply", supply, budget["supply_ua"], "at most", "uA",
+             "allowances for the cells not built yet: " + ", ".join(f"{k} {v:g} uA" for k, v in
+                                                                     design["budget"]["allowances_ua"].items())),
+        line("full_scale", declared * 1e9, chosen["full_scale"] * 1e9, "at most", "nA",
+             f"declared against what the modulation limit {context['modulation_limit']:.3f} allows"),
+        line("feedback_weights", 20 * math.log10(equalised / declared), 3.0, "at most", "dB",
+             "declared full scale below the equalised weights' one"),
+        line("dynamic_range", worst_case[worst_name, worst_key], budget["dynamic_range_db"], "at least", "dB",
+             f"worst at {worst_name} and {worst_key} kHz"
+             + (f"; noise taken at the nearer tuning end for {', '.join(outside)}" if outside else "")),
+    ]
+    found = recovery.edges(synthesis)
+    return {
+        "feedback": [float(w) for w in weights],
+        "feedback_units": [list(units(w)) for w in weights],
+        "full_scale_na": declared * 1e9,
+        "full_scale_allowed_na": chosen["full_scale"] * 1e9,
+        "modulation_limit": context["modulation_limit"],
+        "peak_modulation": peaks,
+        "peak_modulation_oob": out_of_band,
+        "stability_edge": [edge.gm if edge else None for _, edge in sorted(found.items())],
+        "dr_db": dr,
+        "idd_ua": supply,
+        "idd_parts_ua": parts,
+        "capacitors_pf": capacitors_pf(synthesis, weights, nominal_gm, context["unit_hz"]),
+        "unit_weights": {"full_scale_allowed_na": unit["full_scale"] * 1e9, "dr_db": unit["dr_db"],
+                         "supply_ua": unit["supply_ua"], "smallest_pf": unit["smallest_pf"]},
+        "chosen_search_dr_db": chosen["dr_db"],
+        "search": {"corner": search_corner, "cutoff_khz": search_cutoff * 1e-3, "trials": trials},
+        "lines": lines,
+    }
+
+
+# Inputs
+
+BUDGET_KEYS = {"supply_ua": "positive", "dynamic_range_db": "positive", "noise_allowance_db": "non-negative",
+               "node_parasitic_pf": "non-negative", "parasitic_share": "fraction", "search_cutoff_khz": "positive"}
+
+
+def check(design):
+    """The design file's [filter] and [budget] tables, with every value in range."""
+    def number(table, key, where, kind):
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BudgetError(f"{where}: '{key}' must be a finite number, not {value!r}")
+        if (kind == "positive" and not value > 0) or (kind == "non-negative" and not value >= 0) \
+                or (kind == "fraction" and not 0 < value <= 1):
+            raise BudgetError(f"{where}: '{key}' = {value} must be {kind.replace('fraction', 'above 0 and at most 1')}")
+        return float(value)
+
+    filter_table, budget = design.get("filter"), design.get("budget")
+    if not isinstance(filter_table, dict):
+        raise BudgetError("the [filter] table is missing")
+    if not isinstance(budget, dict):
+        raise BudgetError("the [budget] table is missing")
+    number(filter_table, "full_scale_na", "[filter]", "positive")
+    cutoffs = filter_table.get("cutoffs_khz")
+    if not isinstance(cutoffs, list) or not cutoffs:
+        raise BudgetError("[filter]: 'cutoffs_khz' must be a list of cut-offs")
+    for value in cutoffs:
+        number({"cutoffs_khz": value}, "cutoffs_khz", "[filter]", "positive")
+    for key, kind in BUDGET_KEYS.items():
+        number(budget, key, "[budget]", kind)
+    if not isinstance(budget.get("search_corner"), str):
+        raise BudgetError("[budget]: 'search_corner' must name a corner")
+    allowances = budget.get("allowances_ua")
+    if not isinstance(allowances, dict) or not allowances:
+        raise BudgetError("[budget.allowances_ua] must list the allowances of the cells not built yet")
+    for key in allowances:
+        number(allowances, key, "[budget.allowances_ua]", "non-negative")
+
+
+def noise_check_pct(synthesis, weights, shared, own, cutoff_hz, folder):
+    """The model's rms output noise against an ngspice noise run of the ideal netlist with the
+    same noise currents, in percent of the latter."""
+    if shutil.which("ngspice") is None:
+        raise BudgetError("ngspice is not on PATH, so the noise sum cannot be checked")
+    fc = model.cut_off(synthesis)
+    shared_pairs, own_pairs, counts = noise_sources(weights, shared, own)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(ideal.noise_netlist(synthesis, cutoff_hz / fc, NOISE_CHECK_GM, "the budget",
+                                                       shared_pairs, own_pairs, counts))
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=NOISE_CHECK_LIMIT)
+    (folder / "run.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "error" in (run.stdout + run.stderr).lower():
+        raise BudgetError(f"the noise check did not run cleanly; see {folder / 'run.log'}")
+    simulated = ideal.read_noise_total(folder / ideal.NOISE_TOTAL)
+    summed = model.rms_noise(synthesis, cutoff_hz / fc, shared_pairs, own_pairs, counts, boost=True)
+    return 100 * (summed - simulated) / simulated
+
+
+# Runs and the report
+
+def run(design_path, build, limits_path, jobs=2):
+    """The budget of a design from its sizing in build: OTA noise at every corner, the weight
+    search, every line, and the check of the noise sum in ngspice."""
+    import tomllib
+    from . import design as designs, noise, sizing, xschem
+    from .cli import kit_root
+
+    loaded = designs.load(design_path)
+    check(loaded)
+    prototype = synth.from_design(designs.load_prototype(design_path))
+    build = Path(build)
+    sizing_path = build / loaded["name"] / sizing.FILE
+    try:
+        record = json.loads(sizing_path.read_text())
+    except (OSError, ValueError) as error:
+        raise BudgetError(f"{sizing_path}: no sizing to budget ({error}); run fosic size first") from None
+    sized = designs.sized(loaded, sizing.read_devices(sizing_path))
+    with open(limits_path, "rb") as handle:
+        limits = tomllib.load(handle)
+
+    # the OTA's noise, on the netlist of its schematic
+    folder = build / loaded["name"] / "budget"
+    if folder.exists():
+        shutil.rmtree(folder)
+    xschem.write_ota(sized, folder / "xschem", source=Path(design_path).as_posix())
+    netlist = xschem.netlist(folder / "xschem" / f"{xschem.CELL}.sch", folder / "ota.spice", kit_root(loaded["kit"]))
+    results = noise.ota_noise(sized, netlist, noise.read_corners(limits_path), folder / "noise", jobs=jobs,
+                              source=Path(design_path).as_posix())
+
+    budget = compute(loaded, prototype, record, results, limits)
+    search = budget["search"]
+    weights = [Fraction(value).limit_denominator(LARGEST_UNITS) for value in budget["feedback"]]
+    nominal = record["corners"]["tt"]["gm_nominal_us"] * 1e-6
+    gm = nominal * search["cutoff_khz"] / 100 * cap_factors(limits).get(search["corner"], 1.0)
+    shared, own, _ = density_at(results[search["corner"]], gm)
+    budget["noise_check_pct"] = noise_check_pct(resynthesise(prototype, weights), weights, shared, own,
+                                                search["cutoff_khz"] * 1e3, folder / "noise_check")
+    return budget
+
+
+def table(budget):
+    """The budget as a Markdown report."""
+    weights = ", ".join(f"{n}/{m}" for n, m in budget["feedback_units"])
+    unit = budget["unit_weights"]
+    lines = ["# Budget of the filter", "",
+             "Generated by fosic size; do not edit.", "",
+             "| line | value | limit | holds | note |", "|---|---|---|---|---|"]
+    for item in budget["lines"]:
+        lines.append(f"| {item['name']} | {item['value']:.4g} {item['unit']} | {item['sense']} {item['limit']:.4g} "
+                     f"{item['unit']} | {'yes' if item['pass'] else 'no'} | {item['note']} |")
+    lines += ["", f"Feedback weights F1 to F7: {weights} (feedback units over forward units), from "
+              f"{budget['search']['trials']} trials at {budget['search']['corner']} and "
+              f"{budget['search']['cutoff_khz']:g} kHz.", "",
+              "| weights | full scale allowed (nA) | DR at the search case (dB) | supply (uA) | smallest C (pF) |",
+              "|---|---|---|---|---|",
+              f"| unit | {unit['full_scale_allowed_na']:.4g} | {unit['dr_db']:.4g} | {unit['supply_ua']:.4g} | "
+              f"{unit['smallest_pf']:.3g} |",
+              f"| chosen | {budget['full_scale_allowed_na']:.4g} | {budget['chosen_search_dr_db']:.4g} | "
+              f"{budget['idd_ua']:.4g} | {min(budget['capacitors_pf']):.3g} |", "",
+              f"Modulation limit {budget['modulation_limit']:.3f}; declared full scale {budget['full_scale_na']:.4g} nA; "
+              f"noise sum against ngspice {budget['noise_check_pct']:+.2f}%.", "",
+              "| OTA | peak modulation, DC to fc | at 1.5 fc | stability edge (Gm factor) | C (pF) |",
+              "|---|---|---|---|---|"]
+    for index, (peak, outside, edge, capacitor) in enumerate(zip(budget["peak_modulation"],
+                                                                 budget["peak_modulation_oob"],
+                                                                 budget["stability_edge"],
+                                                                 budget["capacitors_pf"]), start=1):
+        lines.append(f"| {index} | {peak:.3f} | {outside:.3f} | {'none' if edge is None else f'{edge:.4f}'} | "
+                     f"{capacitor:.3g} |")
+    cutoffs = list(next(iter(budget["dr_db"].values())))
+    lines += ["", "| corner | " + " | ".join(f"DR at {key} kHz (dB)" for key in cutoffs) + " |",
+              "|---|" + "---|" * len(cutoffs)]
+    for corner, values in budget["dr_db"].items():
+        lines.append(f"| {corner} | " + " | ".join(f"{values[key]:.1f}" for key in cutoffs) + " |")
+    lines += ["", "| supply part | uA |", "|---|---|"]
+    lines += [f"| {name} | {value:.4g} |" for name, value in budget["idd_parts_ua"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def as_json(budget):
+    keys = ("feedback", "feedback_units", "full_scale_na", "modulation_limit", "peak_modulation",
+            "peak_modulation_oob", "stability_edge", "dr_db", "idd_ua", "noise_check_pct", "lines")
+    return json.dumps({key: budget[key] for key in keys} | {key: value for key, value in budget.items()
+                                                           if key not in keys})

@@ -1,0 +1,255 @@
+import copy
+import json
+import math
+import tomllib
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+from fosic import budget, cli, design, model, synth
+from fosic.budget import BudgetError
+from fosic.noise import Fit, Result
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "flf7.limits.toml"
+DESIGN = ROOT / "designs" / "flf7.toml"
+PROTOTYPE = synth.from_design(design.load_prototype(DESIGN))
+UNIT = [Fraction(1)] * 7
+
+
+def flf7():
+    loaded = design.load(DESIGN)
+    raw = tomllib.loads(DESIGN.read_text())
+    loaded["filter"], loaded["budget"] = raw["filter"], raw["budget"]
+    return loaded
+
+
+# Ratios of unit devices
+
+def test_ratios_are_every_ratio_of_at_most_eight_units():
+    values = budget.ratios()
+    assert values[0] == Fraction(1, 8) and values[-1] == Fraction(8, 1)
+    assert len(values) == len(set(values)) and Fraction(5, 2) in values and Fraction(9, 2) not in values
+
+
+@pytest.mark.parametrize("weight, expected", [(1, (1, 1)), (2.5, (5, 2)), (0.4, (2, 5)), (8, (8, 1)), (0.125, (1, 8))])
+def test_units_of_a_weight(weight, expected):
+    assert budget.units(weight) == expected
+
+
+@pytest.mark.parametrize("weight", [9, 1 / 9, 0.3, 0, -1])
+def test_a_weight_that_units_cannot_make_fails(weight):
+    with pytest.raises(BudgetError, match="no ratio of at most 8"):
+        budget.units(weight)
+
+
+# Lines and the worst case
+
+@pytest.mark.parametrize("value, sense, holds", [
+    (54.0, "at most", True), (54.001, "at most", False), (53.999, "at most", True),
+    (45.0, "at least", True), (44.999, "at least", False), (45.001, "at least", True),
+])
+def test_line_just_past_its_limit(value, sense, holds):
+    limit = 54.0 if sense == "at most" else 45.0
+    assert budget.line("x", value, limit, sense, "")["pass"] is holds
+
+
+def test_line_with_an_unknown_sense_fails():
+    with pytest.raises(BudgetError, match="'at least' or 'at most'"):
+        budget.line("x", 1.0, 1.0, "about", "")
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({("tt", "60"): 33.0, ("ff_cold", "150"): 30.2}, ("ff_cold", "150")),
+    ({("ff_cold", "150"): 30.2, ("tt", "60"): 33.0}, ("ff_cold", "150")),
+    ({("tt", "60"): 30.2, ("ff_cold", "150"): 30.2}, ("tt", "60")),
+])
+def test_worst_case_in_either_order(values, expected):
+    assert budget.worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(BudgetError, match="nothing to pick"):
+        budget.worst({})
+
+
+@pytest.mark.parametrize("thd, expected", [([0.7], 0.35), ([2.8, 0.7], 0.175), ([0.7, 2.8], 0.175)])
+def test_modulation_limit_takes_the_worst_thd(thd, expected):
+    assert budget.modulation_limit(thd) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("thd", [[], [0.0], [-1.0]])
+def test_modulation_limit_needs_a_thd(thd):
+    with pytest.raises(BudgetError):
+        budget.modulation_limit(thd)
+
+
+# Figures against hand calculations
+
+def test_peak_modulation_of_ota_5_with_unit_weights():
+    # the second review's case 1: OTA 5 carries 3.307 times the input at fc, its peak up to fc;
+    # with a full scale of 0.35 times the branch current it is modulated to 1.157
+    peaks = budget.peak_modulation(PROTOTYPE, UNIT, 0.35, 1.0)
+    assert max(peaks) == pytest.approx(peaks[4])
+    assert peaks[4] == pytest.approx(1.157, abs=0.002)
+
+
+def test_raising_a_weight_divides_that_ota_swing():
+    weights = list(UNIT)
+    weights[4] = Fraction(5, 2)
+    raised = budget.peak_modulation(budget.resynthesise(PROTOTYPE, weights), weights, 0.35, 1.0)
+    unit = budget.peak_modulation(PROTOTYPE, UNIT, 0.35, 1.0)
+    # F_5 = 5/2 is five feedback units over two forward units: the node swings 2.5 times less,
+    # and each of the two forward units carries half of it
+    assert raised[4] == pytest.approx(unit[4] / 2.5 / 2, rel=1e-3)
+    assert raised[3] == pytest.approx(unit[3], rel=1e-3)
+
+
+def test_supply_against_the_hand_sum():
+    # each OTA: four tails and two followers at 500 nA; each output unit two PMOS sources of
+    # 0.5 uA; unit weights give OTAs 1 to 6 two units and OTA 7 two; the boost OTA two
+    loaded = flf7()
+    supply, parts = budget.supply_ua(loaded, UNIT, 500.0)
+    cores = 4 * 0.5 + 2 * 0.5
+    assert parts["integrators"] == pytest.approx(7 * cores + 14 * 2 * 0.5)
+    assert parts["boost"] == pytest.approx(cores + 2 * 2 * 0.5)
+    assert supply == pytest.approx(35 + 5 + sum(loaded["budget"]["allowances_ua"].values()))
+
+
+def test_capacitors_against_the_hand_formula():
+    # C_7 = tau_7 Gm / (2 pi unit_hz); a forward copy of two units doubles its node's C
+    unit_hz = 100e3
+    capacitors = budget.capacitors_pf(PROTOTYPE, UNIT, 2e-6, unit_hz)
+    assert capacitors[6] == pytest.approx(3.17616 * 2e-6 / (2 * math.pi * unit_hz) * 1e12, rel=1e-5)
+    weights = list(UNIT)
+    weights[2] = Fraction(1, 2)
+    doubled = budget.capacitors_pf(budget.resynthesise(PROTOTYPE, weights), weights, 2e-6, unit_hz)
+    assert doubled[2] == pytest.approx(2 * budget.resynthesise(PROTOTYPE, weights).tau[2] * 2e-6
+                                       / (2 * math.pi * unit_hz) * 1e12, rel=1e-9)
+
+
+def test_noise_sources_scale_with_the_forward_units():
+    weights = list(UNIT)
+    weights[1] = Fraction(3, 2)
+    shared, own, counts = budget.noise_sources(weights, (1.0, 2.0), (3.0, 4.0))
+    assert shared[1] == (4.0, 8.0) and own[1] == (12.0, 16.0)
+    assert shared[0] == (1.0, 2.0) and counts.forward[1] == 2 and counts.feedback[1] == 3
+
+
+# Noise between the tuning ends
+
+def result(gm, white):
+    fit = Fit(white, white * 1e4, 0.0)
+    return Result(fit, fit, gm, 1.0, 0.0)
+
+
+def test_density_between_the_tuning_ends():
+    results = {"low": result(1e-6, 1e-25), "top": result(4e-6, 4e-25)}
+    shared, own, inside = budget.density_at(results, 2e-6)
+    assert inside and shared[0] == pytest.approx(2e-25) and own[1] == pytest.approx(2e-21)
+    shared, _, inside = budget.density_at(results, 5e-6)
+    assert not inside and shared[0] == pytest.approx(4e-25)
+    shared, _, inside = budget.density_at(results, 0.5e-6)
+    assert not inside and shared[0] == pytest.approx(1e-25)
+
+
+def test_density_with_the_settings_swapped_fails():
+    with pytest.raises(BudgetError, match="not below the top setting"):
+        budget.density_at({"low": result(4e-6, 1e-25), "top": result(1e-6, 4e-25)}, 2e-6)
+
+
+def test_dynamic_range_against_a_hand_sum():
+    # white noise alone, a at one unit copy of every OTA: the model's noise sum, and the DR
+    # 20 log10 of (I_fs / sqrt 2) over it, less the allowance
+    shared, own = (1e-25, 0.0), (1e-25, 0.0)
+    fc = model.cut_off(PROTOTYPE)
+    pairs, own_pairs, counts = budget.noise_sources(UNIT, shared, own)
+    noise = model.rms_noise(PROTOTYPE, 100e3 / fc, pairs, own_pairs, counts)
+    expected = 20 * math.log10(30e-9 / math.sqrt(2) / noise) - 0.5
+    assert budget.dynamic_range(PROTOTYPE, UNIT, 30e-9, shared, own, 100e3, 0.5) == pytest.approx(expected)
+    # four times the noise power takes 6.02 dB
+    quadrupled = budget.dynamic_range(PROTOTYPE, UNIT, 30e-9, (4e-25, 0.0), (4e-25, 0.0), 100e3, 0.5)
+    assert expected - quadrupled == pytest.approx(6.0206, abs=1e-3)
+
+
+# The weight search
+
+def test_search_is_bounded_and_keeps_what_it_may():
+    context = {"design": flf7(), "branch": 0.5e-6, "modulation_limit": 0.2, "follower_top_na": 500.0,
+               "unit_gm": 1.7e-6, "unit_hz": 100e3, "search_noise": ((1e-25, 1e-21), (1e-25, 1e-21)),
+               "search_cutoff_hz": 150e3, "allowance_db": 0.5, "supply_limit_ua": 54.0,
+               "parasitic_pf": 0.2, "parasitic_share": 0.3}
+    best, trials = budget.search(PROTOTYPE, context, passes=1)
+    assert trials <= 1 + 6 * len(budget.ratios())
+    assert best["supply_ua"] <= 54.0 and best["smallest_pf"] >= 0.2 / 0.3
+    tight = dict(context, supply_limit_ua=40.0)
+    best, _ = budget.search(PROTOTYPE, tight, passes=1)
+    assert best.get("refused") and best["weights"] == UNIT
+
+
+# The design file's tables
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d.pop("filter"), r"\[filter\] table is missing"),
+    (lambda d: d.pop("budget"), r"\[budget\] table is missing"),
+    (lambda d: d["filter"].update(full_scale_na=0.0), "'full_scale_na' = 0.0 must be positive"),
+    (lambda d: d["filter"].update(full_scale_na=math.nan), "must be a finite number"),
+    (lambda d: d["filter"].update(cutoffs_khz=[]), "'cutoffs_khz' must be a list"),
+    (lambda d: d["budget"].update(parasitic_share=1.001), "above 0 and at most 1"),
+    (lambda d: d["budget"].update(noise_allowance_db=-0.1), "must be non-negative"),
+    (lambda d: d["budget"].pop("supply_ua"), "'supply_ua' must be a finite number"),
+    (lambda d: d["budget"].update(search_corner=3), "'search_corner' must name a corner"),
+    (lambda d: d["budget"].update(allowances_ua={}), "must list the allowances"),
+    (lambda d: d["budget"]["allowances_ua"].update(cmfb=-1.0), "must be non-negative"),
+])
+def test_bad_budget_tables_fail(change, message):
+    loaded = copy.deepcopy(flf7())
+    change(loaded)
+    with pytest.raises(BudgetError, match=message):
+        budget.check(loaded)
+
+
+def test_limits_of_the_budget_tables_pass():
+    loaded = copy.deepcopy(flf7())
+    loaded["budget"].update(parasitic_share=1.0, noise_allowance_db=0.0)
+    budget.check(loaded)
+
+
+# The command
+
+@pytest.fixture(scope="module")
+def sized_build(tmp_path_factory, reference_tables):
+    build = tmp_path_factory.mktemp("budget") / "build"
+    build.mkdir()
+    (build / "tables").symlink_to(reference_tables[0])
+    assert cli.main(["size", str(DESIGN), "--limits", str(LIMITS), "--build", str(build)]) == 0
+    return build
+
+
+def test_size_writes_the_budget(sized_build):
+    text = (sized_build / "flf7" / budget.FILE).read_text()
+    assert text.startswith("# Budget of the filter\n\nGenerated by fosic size")
+    for name in ("supply", "full_scale", "feedback_weights", "dynamic_range"):
+        assert f"| {name} |" in text
+
+
+def test_budget_json_has_every_key(sized_build, capsys):
+    capsys.readouterr()
+    assert cli.main(["budget", str(DESIGN), "--json", "--limits", str(LIMITS), "--build", str(sized_build)]) == 0
+    printed = json.loads(capsys.readouterr().out)
+    for key in ("feedback", "feedback_units", "full_scale_na", "modulation_limit", "peak_modulation",
+                "peak_modulation_oob", "stability_edge", "dr_db", "idd_ua", "noise_check_pct", "lines"):
+        assert key in printed, key
+    assert len(printed["feedback"]) == len(printed["feedback_units"]) == len(printed["stability_edge"]) == 7
+    assert sorted(printed["dr_db"]) == ["ff_cold", "fs", "sf", "ss_hot", "tt"]
+    assert all(sorted(values) == ["100", "150", "60"] for values in printed["dr_db"].values())
+    assert abs(printed["noise_check_pct"]) < 5
+    assert [item["name"] for item in printed["lines"]] == ["supply", "full_scale", "feedback_weights",
+                                                           "dynamic_range"]
+
+
+def test_budget_without_a_sizing_is_one_error_line(tmp_path, capsys):
+    assert cli.main(["budget", str(DESIGN), "--limits", str(LIMITS), "--build", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "run fosic size first" in error

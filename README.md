@@ -17,7 +17,7 @@ ideal response and the measurement functions of the benches), and the unit OTA
 characterisation bench that signoff runs on the extracted cell at every corner (Gm
 range, supply current, THD and excess phase). In `doc/`, the design note *Synthesis
 and the normalised model* describes the first, *gm/ID tables and the sizing of the
-unit OTA* the sizing, *Unit OTA* the cell, its hand calculation and its
+unit OTA* the sizing, *Budget of the filter* the budget, *Unit OTA* the cell, its hand calculation and its
 characterisation, and *Design review* keeps the findings of the
 design review with the tests that cover them. The filter itself, its bias,
 common-mode and boost cells and their benches follow.
@@ -25,7 +25,7 @@ common-mode and boost cells and their benches follow.
 Every open item is a row of `signoff/pending`, which CI prints. The rows named
 `flf7:` are rows of the specification that still fail. The rows named `fosic:` are
 the project's own open items (cells, benches, faults and review cases not built
-yet), and `dsm2:` stands for the next release.
+yet, and the lines of the budget that do not hold), and `dsm2:` stands for the next release.
 
 ## Use
 
@@ -49,9 +49,12 @@ numerator of the denominator's degree needs.
 
 `make` first runs `fosic tables`, which sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice
 at every corner of the specification (about 6 minutes of CPU, with two runs at a time),
-then `fosic size designs/flf7.toml`, which turns the design file's choices into W and L
-and prints the OTA's Gm range, follower currents and THD estimate at every corner, and
-then `fosic write designs/flf7.toml`, which draws the views from that sizing.
+then `fosic size designs/flf7.toml`, which turns the design file's choices into W and L,
+prints the OTA's Gm range, follower currents and THD estimate at every corner, runs the
+OTA's noise at every corner and closes the filter's budget (feedback weights, full scale,
+supply current, dynamic range), and then `fosic write designs/flf7.toml`, which draws
+the views from that sizing. `fosic budget designs/flf7.toml` prints the budget again,
+and with `--json` as one object.
 
 The build writes:
 
@@ -59,6 +62,7 @@ The build writes:
 |---|---|
 | `build/tables/*.npz` | gm/ID tables, one per device, corner and width |
 | `build/flf7/sizing.json` | the OTA's W and L for every role, and the sizing report of every corner |
+| `build/flf7/budget.md` | the filter's budget, each line with its value, limit and whether it holds |
 | `build/flf7/xschem/ota.sch`, `ota.sym` | the OTA's schematic and symbol, with the kit's sg13g2_pr symbols |
 | `build/spice/ota.spice` | xschem's netlist of the OTA, `.subckt ota` |
 | `build/flf7/magic/ota.tcl` | the Magic script that draws the OTA |
