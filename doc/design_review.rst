@@ -111,7 +111,15 @@ medium when the fault measures at the wrong point or leaves a check unable to fa
      - Every source is summed through its own transfer with boost on. Noise is
        integrated from 1 Hz to fc and checked at 125 C and 150 kHz.
      - Row dr_db, and a pytest of the noise sum against an ngspice noise run of
-       the ideal netlist. Not built yet (pending ``flf7:spec:dr_db``).
+       the ideal netlist. The budget of ``fosic size`` sums the shared and own
+       noise of every OTA copy through its own transfer with boost on, from
+       1 Hz to fc, with the OTA's noise from ngspice runs at every corner;
+       ``tests/test_model_noise.py`` holds the sum to the ideal netlist's noise
+       within 5%, and ``fosic budget`` checks it again for the chosen weights.
+       The dynamic range line does not hold: 27.2 dB at ff_cold and 150 kHz
+       against 45 dB (pending ``fosic:budget:dynamic_range``; design note
+       *Budget of the filter*). The row is not built yet (pending
+       ``flf7:spec:dr_db``).
    * - 4
      - The supply limit cannot pay for the fixes.
      - Eight OTAs of eight branches cost 64 I_b + 17.8 uA, so the branch current
@@ -119,8 +127,12 @@ medium when the fault measures at the wrong point or leaves a check unable to fa
      - High. The specification's 60 uA bounds every other fix.
      - One closed budget in ``fosic size``, with feedback weights free to lower
        noise and current.
-     - Row idd_ua and the budget report of ``fosic size``. Not built yet
-       (pending ``flf7:spec:idd_ua``).
+     - Row idd_ua and the budget report of ``fosic size``. The supply line of
+       the budget counts every branch, follower and output unit at the top
+       tuning current, with allowances for the cells not built yet, and the
+       weight search keeps it within 54 uA (54.0 uA with the chosen weights,
+       49 uA with unit weights; ``tests/test_budget.py`` holds it to a hand
+       sum). The row is not built yet (pending ``flf7:spec:idd_ua``).
    * - 5
      - Group-delay ripple fails under ordinary mismatch.
      - A 1% error on OTA 5's feedback copy gives 4.1% to 4.6% ripple. At 0.5%
@@ -386,7 +398,12 @@ swing past the OTA's linear input range.
        its feedback copy still carries the same current, so that copy's branch
        current must grow by F_k. A two-tone bench near the cut-off checks the
        result.
-     - Not built yet (pending ``fosic:review:passband_modulation``).
+     - The budget sets the declared full scale from the largest modulation of
+       any OTA from DC to fc and reports each OTA's modulation at 1.5 fc
+       (``tests/test_budget.py`` holds OTA 5's 1.157 with unit weights). The
+       weight search uses ratios of unit devices, and each weight's units
+       count in the supply and the capacitors. The two-tone bench is not built
+       yet (pending ``fosic:review:passband_modulation``).
    * - 2
      - Clipping lowers an OTA's effective Gm, and at 0.73 of nominal Gm in OTA 4
        the loop reaches the jw axis. An overload could then leave the filter
@@ -402,7 +419,11 @@ swing past the OTA's linear input range.
        scale near and above fc, then zero input, after which the output must
        settle to its quiescent value. Weights or node limiting are chosen so that
        the oscillation always dies out.
-     - Not built yet (pending ``fosic:review:overload_recovery``).
+     - The normalised model with hard-limited OTAs, a detector at a modulation
+       of 0.85 and a reset holds every burst and random start state
+       (``tests/test_recovery.py``, finding 16 below). The overload-recovery
+       transient of the circuit is not built yet (pending
+       ``fosic:review:overload_recovery``).
    * - 3
      - The output weight in the plan leaves out the feedback weight. With a free
        F_5 the boost comes out wrong, and neither the boost row (a minimum only)
@@ -450,3 +471,37 @@ swing past the OTA's linear input range.
        ``itune`` alone. The datasheet gives the code for each cut-off, and the
        bias cell bench shows the same follower current at every code.
      - Not built yet (pending ``fosic:review:replica_segments``).
+
+Findings of the review of the changed plan
+------------------------------------------
+
+The review of the plan as changed for the cases above reported findings 16 to 19.
+Finding 16 is covered in the normalised model. Findings 17 to 19 (the clamp that
+cannot follow the tuning, headroom with vcm, the replica's current errors) are lines
+of the second part of the budget and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 20 30 22 25
+
+   * - No.
+     - Fault
+     - Failing case
+     - Fix in the plan
+     - Test or run, and its state
+   * - 16
+     - Weights that raise the full scale leave the filter in a limit cycle,
+       whatever a clamp does.
+     - With F = 1, 1, 1.5, 2.5, 2.5, 2, 1 a burst of four times full scale at
+       fc leaves the OTAs clipping.
+     - Active recovery: each OTA detects its overload and a reset zeroes every
+       node for a fixed time. Weights are chosen for dynamic range and supply.
+     - ``tests/test_recovery.py``: with those weights and the reset, bursts of
+       four times full scale at fc and 1.5 fc and 20 random start states
+       (fixed seed) decay within 20 cut-off periods; without the reset the
+       burst at fc leaves an oscillation (0.595 fc with the nodes bounded at
+       twice the linear range, 0.416 fc at three times, 0.267 fc at five). The
+       budget reports each OTA's stability edge for the chosen weights. The
+       random start states all trip the detector at once, so they show the
+       reset but not how close a state below the threshold comes to locking.
+       The recovery cell is not built yet (pending ``fosic:cell:recovery``).

@@ -1,0 +1,62 @@
+# Budget of the filter
+
+Before anything more is drawn, `fosic size` closes a budget of the whole filter on the sized OTA and writes it to `build/flf7/budget.md`; `fosic budget designs/flf7.toml` prints the same table, and with `--json` one object. This first part of the budget chooses the feedback weights, sets the full scale, counts the supply current and computes the dynamic range at every corner and cut-off. Each line states its value, its limit and whether it holds.
+
+## How each line is computed
+
+**OTA noise.** An ngspice noise run of the sized OTA's schematic at each of the five corners, at the lowest Gm setting (code 0 at the bottom of the follower range) and the highest (code 3 at the top), gives the output noise of the first copy and of the difference of the two copies. The difference holds twice each copy's own noise (mirrors and their degeneration), so the rest of the copy's noise is the part both copies share (input pair, MR, followers, tails). Each part is fitted with a white level and a 1/f term over 1 Hz to 1 MHz. Between the two settings the densities are taken in log-log against Gm.
+
+**Noise at the output.** The normalised model injects every OTA's noise where its copies deliver current: the shared part of OTA k coherently into every copy with that copy's gain and sign, each copy's own part alone, scaled by its number of unit devices. The output density is integrated from 1 Hz to the cut-off with the boost on. An ngspice noise run of the ideal netlist, with one noise current per OTA feeding all its copies, checks the sum for the chosen weights.
+
+**Feedback weights.** Each F_k is a ratio n/m of unit output devices, with n and m from 1 to 8: the feedback copy has n units and the forward copy m, so OTA k's node swings F_k times less, its capacitor grows with m and each unit costs supply. Starting from unit weights, two coordinate passes try every ratio on each of F_1 to F_6 and keep the one with the highest dynamic range at ss_hot and 150 kHz, within the supply limit and with the smallest capacitor above the node parasitics over 0.3. τ_k and β_k = F_k a_(n-k)/b_(n-k) are recomputed from the chosen ratios.
+
+**Full scale.** The modulation limit is where the OTA's THD reaches 0.7%, from the sizing's estimate at a modulation of 0.35 at both tuning ends and every corner, with THD rising as the square of the modulation. The allowed full scale keeps every OTA within that limit from DC to fc, and the declared full scale (the design file's `full_scale_na`) must not exceed it. The feedback-weights line compares it with the full scale that weights equalising every OTA's peak would allow.
+
+**Supply current.** Each OTA's four tails and two followers at the top of the follower range, two PMOS sources of the branch current for each output unit, the boost OTA, and allowances for the CMFB, bias and recovery cells and for `iref` and `itune`, which are not built yet.
+
+**Dynamic range.** The rms output of a full-scale tone at low frequency over the rms output noise from 1 Hz to the cut-off, less a noise allowance of 0.5 dB for the cells not built yet, at each corner and at 60, 100 and 150 kHz. The Gm at each cut-off is the nominal Gm scaled by the cut-off and by the corner's MIM capacitance (+10% at ss_hot, -10% at ff_cold).
+
+## Results
+
+From `fosic budget designs/flf7.toml` on git commit 7b35636, with the OTA as sized in the design note *gm/ID tables and the sizing of the unit OTA*.
+
+| line | value | limit | holds |
+|---|---|---|---|
+| supply | 54.0 uA | at most 54 uA | yes |
+| full_scale | 28 nA declared | at most 29.4 nA allowed | yes |
+| feedback_weights | 10.8 dB below the equalised full scale | at most 3 dB | no |
+| dynamic_range | 27.2 dB at ff_cold and 150 kHz | at least 45 dB | no |
+
+The search keeps unit weights except F_1 = 2/5, which it needs only to lift the smallest capacitor (C_1, 0.51 pF with unit weights) above 0.67 pF. With unit weights the supply would be 49 uA and the dynamic range at the search case 28.6 dB, against 28.4 dB with the chosen weights. The plan's weights F = 1, 1, 1.5, 2.5, 2.5, 2, 1 take 28 output units in place of 14 and would need 63 uA.
+
+| corner | DR at 60 kHz (dB) | at 100 kHz (dB) | at 150 kHz (dB) |
+|---|---|---|---|
+| tt | 30.0 | 28.6 | 27.4 |
+| ss_hot | 30.7 | 29.3 | 27.9 |
+| ff_cold | 29.5 | 28.3 | 27.2 |
+| sf | 30.0 | 28.7 | 27.5 |
+| fs | 29.9 | 28.6 | 27.3 |
+
+| OTA | peak modulation, DC to fc | at 1.5 fc | stability edge (Gm factor) |
+|---|---|---|---|
+| 1 | 0.006 | 0.042 | 0.7005 |
+| 2 | 0.043 | 0.209 | 0.8317 |
+| 3 | 0.101 | 0.325 | 0.8245 |
+| 4 | 0.169 | 0.360 | 0.7300 |
+| 5 | 0.185 | 0.264 | 0.4558 |
+| 6 | 0.126 | 0.120 | none above 0.05 |
+| 7 | 0.056 | 0.025 | none above 0.05 |
+
+The noise sum agrees with the ngspice run of the ideal netlist to 0.01%. The OTA's white noise is 2.9 to 3.2 times 4kT Gm at the top setting and 13 to 16 times at the low setting, where the copies' own noise does not fall with Gm, and its 1/f corner lies between 6 and 11 kHz.
+
+At ff_cold the nominal Gm scaled to 60 kHz with the MIM capacitance 10% low is 0.899 uS, just below the lowest Gm of the sized OTA there (0.917 uS), so the 60 kHz end is not reached at that corner. The dynamic range takes the low setting's noise there. The tuning line of the budget's second part will size the range for this.
+
+## What would move the lines that do not hold
+
+The dynamic range is 17.8 dB short, and no single change closes it.
+
+- The full scale is held to a modulation of 0.194 by the low-end THD estimate (2.27% at 0.35 at ss_hot). An OTA that met 0.7% at 0.35 at both ends would raise the full scale, and the dynamic range, by 5.1 dB.
+- Weights that equalise the peaks would allow 10.8 dB more full scale, but their forward and feedback units do not fit in the 54 uA supply. Supply freed elsewhere, for example by a lower follower current at the top of the range, would let the search move.
+- Over half of the white noise is each copy's own, from the NMOS mirror units and their degeneration, which drop only 0.07 V. The plan's 0.4 V to 0.5 V would lower it several times.
+- The 1/f corner between 6 and 11 kHz puts much of the noise below the cut-off; larger mirror and source devices would lower it.
+- More branch current raises the full scale in proportion and the noise as its square root, about 3 dB for each doubling, against the supply.
