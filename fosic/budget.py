@@ -2,15 +2,13 @@
 
 import json
 import math
-import os
 import shutil
-import subprocess
 from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
 
-from . import ideal, model, recovery, synth
+from . import ideal, model, recovery, synth, tables
 
 FILE = "budget.md"
 
@@ -369,19 +367,16 @@ def check(design):
 def noise_check_pct(synthesis, weights, shared, own, cutoff_hz, folder):
     """The model's rms output noise against an ngspice noise run of the ideal netlist with the
     same noise currents, in percent of the latter."""
-    if shutil.which("ngspice") is None:
-        raise BudgetError("ngspice is not on PATH, so the noise sum cannot be checked")
     fc = model.cut_off(synthesis)
     shared_pairs, own_pairs, counts = noise_sources(weights, shared, own)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(ideal.noise_netlist(synthesis, cutoff_hz / fc, NOISE_CHECK_GM, "the budget",
                                                        shared_pairs, own_pairs, counts))
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                         env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=NOISE_CHECK_LIMIT)
-    (folder / "run.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "error" in (run.stdout + run.stderr).lower():
-        raise BudgetError(f"the noise check did not run cleanly; see {folder / 'run.log'}")
+    try:
+        tables.run_ngspice(folder, tables.kit_folder(), limit=NOISE_CHECK_LIMIT)
+    except tables.TablesError as error:
+        raise BudgetError(f"the noise check did not run: {error}") from None
     simulated = ideal.read_noise_total(folder / ideal.NOISE_TOTAL)
     summed = model.rms_noise(synthesis, cutoff_hz / fc, shared_pairs, own_pairs, counts, boost=True)
     return 100 * (summed - simulated) / simulated

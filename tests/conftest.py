@@ -1,5 +1,8 @@
 """Fixtures that several test files share."""
 
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -25,3 +28,17 @@ def reference_tables(tmp_path_factory):
     corners = tables.read_corners(ROOT / "signoff" / "flf7.limits.toml")
     paths = tables.build_tables(folder, corners, jobs=2)
     return folder, {corner.name: corner for corner in corners}, paths
+
+
+def run_plain_deck(deck, folder):
+    """Run a deck of ideal elements in ngspice in folder; any error or warning fails the test."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so the deck cannot be run")
+    (folder / "deck.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                         capture_output=True, text=True, timeout=120)
+    log = run.stdout + run.stderr
+    (folder / "deck.log").write_text(log)
+    assert run.returncode == 0, log[-2000:]
+    errors = [line for line in log.splitlines() if "error" in line.lower() or "warning" in line.lower()]
+    assert errors == [], errors

@@ -1,8 +1,5 @@
 import dataclasses
 import math
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +9,8 @@ from scipy.optimize import brentq
 
 from fosic import design, ideal, synth
 from fosic.measure import MeasureError
+
+from conftest import run_plain_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -58,16 +57,7 @@ def fc(reference):
 
 
 def run_ngspice(deck, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH, so the netlist cannot be checked")
-    (folder / "deck.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                         capture_output=True, text=True, timeout=120)
-    log = run.stdout + run.stderr
-    (folder / "deck.log").write_text(log)
-    assert run.returncode == 0, log[-2000:]
-    errors = [line for line in log.splitlines() if "error" in line.lower() or "warning" in line.lower()]
-    assert errors == [], errors
+    run_plain_deck(deck, folder)
     return ideal.read_ac(folder / ideal.OUTPUT)
 
 

@@ -11,6 +11,8 @@ from fosic import design, ideal, model, synth
 from fosic.measure import MeasureError
 from fosic.model import Copies, ModelError
 
+from conftest import run_plain_deck
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 FLF7 = design.load_prototype(ROOT / "designs" / "flf7.toml")
@@ -50,16 +52,7 @@ CASES_RUN = {
 
 
 def run_noise(deck, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH, so the noise netlist cannot be checked")
-    (folder / "deck.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                         capture_output=True, text=True, timeout=120)
-    log = run.stdout + run.stderr
-    (folder / "deck.log").write_text(log)
-    assert run.returncode == 0, log[-2000:]
-    errors = [line for line in log.splitlines() if "error" in line.lower() or "warning" in line.lower()]
-    assert errors == [], errors
+    run_plain_deck(deck, folder)
     frequency, density = ideal.read_noise_spectrum(folder / ideal.NOISE_SPECTRUM)
     return frequency, density, ideal.read_noise_total(folder / ideal.NOISE_TOTAL)
 
