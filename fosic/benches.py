@@ -4,6 +4,8 @@ import json
 import re
 from importlib import resources
 
+from . import ota_bench
+
 # The characterisation drives the output pair to this modulation for its THD figure
 OTA_THD_MODULATION = 0.35
 OTA_TONE_HZ = 10e3
@@ -15,6 +17,12 @@ OTA_PHASE_AT_HZ = 1.5e6
 
 def _spice(value):
     return f"{value:.6g}"
+
+
+def _gm_sweep():
+    """The deck's DC sweep for Gm, as the bench's script counts its points."""
+    start, stop, points = ota_bench.GM_SWEEP
+    return f"{_spice(start)} {_spice(stop)} {_spice((stop - start) / (points - 1))}"
 
 
 def fill(template, values):
@@ -50,6 +58,7 @@ def ota_char(design, source):
         "tone_stop": _spice(period * OTA_TONE_PERIODS),
         "tone_last_period": _spice(period * (OTA_TONE_PERIODS - 1)),
         "tone_passes": " ".join(str(index + 1) for index in range(OTA_TONE_PASSES)),
+        "gm_sweep": _gm_sweep(),
     }
     for role in ("tail", "tail_degeneration", "follower_sink"):
         values[f"{role}_w"] = _spice(ota[role]["w"]) + "u"

@@ -18,6 +18,9 @@ from .measure import MeasureError, harmonics, read_table, thd_percent
 CODES = range(4)
 ENDS = ("low", "top")
 
+# The deck's DC sweep of v(inp) - v(inn) for Gm: from, to, points
+GM_SWEEP = (-10e-3, 10e-3, 21)
+
 # the tone's peak must come out within this fraction of the full-scale current
 FULL_SCALE_TOLERANCE = 0.02
 
@@ -48,6 +51,11 @@ def slope_at_zero(x, y):
 def transconductance(path):
     """Gm of the first and the second output copy, from a DC sweep of the input difference."""
     x, traces = _sweep(read_table(path, 8), Path(path).name)
+    # a table cut at a line end still parses, so its points are counted against the deck's sweep
+    start, stop, points = GM_SWEEP
+    if len(x) != points or not (math.isclose(x[0], start, abs_tol=1e-9) and math.isclose(x[-1], stop, abs_tol=1e-9)):
+        raise MeasureError(f"{Path(path).name} has {len(x)} points from {x[0]:g} V to {x[-1]:g} V, not the deck's "
+                           f"{points} from {start:g} V to {stop:g} V")
     first = slope_at_zero(x, traces[:, 0] - traces[:, 1])
     second = slope_at_zero(x, traces[:, 2] - traces[:, 3])
     return first, second

@@ -84,6 +84,15 @@ def test_slope_refuses_a_bad_sweep(x, message):
         ota_bench.slope_at_zero(x, 2 * x)
 
 
+@pytest.mark.parametrize("keep", [slice(0, 20), slice(1, 21)])
+def test_gm_table_one_line_short_fails(tmp_path, keep):
+    gm_table(tmp_path / "gm.txt", 2e-6)
+    lines = (tmp_path / "gm.txt").read_text().splitlines()
+    (tmp_path / "gm.txt").write_text("\n".join(lines[keep]) + "\n")
+    with pytest.raises(MeasureError, match="has 20 points"):
+        ota_bench.transconductance(tmp_path / "gm.txt")
+
+
 def test_transconductance_reads_both_copies(tmp_path):
     gm_table(tmp_path / "gm.txt", 2.127e-6, second=2.0e-6, cubic=1e-5)
     first, second = ota_bench.transconductance(tmp_path / "gm.txt")
@@ -116,7 +125,7 @@ def test_cut_off_gm_table_fails(tmp_path):
     gm_table(tmp_path / "gm.txt", 2e-6)
     lines = (tmp_path / "gm.txt").read_text().splitlines()
     (tmp_path / "gm.txt").write_text("\n".join(lines[:8]) + "\n")
-    with pytest.raises(MeasureError, match="does not span zero"):
+    with pytest.raises(MeasureError, match="has 8 points from -0.01 V to -0.003 V, not the deck's 21"):
         ota_bench.transconductance(tmp_path / "gm.txt")
 
 

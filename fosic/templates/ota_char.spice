@@ -52,14 +52,14 @@ foreach end 0 1
     let level0 = ($code - 2 * floor($code / 2)) * $supply
     alter @vcs1[dc] = level1
     alter @vcs0[dc] = level0
-    dc vid -10m 10m 1m
+    dc vid {{gm_sweep}}
     wrdata gm_{$end}_{$code}.txt i(vo1p) i(vo1n) i(vo2p) i(vo2n)
   end
 end
 alter @itune[dc] = {{follower_nominal}}
 alter @vcs1[dc] = {{nominal_bit1}} * $supply
 alter @vcs0[dc] = {{nominal_bit0}} * $supply
-dc vid -10m 10m 1m
+dc vid {{gm_sweep}}
 wrdata gm_nominal.txt i(vo1p) i(vo1n) i(vo2p) i(vo2n)
 
 * supply current at the top setting (highest code and follower current), zero input
