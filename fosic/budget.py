@@ -25,6 +25,12 @@ OUT_OF_BAND = 1.5
 # The THD of an output pair grows as the square of its modulation, since the third harmonic leads
 THD_LIMIT_PCT = 0.7
 
+# Limits of the second part of the budget: the excess pole in cut-offs, the output conductance on
+# node 1 in percent of Gm, and the kit's MIM capacitance per area (cap_cmim, typical)
+EXCESS_POLE_FC = 40
+OUTPUT_CONDUCTANCE_PCT = 1.0
+MIM_F_PER_UM2 = 1.5e-15
+
 # The noise check: the ideal netlist's unit Gm, and its run's guard in s
 NOISE_CHECK_GM = 1e-6
 NOISE_CHECK_LIMIT = 300
@@ -144,6 +150,32 @@ def noise_sources(weights, shared, own):
     shared_pairs = [(scale * shared[0], scale * shared[1]) for scale in scales]
     own_pairs = [(scale * own[0], scale * own[1]) for scale in scales]
     return shared_pairs, own_pairs, model.Copies(forward=tuple(forward), feedback=tuple(feedback))
+
+
+def node_loading(weights, results):
+    """The conductance of every feedback unit on node 1 over OTA 1's forward Gm, per corner and
+    setting: each unit is one output pair, so one output's conductance on each side."""
+    feedback_units = sum(units(weight)[0] for weight in weights)
+    forward = units(weights[0])[1]
+    return {(name, setting): feedback_units * figure.output_conductance / (forward * figure.gm)
+            for name, settings in results.items() for setting, figure in settings.items()}
+
+
+def mim_area_um2(capacitors_pf):
+    """The MIM area of a capacitor of each value on each side of its node."""
+    return 2 * sum(capacitors_pf) * 1e-12 / MIM_F_PER_UM2
+
+
+def between(results, gm, name):
+    """A figure of the OTA at a Gm, in log-log between the low and top settings, the nearer beyond them."""
+    low, top = results["low"], results["top"]
+    if not low.gm < top.gm:
+        raise BudgetError(f"the low setting's Gm {low.gm:.3g} S is not below the top setting's {top.gm:.3g} S")
+    fraction = min(max(math.log(gm / low.gm) / math.log(top.gm / low.gm), 0.0), 1.0)
+    first, second = getattr(low, name), getattr(top, name)
+    if not (0 < first < math.inf and 0 < second < math.inf):
+        return first if fraction < 0.5 else second
+    return math.exp((1 - fraction) * math.log(first) + fraction * math.log(second))
 
 
 def density_at(results, gm):
@@ -290,6 +322,19 @@ def compute(design, prototype, sizing_record, noise_results, limits):
     worst_case = {(name, key): value for name, values in dr.items() for key, value in values.items()}
     worst_name, worst_key = worst(worst_case)
 
+    # excess phase at the search case, from the OTA's poles at the two settings
+    pole_hz = between(noise_results[search_corner], needed_gm(search_corner, search_cutoff), "pole_hz")
+    pole_limit = EXCESS_POLE_FC * search_cutoff
+    unit_hz = search_cutoff / model.cut_off(synthesis)
+    excess_ripple = model.ripple_pct(synthesis, poles=pole_hz / unit_hz, boost=False)
+
+    # output conductance on node 1, and the capacitors' MIM area
+    loading = node_loading(weights, noise_results)
+    loaded_name, loaded_setting = max(loading, key=loading.get)
+    feedback_units = sum(units(weight)[0] for weight in weights)
+    capacitors = capacitors_pf(synthesis, weights, nominal_gm, context["unit_hz"])
+    mim_area = mim_area_um2(capacitors)
+
     supply, parts = supply_ua(design, weights, ota["follower_range_na"][1])
     lines = [
         line("supply", supply, budget["supply_ua"], "at most", "uA",
@@ -302,6 +347,15 @@ def compute(design, prototype, sizing_record, noise_results, limits):
         line("dynamic_range", worst_case[worst_name, worst_key], budget["dynamic_range_db"], "at least", "dB",
              f"worst at {worst_name} and {worst_key} kHz"
              + (f"; noise taken at the nearer tuning end for {', '.join(outside)}" if outside else "")),
+        line("excess_phase", pole_hz * 1e-6, pole_limit * 1e-6, "at least", "MHz",
+             f"OTA schematic at {search_corner} and {search_cutoff * 1e-3:g} kHz, between the two settings; "
+             f"{excess_ripple:.2f}% ripple in the model with that pole"),
+        line("output_conductance", 100 * loading[loaded_name, loaded_setting], OUTPUT_CONDUCTANCE_PCT, "at most", "%",
+             f"{feedback_units} feedback units on node 1 against OTA 1's Gm, worst at {loaded_name}, "
+             f"{loaded_setting} setting"),
+        line("capacitors", budget["node_parasitic_pf"] / min(capacitors), budget["parasitic_share"], "at most", "",
+             f"node parasitic allowance over the smallest C_k ({min(capacitors):.3g} pF); "
+             f"MIM area {mim_area:.0f} um^2"),
     ]
     found = recovery.edges(synthesis)
     return {
@@ -316,7 +370,11 @@ def compute(design, prototype, sizing_record, noise_results, limits):
         "dr_db": dr,
         "idd_ua": supply,
         "idd_parts_ua": parts,
-        "capacitors_pf": capacitors_pf(synthesis, weights, nominal_gm, context["unit_hz"]),
+        "capacitors_pf": capacitors,
+        "mim_area_um2": mim_area,
+        "excess_pole_mhz": pole_hz * 1e-6,
+        "excess_phase_ripple_pct": excess_ripple,
+        "output_conductance_pct": 100 * loading[loaded_name, loaded_setting],
         "unit_weights": {"full_scale_allowed_na": unit["full_scale"] * 1e9, "dr_db": unit["dr_db"],
                          "supply_ua": unit["supply_ua"], "smallest_pf": unit["smallest_pf"]},
         "chosen_search_dr_db": chosen["dr_db"],

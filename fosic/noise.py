@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, sizing, tables
+from . import benches, ota_bench, sizing, tables
 from .measure import MeasureError, read_table
 from .tables import TablesError
 
@@ -22,8 +22,14 @@ POINTS_PER_DECADE = 10
 START_HZ = 1.0
 STOP_HZ = 1e6
 
-# Gm is read well below the OTA's poles
+# Gm and the output conductance are read well below the OTA's poles
 GM_AT_HZ = 1e3
+
+# AC sweep for the phase of Gm, and the frequency at which the characterisation bench reads it
+AC_POINTS_PER_DECADE = 20
+AC_START_HZ = 1e3
+AC_STOP_HZ = 1e7
+PHASE_AT_HZ = benches.OTA_PHASE_AT_HZ
 
 # Code and end of the follower range of each setting
 SETTINGS = {"low": (0, 0), "top": (3, 1)}
@@ -80,6 +86,8 @@ class Result:
     gm: float
     thermal: float
     copy_difference: float
+    pole_hz: float = math.inf  # equivalent excess pole from the phase of Gm
+    output_conductance: float = 0.0  # of one output to the AC ground, in S
 
     @property
     def white_over_thermal(self):
@@ -133,6 +141,9 @@ def deck(design, setting, source=None):
         "points": POINTS_PER_DECADE,
         "start": f"{START_HZ:g}",
         "stop": f"{STOP_HZ:g}",
+        "ac_points": AC_POINTS_PER_DECADE,
+        "ac_start": f"{AC_START_HZ:g}",
+        "ac_stop": f"{AC_STOP_HZ:g}",
     }
     template = resources.files("fosic").joinpath("templates/ota_noise.spice").read_text()
     return benches.fill(template, values)
@@ -237,7 +248,32 @@ def result(folder, temp):
     gm = transconductance(folder)[0]
     return Result(fit(frequency, shared, part=f"{folder}: shared part"),
                   fit(frequency, own, part=f"{folder}: own part"),
-                  gm, 4 * BOLTZMANN * (temp + ZERO_CELSIUS) * gm, deviation)
+                  gm, 4 * BOLTZMANN * (temp + ZERO_CELSIUS) * gm, deviation, excess_pole(folder),
+                  output_conductance(folder))
+
+
+def excess_pole(folder):
+    """The single pole whose phase at PHASE_AT_HZ has the size of the first copy's, in Hz."""
+    path = Path(folder) / "gm_phase.txt"
+    points = round(AC_POINTS_PER_DECADE * math.log10(AC_STOP_HZ / AC_START_HZ)) + 1
+    try:
+        if len(read_table(path, 6)) != points:
+            raise NoiseError(f"{path} does not hold the {points} points of the sweep")
+        return ota_bench.excess_pole(ota_bench.ac_lag(path, PHASE_AT_HZ), PHASE_AT_HZ)
+    except MeasureError as error:
+        raise NoiseError(f"{folder}: {error}") from None
+
+
+def output_conductance(folder):
+    """The conductance of output o1p to the AC ground, in S, from its test voltage's current."""
+    path = Path(folder) / "output.txt"
+    try:
+        table = read_table(path, 3)
+    except MeasureError as error:
+        raise NoiseError(f"{folder}: {error}") from None
+    if len(table) != 1 or not math.isclose(table[0, 0], GM_AT_HZ, rel_tol=1e-6):
+        raise NoiseError(f"{path} does not hold the one point at {GM_AT_HZ:g} Hz")
+    return abs(float(table[0, 1]))
 
 
 # Runs

@@ -91,6 +91,15 @@ def test_second_copy_alone_gives_the_first_copys_density(runs, setting):
     assert figures["tt"][setting].copy_difference < 1e-6
 
 
+def test_output_conductance_against_the_gm(runs):
+    # a cascoded output: its conductance is a small fraction of Gm at every corner and setting
+    _, figures = runs
+    assert len(figures) == 5
+    for name, settings in figures.items():
+        for setting, figure in settings.items():
+            assert 0 < figure.output_conductance < 1e-3 * figure.gm, (name, setting)
+
+
 def test_gm_of_the_copies_at_tt(runs):
     # the poly sources read i(o1p) - i(o1n) with the characterisation bench's sign; Gm rises
     # from code 0 at 5 nA to code 3 at 500 nA (the OTA note has 1.236 uS at code 0 and 5 nA)
@@ -296,11 +305,22 @@ def write_run(folder, copy2=None, gm=2e-6):
         rows = [f" {frequency:.17e}  {math.sqrt(value):.17e} \n" for frequency, value in zip(SWEEP, density)]
         (folder / name).write_text("".join(rows))
     (folder / "gm.txt").write_text(f" 1e3 {gm:.17e} -1e-10 1e3 {gm:.17e} -1e-10 \n")
+
+    # Gm with one pole at 6 MHz, half on each output, and an output conductance of 1 nS
+    frequency = np.logspace(3, 7, 81)
+    response = gm / 2 / (1 + 1j * frequency / 6e6)
+    rows = [f" {f:.17e} {r.real:.17e} {r.imag:.17e} {f:.17e} {-r.real:.17e} {-r.imag:.17e} \n"
+            for f, r in zip(frequency, response)]
+    (folder / "gm_phase.txt").write_text("".join(rows))
+    (folder / "output.txt").write_text(" 1e3 -1e-09 0 \n")
     return folder
 
 
 def test_result_of_known_parts(tmp_path):
     figures = noise.result(write_run(tmp_path), 27.0)
+    # the lag is read against 1 kHz, which takes 0.07% off the pole
+    assert figures.pole_hz == pytest.approx(6e6, rel=2e-3)
+    assert figures.output_conductance == pytest.approx(1e-9)
     assert figures.shared.white == pytest.approx(1.4e-25, rel=1e-9)
     assert figures.shared.flicker == pytest.approx(1.3e-21, rel=1e-9)
     assert figures.own.white == pytest.approx(1.2e-25, rel=1e-9)
@@ -344,14 +364,15 @@ DAMAGES = {
     "empty": "is empty",
     "cut inside a line": "cut off",
     # gm.txt holds one line
-    "last line lost": "has 60 points, not the 61 of the sweep|gm.txt is empty",
+    "last line lost": "has 60 points, not the 61 of the sweep|gm.txt is empty|output.txt is empty|"
+                      "does not hold the 81 points",
     "garbled": "cannot be read",
     "not finite": "not finite",
 }
 
 
 @pytest.mark.parametrize("damage", list(DAMAGES))
-@pytest.mark.parametrize("name", list(noise.FILES.values()) + ["gm.txt"])
+@pytest.mark.parametrize("name", list(noise.FILES.values()) + ["gm.txt", "gm_phase.txt", "output.txt"])
 def test_damaged_output_fails(runs, tmp_path, name, damage):
     folder, _ = runs
     copy = tmp_path / "run"

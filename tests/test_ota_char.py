@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from fosic import benches, design, ota_bench, sizing, xschem
+from fosic import benches, design, noise, ota_bench, sizing, xschem
 from fosic.cli import kit_root
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -56,7 +56,8 @@ def hand_run(tmp_path_factory, sized_flf7):
     """The first hand sizes at the setting of the hand calculation: code 1 and 5 nA."""
     loaded = copy.deepcopy(sized_flf7)
     loaded["ota"]["nominal_follower_na"] = HAND_FOLLOWER_NA
-    return loaded, run_deck(loaded, tmp_path_factory.mktemp("hand"))
+    folder = tmp_path_factory.mktemp("hand")
+    return loaded, run_deck(loaded, folder), folder
 
 
 @pytest.fixture(scope="module")
@@ -93,10 +94,19 @@ def test_supply_current_against_the_hand_sum(hand_run):
     # at the top setting: four tails and four PMOS output sources of one branch current each,
     # and two followers at the top of the follower range; the bench's bias legs are fed
     # from outside the OTA's supply
-    loaded, figures = hand_run
+    loaded, figures, _ = hand_run
     branch = loaded["ota"]["branch_ua"]
     follower = loaded["ota"]["follower_range_na"][1] * 1e-3
     assert figures["idd_ua"] == pytest.approx(8 * branch + 2 * follower, rel=0.05)
+
+
+def test_excess_pole_of_the_noise_deck_against_the_bench(hand_run, tmp_path):
+    # the budget takes the OTA's excess pole from the noise deck's AC sweep; at tt and the top
+    # setting it must read the bench's phase
+    loaded, figures, folder = hand_run
+    tt = [corner for corner in noise.read_corners(ROOT / "signoff" / "flf7.limits.toml") if corner.name == "tt"]
+    result = noise.ota_noise(loaded, folder / "ota.spice", tt, tmp_path, jobs=1)["tt"]["top"]
+    assert result.pole_hz * 1e-6 == pytest.approx(figures["pole_top_mhz"], rel=0.01)
 
 
 # The sizing's predictions against the bench
