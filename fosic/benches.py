@@ -74,5 +74,6 @@ def ota_settings(design, source):
         "tone_hz": OTA_TONE_HZ,
         "full_scale_a": 2 * OTA_THD_MODULATION * design["ota"]["branch_ua"] * 1e-6,
         "pole_at_hz": OTA_PHASE_AT_HZ,
+        "tone_points": OTA_TONE_PERIODS * OTA_TONE_STEPS + 1,
     }
     return json.dumps(settings, indent=2) + "\n"

@@ -63,9 +63,12 @@ def transconductance(path):
 
 # Distortion
 
-def tone(path, frequency, full_scale):
-    """THD of the first output pair, and its peak over the last period against the full-scale current."""
+def tone(path, frequency, full_scale, points=None):
+    """THD of the first output pair, and its peak over the last period against the full-scale current;
+    with points, the table must hold exactly that many, as a table cut at a line end does not."""
     time, traces = _sweep(read_table(path, 4), Path(path).name)
+    if points is not None and len(time) != points:
+        raise MeasureError(f"{Path(path).name} has {len(time)} points, not the deck's {points:g}")
     signal = traces[:, 0] - traces[:, 1]
     amplitudes = harmonics(time, signal, frequency)
     last = signal[time >= time[-1] - 1 / frequency]
@@ -116,7 +119,7 @@ def ac_lag(path, at):
 
 # The bench
 
-SETTINGS = ("tone_hz", "full_scale_a", "pole_at_hz")
+SETTINGS = ("tone_hz", "full_scale_a", "pole_at_hz", "tone_points")
 
 
 def check_settings(settings):
@@ -154,7 +157,8 @@ def figures(settings, folder):
 
     thds, poles = [], []
     for index, end in enumerate(ENDS):
-        thd, peak = tone(folder / f"tone_{index}.txt", settings["tone_hz"], settings["full_scale_a"])
+        thd, peak = tone(folder / f"tone_{index}.txt", settings["tone_hz"], settings["full_scale_a"],
+                         settings["tone_points"])
         if abs(peak - 1) > FULL_SCALE_TOLERANCE:
             raise MeasureError(f"the {end} tone peaked at {peak:.3f} of the full-scale current")
         lag = ac_lag(folder / f"ac_{index}.txt", settings["pole_at_hz"])

@@ -10,7 +10,7 @@ from fosic.ota_bench import MeasureError
 TONE_HZ = 1e4
 FULL_SCALE = 0.35e-6
 PHASE_AT = 1.5e6
-SETTINGS = {"tone_hz": TONE_HZ, "full_scale_a": FULL_SCALE, "pole_at_hz": PHASE_AT}
+SETTINGS = {"tone_hz": TONE_HZ, "full_scale_a": FULL_SCALE, "pole_at_hz": PHASE_AT, "tone_points": 6001}
 
 
 # Synthetic tables in the layout that ngspice's wrdata gives
@@ -137,6 +137,18 @@ def test_thd_of_known_harmonics(tmp_path):
     thd, peak = ota_bench.tone(tmp_path / "tone.txt", TONE_HZ, FULL_SCALE)
     assert thd == pytest.approx(100 * math.sqrt(0.01**2 + 0.005**2), rel=1e-4)
     assert peak == pytest.approx(1.0, abs=0.02)
+
+
+@pytest.mark.parametrize("keep, passes", [(slice(0, 6001), True), (slice(0, 6000), False), (slice(1, 6001), False)])
+def test_tone_table_one_line_short_fails(tmp_path, keep, passes):
+    tone_table(tmp_path / "tone.txt", FULL_SCALE)
+    lines = (tmp_path / "tone.txt").read_text().splitlines()
+    (tmp_path / "tone.txt").write_text("\n".join(lines[keep]) + "\n")
+    if passes:
+        ota_bench.tone(tmp_path / "tone.txt", TONE_HZ, FULL_SCALE, 6001)
+    else:
+        with pytest.raises(MeasureError, match="has 6000 points, not the deck's 6001"):
+            ota_bench.tone(tmp_path / "tone.txt", TONE_HZ, FULL_SCALE, 6001)
 
 
 def test_thd_counts_the_ninth_and_not_the_tenth(tmp_path):

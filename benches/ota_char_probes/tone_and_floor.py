@@ -60,6 +60,7 @@ def main():
             failed = True
             continue
         settings = {"tone_hz": tone_hz, "pole_at_hz": benches.OTA_PHASE_AT_HZ,
+                    "tone_points": benches.OTA_TONE_PERIODS * benches.OTA_TONE_STEPS + 1,
                     "full_scale_a": 2 * benches.OTA_THD_MODULATION * variant["ota"]["branch_ua"] * 1e-6}
         try:
             result = ota_bench.figures(settings, run / name)
