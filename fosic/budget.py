@@ -95,14 +95,14 @@ def supply_ua(design, weights, follower_top_na):
                                                                for name, value in allowances.items()}}
 
 
-def modulation_limit(thd_pct):
-    """The modulation at which THD reaches its limit, from THD at 0.35, worst of every end given."""
+def modulation_limit(thd_pct, modulation=0.35):
+    """The modulation at which THD reaches its limit, from THD at a modulation, worst of every end given."""
     if not thd_pct:
         raise BudgetError("no THD estimate to set the modulation limit from")
     worst = max(thd_pct)
     if not worst > 0:
         raise BudgetError(f"a THD of {worst!r} cannot set a modulation limit")
-    return 0.35 * math.sqrt(THD_LIMIT_PCT / worst)
+    return modulation * math.sqrt(THD_LIMIT_PCT / worst)
 
 
 def line(name, value, limit, sense, unit, note=""):
@@ -284,7 +284,7 @@ def compute(design, prototype, sizing_record, noise_results, limits):
     shared, own, _ = density_at(noise_results[search_corner], needed_gm(search_corner, search_cutoff))
     context = {
         "design": design, "branch": ota["branch_ua"] * 1e-6,
-        "modulation_limit": modulation_limit(thd),
+        "modulation_limit": modulation_limit(thd, ota["full_scale_modulation"]),
         "follower_top_na": ota["follower_range_na"][1],
         "unit_gm": nominal_gm, "unit_hz": 100e3 / fc,
         "search_noise": (shared, own), "search_cutoff_hz": search_cutoff,
@@ -303,7 +303,7 @@ def compute(design, prototype, sizing_record, noise_results, limits):
     peaks = peak_modulation(synthesis, weights, declared, context["branch"])
     unit_peaks = peak_modulation(prototype, [Fraction(1)] * prototype.order, 1.0, context["branch"])
     equalised = context["modulation_limit"] / unit_peaks[-1]
-    frequency = 1.5 * model.cut_off(synthesis)
+    frequency = OUT_OF_BAND * model.cut_off(synthesis)
     nodes, _ = model.response(synthesis, [frequency], 1.0, boost=True)
     out_of_band = [float(abs(nodes[0, index])) / (units(w)[1] if index < len(weights) - 1 else units(w)[0])
                    * declared / context["branch"] for index, w in enumerate(weights)]
