@@ -16,7 +16,7 @@ Each table holds, for one device at one corner (process and temperature) and one
 
 The lengths reach 256 um because a triode degeneration device with its gate at the rail needs about 200 um at 0.5 um width for a 0.4 V drop at 250 nA. The voltages reach 3.6 V, the supply at ff_cold. Each device, corner and width is one ngspice run in its own folder under `build/tables/runs/`, with one thread, a nested DC sweep per |VSB| step and the device's operating-point values saved by name. Its output is read with numpy, and a run fails on an ngspice error, on a missing file, on a table with the wrong number of rows or columns, or on grid columns out of order, so a sweep cut short never becomes a table. On this machine the 30 runs take about 6 minutes of CPU, so about 3 minutes on two cores.
 
-Between grid points a table interpolates in log L, and linearly in the voltages, with the current and cgg in their logarithm and gm, gds and gmb as their ratio to the current. A point off the grid is refused. The kit's current per um of W moves with W: at L = 16 um in weak inversion a 0.5 um device carries 17% less per um than a 1 um device, and a 10 um device 25% more. So a device of any width takes the blend, in log W, of the two tables around it, and above 10 um the 10 um table. With a single 1 um table the first sizing predicted the low end of the Gm range 10% to 16% low, because the 0.5 um MR halves conduct more per um than the 1 um device.
+Between grid points a table interpolates in log L, and linearly in the voltages, with the current and cgg in their logarithm and gm, gds and gmb as their ratio to the current. A point off the grid is refused. The kit's current per um of W moves with W: at L = 16 um in weak inversion a 0.5 um device carries 17% less per um than a 1 um device, and a 10 um device 25% more. So a device of any width takes the blend, in log W, of the two tables around it, and above 10 um the 10 um table. With a single 1 um table the sizing read the lowest Gm well below what the bench then measured, because the 0.5 um MR halves conduct more per um than the 1 um device; the blend in W closes that gap (see Results).
 
 `tests/test_tables.py` holds the tables to the physics and to ngspice. In deep weak inversion gm/ID must equal 1/(n UT), with n read from the table's own slope of ln(id), to within 2%, and n must lie between 1.2 and 1.8 at every corner. A grid point must match a direct ngspice operating point of the same device to 1e-3, a blend between widths a direct operating point at 0.7, 3 and 20 um to 4%, and a width found for a chosen gm/ID must simulate to its current and gm/ID within 3%.
 
@@ -49,7 +49,7 @@ Gm = 2 / (R + 2/gm), R = 1 / (2 G_half (1 + code)),
 
 where gm is the input device's transconductance and G_half the conductance of one MR half at VDS = 0, with its VSG equal to the input device's VSG plus the follower's VGS and its well at vdd. For 25 lengths across the design file's range, `fosic size` evaluates the highest Gm (code 3 at the top of the follower range) at ss_hot and the lowest (code 0 at the bottom) at ff_cold against the OTA rows of `signoff/flf7.toml` (at least 3.3 uS and at most 1.08 uS). It keeps the length whose worse end holds by the larger factor, and reports both factors. Where no length meets both, it keeps the best, marks the failing end and gives the factor by which it falls short.
 
-For every corner the report gives the Gm range and the nominal Gm, the follower current that reaches each end's target, and at both tuning ends a THD estimate, the follower's pole with the MR gates that it drives, and its slew ratio (the follower current over the peak current that charges those gates at full scale). The THD estimate solves the degenerated pair at 32 points of a 10 kHz tone whose amplitude drives the output pair to the full-scale modulation. Each MR half is the difference of its forward and reverse currents, with the forward current a polynomial fitted to the table around the bias, and the MR gates follow the inputs through the follower's small-signal gain and a first-order lag at its pole. The model must be smooth: the tables' straight-line interpolation between grid points, used directly, read the top-end THD 2.2 times too high.
+For every corner the report gives the Gm range and the nominal Gm, the follower current that reaches each end's target, and at both tuning ends a THD estimate, the follower's pole with the MR gates that it drives, and its slew ratio (the follower current over the peak current that charges those gates at full scale). The THD estimate solves the degenerated pair at 32 points of a 10 kHz tone whose amplitude drives the output pair to the full-scale modulation. Each MR half is the difference of its forward and reverse currents, with the forward current a polynomial fitted to the table around the bias, and the MR gates follow the inputs through the follower's small-signal gain and a first-order lag at its pole. The model must be smooth: used directly, the tables' straight-line interpolation between grid points puts kinks into the transfer, which read as distortion and made the top-end THD come out far too high.
 
 ## Results
 
