@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ideal, model, recovery, synth, tables
+from . import headroom, ideal, model, recovery, synth, tables
 
 FILE = "budget.md"
 
@@ -28,6 +28,7 @@ THD_LIMIT_PCT = 0.7
 # Limits of the second part of the budget: the excess pole in cut-offs, the output conductance on
 # node 1 in percent of Gm, and the kit's MIM capacitance per area (cap_cmim, typical)
 EXCESS_POLE_FC = 40
+HEADROOM_V = 0.2
 OUTPUT_CONDUCTANCE_PCT = 1.0
 MIM_F_PER_UM2 = 1.5e-15
 
@@ -260,7 +261,7 @@ def cap_factors(limits):
     return {corner["name"]: factors.get(corner.get("cap"), 1.0) for corner in limits.get("corner", [])}
 
 
-def compute(design, prototype, sizing_record, noise_results, limits):
+def compute(design, prototype, sizing_record, noise_results, limits, headroom_margins):
     """Every line of the budget, as the JSON object that fosic budget prints."""
     ota = design["ota"]
     budget = design["budget"]
@@ -335,6 +336,12 @@ def compute(design, prototype, sizing_record, noise_results, limits):
     capacitors = capacitors_pf(synthesis, weights, nominal_gm, context["unit_hz"])
     mim_area = mim_area_um2(capacitors)
 
+    # headroom at the design file's vcm and vcp, and the pair that would give the most
+    bias = design["bias"]
+    least = headroom.worst(headroom_margins, design, bias["vcm"], bias["vcp_below_vdd"])
+    tightest = min(least, key=lambda name: least[name][0])
+    best_vcm, best_vcp, best_margin = headroom.best(headroom_margins, design)
+
     supply, parts = supply_ua(design, weights, ota["follower_range_na"][1])
     lines = [
         line("supply", supply, budget["supply_ua"], "at most", "uA",
@@ -353,6 +360,9 @@ def compute(design, prototype, sizing_record, noise_results, limits):
         line("output_conductance", 100 * loading[loaded_name, loaded_setting], OUTPUT_CONDUCTANCE_PCT, "at most", "%",
              f"{feedback_units} feedback units on node 1 against OTA 1's Gm, worst at {loaded_name}, "
              f"{loaded_setting} setting"),
+        line("headroom", least[tightest][0], HEADROOM_V, "at least", "V",
+             f"{least[tightest][1]} at {tightest}, vcm {bias['vcm']:g} V, vcp {bias['vcp_below_vdd']:g} V below vdd; "
+             f"vcm {best_vcm:g} V and vcp {best_vcp:g} V below vdd would give {best_margin:.3f} V"),
         line("capacitors", budget["node_parasitic_pf"] / min(capacitors), budget["parasitic_share"], "at most", "",
              f"node parasitic allowance over the smallest C_k ({min(capacitors):.3g} pF); "
              f"MIM area {mim_area:.0f} um^2"),
@@ -375,6 +385,9 @@ def compute(design, prototype, sizing_record, noise_results, limits):
         "excess_pole_mhz": pole_hz * 1e-6,
         "excess_phase_ripple_pct": excess_ripple,
         "output_conductance_pct": 100 * loading[loaded_name, loaded_setting],
+        "headroom_v": {name: value for name, (value, _) in least.items()},
+        "vcm_v": bias["vcm"],
+        "best_bias_v": {"vcm": best_vcm, "vcp_below_vdd": best_vcp, "headroom": best_margin},
         "unit_weights": {"full_scale_allowed_na": unit["full_scale"] * 1e9, "dr_db": unit["dr_db"],
                          "supply_ua": unit["supply_ua"], "smallest_pf": unit["smallest_pf"]},
         "chosen_search_dr_db": chosen["dr_db"],
@@ -468,10 +481,20 @@ def run(design_path, build, limits_path, jobs=2):
         shutil.rmtree(folder)
     xschem.write_ota(sized, folder / "xschem", source=Path(design_path).as_posix())
     netlist = xschem.netlist(folder / "xschem" / f"{xschem.CELL}.sch", folder / "ota.spice", kit_root(loaded["kit"]))
-    results = noise.ota_noise(sized, netlist, noise.read_corners(limits_path), folder / "noise", jobs=jobs,
-                              source=Path(design_path).as_posix())
+    corners = noise.read_corners(limits_path)
+    results = noise.ota_noise(sized, netlist, corners, folder / "noise", jobs=jobs, source=Path(design_path).as_posix())
 
-    budget = compute(loaded, prototype, record, results, limits)
+    # headroom with every node swinging by the full scale that the modulation limit allows
+    thd = [entry[f"thd_{end}_pct"] for entry in record["corners"].values() for end in ("low", "top")]
+    if any(value is None for value in thd):
+        raise BudgetError("the sizing has no THD estimate at some corner, so no modulation limit")
+    limit = modulation_limit(thd, loaded["ota"]["full_scale_modulation"])
+    swings = {corner.name: limit * loaded["ota"]["branch_ua"] * 1e-6 / results[corner.name]["low"].gm
+              for corner in corners}
+    margins = headroom.run(sized, netlist, corners, swings, folder / "headroom", jobs=jobs,
+                           source=Path(design_path).as_posix())
+
+    budget = compute(sized, prototype, record, results, limits, margins)
     search = budget["search"]
     weights = [Fraction(value).limit_denominator(LARGEST_UNITS) for value in budget["feedback"]]
     nominal = record["corners"]["tt"]["gm_nominal_us"] * 1e-6
