@@ -476,9 +476,14 @@ Findings of the review of the changed plan
 ------------------------------------------
 
 The review of the plan as changed for the cases above reported findings 16 to 19.
-Finding 16 is covered in the normalised model. Findings 17 to 19 (the clamp that
-cannot follow the tuning, headroom with vcm, the replica's current errors) are lines
-of the second part of the budget and are not built yet.
+Finding 16 is covered in the normalised model. Of the lines of the budget's second
+part, the headroom line of finding 18 is built: from operating points of the OTA at
+every corner it finds the PMOS output sources without margin at ss_hot, the tails 30 mV
+out of saturation at vcm 1.5 V, and the follower sink out of saturation at the top of
+the follower range, and no vcm and vcp tried close it (pending
+``fosic:budget:headroom``). The common-mode range of finding 18 and findings 17 and 19
+(the clamp that cannot follow the tuning, the replica's current errors) are not built
+yet.
 
 .. list-table::
    :header-rows: 1

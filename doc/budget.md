@@ -18,9 +18,11 @@ Before anything more is drawn, `fosic size` closes a budget of the whole filter 
 
 **Excess phase, output conductance and capacitors.** These are the first lines of the budget's second part. The noise runs also sweep the phase of Gm and read the conductance of one output. The excess pole is the single pole whose phase at 1.5 MHz has the size of the OTA's, as the characterisation bench takes it, at ss_hot and 150 kHz (between the two settings in log-log against Gm), against 40 fc; the model gives the group-delay ripple with one such pole on every OTA. The output conductance of every feedback unit on node 1 is compared with 1% of OTA 1's forward Gm, at the worst corner and setting. The capacitors C_k = tau_k m_k Gm/(2 pi f_unit) are compared with the node parasitic allowance of the design file (the parasitics must stay below 30% of the smallest C_k), and their MIM area counts a capacitor on each side of each node at the kit's 1.5 fF/um^2.
 
+**Headroom.** An ngspice operating point of the OTA's schematic at every corner, at both settings, gives VDS less the saturation voltage of every input device, tail, PMOS source, cascode, NMOS mirror unit and follower sink, at rest and with the input difference at the full-scale swing (the modulation limit times the branch current over the low setting's Gm) and each output half that swing above or below vcm. The least margin at the design file's vcm and vcp must be at least 0.2 V. The same runs try vcm from 1.2 V to 1.5 V and vcp from 1.9 V to 2.2 V below vdd, and the line names the pair with the largest least margin.
+
 ## Results
 
-From `fosic budget designs/flf7.toml` on git commit 7b35636 (the excess phase, output conductance and capacitors on git commit 2886f3c, where the other figures are the same), with the OTA as sized in the design note *gm/ID tables and the sizing of the unit OTA*.
+From `fosic budget designs/flf7.toml` on git commit 7b35636 (the excess phase, output conductance and capacitors on git commit 2886f3c, and the headroom on git commit 2eb5667, where the other figures are the same), with the OTA as sized in the design note *gm/ID tables and the sizing of the unit OTA*.
 
 | line | value | limit | holds |
 |---|---|---|---|
@@ -30,6 +32,7 @@ From `fosic budget designs/flf7.toml` on git commit 7b35636 (the excess phase, o
 | dynamic_range | 27.2 dB at ff_cold and 150 kHz | at least 45 dB | no |
 | excess_phase | 7.77 MHz at ss_hot and 150 kHz | at least 6 MHz | yes |
 | output_conductance | 0.044% of Gm at ss_hot, low setting | at most 1% | yes |
+| headroom | -0.083 V (follower sink MFSP at ss_hot) | at least 0.2 V | no |
 | capacitors | parasitics 0.20 of the smallest C_k (1.01 pF) | at most 0.3 | yes |
 
 The search keeps unit weights except F_1 = 2/5, which it needs only to lift the smallest capacitor (C_1, 0.51 pF with unit weights) above 0.67 pF. With unit weights the supply would be 49 uA and the dynamic range at the search case 28.6 dB, against 28.4 dB with the chosen weights. The plan's weights F = 1, 1, 1.5, 2.5, 2.5, 2, 1 take 28 output units in place of 14 and would need 63 uA.
@@ -53,6 +56,8 @@ The search keeps unit weights except F_1 = 2/5, which it needs only to lift the 
 | 7 | 0.056 | 0.025 | none above 0.05 |
 
 The excess-phase line holds on the schematic, with 1.43% ripple in the model, but the characterisation bench on the extracted cell puts the pole at 2.07 MHz at ss_hot (design note *Unit OTA*), because the wiring of the input-drain nets is not in the schematic; the line will read the extracted cell once its noise deck runs on it. The capacitors take 26977 um^2 of MIM.
+
+The headroom line fails at ss_hot (vdd = 3.0 V) on two sides. At the top setting, 500 nA in the follower takes the MR gate node, and with it the follower sink's drain, too low: -0.083 V at vcm 1.5 V and -0.167 V at 1.2 V. At both settings the PMOS output sources have no margin: 0.002 V with vcp 2.2 V below vdd and less with vcp higher, and at vcm 1.5 V the tails are 30 mV out of saturation as well (the design review's finding 18). No pair tried closes it. A lower top of the follower range or a follower sink with a lower saturation voltage would free the NMOS side, and lower saturation voltages of the tails and PMOS sources (a higher gm/ID than 3.3 /V, at the price of their matching and noise) the PMOS side.
 
 The noise sum agrees with the ngspice run of the ideal netlist to 0.01%. The OTA's white noise is 2.9 to 3.2 times 4kT Gm at the top setting and 13 to 16 times at the low setting, where the copies' own noise does not fall with Gm, and its 1/f corner lies between 6 and 11 kHz.
 
