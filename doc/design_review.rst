@@ -37,9 +37,9 @@ whose ``ota_`` rows signoff runs on the extracted cell at every corner. Those ro
 cover findings 1, 2 and 7 at the cell level. None of the filter-level tests or rows
 that cover the findings below is built yet. Each row names the check that will
 cover it and the row of the pending list in signoff that stands for it until then.
-The figures quoted for the ``ota_`` rows come from ``signoff run
-signoff/flf7.toml`` on the commit that added the bench, as the OTA's design note
-gives them per corner.
+The figures quoted for the ``ota_`` rows, the sizing and the budget come from the
+runs that the design notes *Unit OTA*, *gm/ID tables and the sizing of the unit OTA*
+and *Budget of the filter* name, each on its git commit.
 
 Findings of the design review
 -----------------------------

@@ -4,14 +4,12 @@ sized OTA against what fosic size predicts."""
 
 import copy
 import json
-import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from fosic import benches, design, noise, ota_bench, sizing, xschem
+from fosic import benches, design, noise, ota_bench, sizing, tables, xschem
 from fosic.cli import kit_root
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,15 +35,10 @@ def run_deck(loaded, folder):
 
     title, body = benches.ota_char(loaded, "designs/flf7.toml").split("\n", 1)
     (folder / "run.sp").write_text(f"{title}\n{HEADER}{body}")
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent), OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                         capture_output=True, text=True, timeout=900)
-    log = run.stdout + run.stderr
-    (folder / "run.log").write_text(log)
-    assert run.returncode == 0, log[-2000:]
-    errors = [line for line in log.splitlines() if "error" in line.lower() or "failed" in line.lower()]
-    assert errors == [], errors
+    tables.run_ngspice(folder, kit)
+    # a measurement that ngspice could not make is reported as failed, not as an error
+    failed = [line for line in (folder / "run.log").read_text().splitlines() if "failed" in line.lower()]
+    assert failed == [], failed
 
     settings = json.loads(benches.ota_settings(loaded, "designs/flf7.toml"))
     return ota_bench.figures(settings, folder)
