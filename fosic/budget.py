@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import headroom, ideal, model, recovery, synth, tables
+from . import common_mode, headroom, ideal, mismatch, model, recovery, synth, tables, threshold, tuning
 
 FILE = "budget.md"
 
@@ -31,6 +31,12 @@ EXCESS_POLE_FC = 40
 HEADROOM_V = 0.2
 OUTPUT_CONDUCTANCE_PCT = 1.0
 MIM_F_PER_UM2 = 1.5e-15
+
+# Stability edges above 1 are sought up to this Gm factor, for a pair whose gain expands
+UPPER_EDGE_BOUND = 2.0
+
+# The cases of the matching line: corner and cut-off
+MATCHING_CASES = (("tt", 100e3), ("ff_cold", 60e3))
 
 # The noise check: the ideal netlist's unit Gm, and its run's guard in s
 NOISE_CHECK_GM = 1e-6
@@ -261,8 +267,23 @@ def cap_factors(limits):
     return {corner["name"]: factors.get(corner.get("cap"), 1.0) for corner in limits.get("corner", [])}
 
 
-def compute(design, prototype, sizing_record, noise_results, limits, headroom_margins):
-    """Every line of the budget, as the JSON object that fosic budget prints."""
+def spec_limit(limits, name, key):
+    """A limit of the specification's row, by the row's name."""
+    for row in limits.get("spec", []):
+        if row.get("name") == name:
+            value = row.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise BudgetError(f"the specification's row {name} has no number '{key}'")
+            return float(value)
+    raise BudgetError(f"the specification has no row {name}")
+
+
+def compute(design, prototype, sizing_record, noise_results, limits, headroom_margins, operating, parameters,
+            output_currents, leakage, swing):
+    """Every line of the budget, as the JSON object that fosic budget prints. operating holds the
+    sized OTA at every corner, parameters the kit's mismatch parameters, output_currents the
+    headroom runs' currents out of each output, and leakage the hottest run of an off reset
+    switch across the full-scale swing in V."""
     ota = design["ota"]
     budget = design["budget"]
     declared = design["filter"]["full_scale_na"] * 1e-9
@@ -342,6 +363,80 @@ def compute(design, prototype, sizing_record, noise_results, limits, headroom_ma
     tightest = min(least, key=lambda name: least[name][0])
     best_vcm, best_vcp, best_margin = headroom.best(headroom_margins, design)
 
+    # tuning through the replica servo at every corner
+    missing = sorted(set(corners) - set(operating))
+    if missing:
+        raise BudgetError(f"no operating point of the OTA at {', '.join(missing)}")
+    try:
+        reaches = {name: tuning.reach(operating[name], design, parameters, nominal_gm, capacitance.get(name, 1.0))
+                   for name in corners}
+        span = (spec_limit(limits, "fc_low_khz", "max") * 1e3, spec_limit(limits, "fc_high_khz", "min") * 1e3)
+        tightest_item, tuning_margin = tuning.least(tuning.margins(design, reaches, span))
+    except (tuning.TuningError, mismatch.MismatchError) as error:
+        raise BudgetError(f"tuning: {error}") from None
+    ends = {name: {"fc_low_khz": found["codes"][0]["low"], "fc_high_khz": found["codes"][-1]["high"],
+                   "fc_low_error_khz": found["codes"][0]["low_error"],
+                   "fc_high_error_khz": found["codes"][-1]["high_error"]} for name, found in reaches.items()}
+    ends = {name: {key: None if value is None else value * 1e-3 for key, value in values.items()}
+            for name, values in ends.items()}
+
+    # ripple under mismatch at the matching cases
+    ripple_limit = spec_limit(limits, "gd_ripple_mc_pct", "max")
+    slopes = tuning.sensitivities(synthesis, weights)
+    matched = {}
+    try:
+        for name, cutoff in MATCHING_CASES:
+            matched[f"{name} {cutoff * 1e-3:g}"] = tuning.matching(operating[name], design, parameters, synthesis,
+                                                                   weights, cutoff, nominal_gm,
+                                                                   capacitance.get(name, 1.0), slopes)
+    except (tuning.TuningError, mismatch.MismatchError) as error:
+        raise BudgetError(f"matching: {error}") from None
+    worst_match = max(matched, key=lambda key: matched[key]["ripple_3sigma_pct"])
+
+    # common-mode range of each node's CMFB against the imbalance of the outputs on the node
+    try:
+        imbalance = common_mode.systematic(output_currents, design, bias["vcm"], bias["vcp_below_vdd"])
+        per_node = common_mode.node_units(weights)
+        needed = {}
+        for name in corners:
+            sigmas = tuning.device_sigmas(operating[name], parameters)
+            sigma = common_mode.random_sigma(sigmas.p_source, sigmas.mirror_unit, context["branch"])
+            needed[name] = [common_mode.required_range(count, imbalance[name], sigma) for count in per_node]
+    except (common_mode.CommonModeError, mismatch.MismatchError) as error:
+        raise BudgetError(f"common-mode range: {error}") from None
+    cmfb_range = budget["cmfb_range_na"] * 1e-9
+    widest_name = max(needed, key=lambda name: max(needed[name]))
+    widest_node = int(np.argmax(needed[widest_name])) + 1
+
+    # recovery threshold against the full scale, the stability edges and the switch leakage
+    found = recovery.edges(synthesis)
+    upper = {ota: edge for ota, edge in recovery.edges(synthesis, bound=UPPER_EDGE_BOUND).items() if edge}
+    falling = recovery.highest_edge(found)
+    rising = min(upper.items(), key=lambda item: item[1].gm) if upper else None
+    floor, top = (value * 1e-9 for value in ota["follower_range_na"])
+    settings = {"low": (0, floor), "top": (tuning.CODES - 1, top)}
+    try:
+        detector = threshold.check(design)["threshold"]
+        crossings = {}
+        for name in corners:
+            for setting, (code, follower) in settings.items():
+                if falling:
+                    crossings[f"{name} {setting}, OTA {falling[0]} falling to {falling[1].gm:.3f}"] = \
+                        threshold.edge_modulation(operating[name], code, follower, falling[1].gm)
+                if rising:
+                    crossing = threshold.rising_edge_modulation(operating[name], code, follower, rising[1].gm)
+                    if crossing is not None:
+                        crossings[f"{name} {setting}, OTA {rising[0]} rising to {rising[1].gm:.3f}"] = crossing
+        lowest_gm = min(needed_gm(name, min(cutoffs)) for name in corners)
+        leakage_share = threshold.leakage_ratio(leakage.across, lowest_gm, swing)
+    except threshold.ThresholdError as error:
+        raise BudgetError(f"recovery threshold: {error}") from None
+    factors = {"full scale": detector / max(peaks), "switch leakage": 1 / leakage_share}
+    if crossings:
+        first = min(crossings, key=crossings.get)
+        factors[f"edge at {first}"] = crossings[first] / detector
+    tightest_factor = min(factors, key=factors.get)
+
     supply, parts = supply_ua(design, weights, ota["follower_range_na"][1])
     lines = [
         line("supply", supply, budget["supply_ua"], "at most", "uA",
@@ -366,8 +461,24 @@ def compute(design, prototype, sizing_record, noise_results, limits, headroom_ma
         line("capacitors", budget["node_parasitic_pf"] / min(capacitors), budget["parasitic_share"], "at most", "",
              f"node parasitic allowance over the smallest C_k ({min(capacitors):.3g} pF); "
              f"MIM area {mim_area:.0f} um^2"),
+        line("tuning", tuning_margin, 0.0, "at least", "%",
+             f"least margin of the bands, overlaps of {tuning.OVERLAP_PCT:g}% and follower range, with the "
+             f"replica's three-sigma errors: {tightest_item}"),
+        line("matching", matched[worst_match]["ripple_3sigma_pct"], ripple_limit, "at most", "%",
+             f"three-sigma ripple estimate at {worst_match} kHz, {matched[worst_match]['copy_sigma_pct']:.2f}% "
+             f"per copy and {matched[worst_match]['gm_sigma_pct']:.2f}% per Gm (one sigma); most from "
+             f"{matched[worst_match]['largest']}"),
+        line("common_mode_range", cmfb_range / max(needed[widest_name]), 2.0, "at least", "",
+             f"each CMFB's {budget['cmfb_range_na']:g} nA a side over the summed imbalance of node {widest_node} at "
+             f"{widest_name}, {max(needed[widest_name]) * 1e9:.3g} nA ({per_node[widest_node - 1]} unit output pairs, "
+             f"{imbalance[widest_name] * 1e9:+.3g} nA each at rest and three sigma of mismatch)"),
+        line("recovery_threshold", factors[tightest_factor], 1.0, "at least", "",
+             f"least factor, {tightest_factor}: threshold {detector:g} over the full scale's peak modulation "
+             f"{max(peaks):.3f}; "
+             + (f"least edge modulation {crossings[first]:.3f} ({first}); " if crossings else "no edge reached; ")
+             + f"leakage {abs(leakage.across) * 1e15:.3g} fA at {leakage.where}, {leakage_share:.2g} of 0.1% "
+               f"of the node's signal current"),
     ]
-    found = recovery.edges(synthesis)
     return {
         "feedback": [float(w) for w in weights],
         "feedback_units": [list(units(w)) for w in weights],
@@ -388,6 +499,19 @@ def compute(design, prototype, sizing_record, noise_results, limits, headroom_ma
         "headroom_v": {name: value for name, (value, _) in least.items()},
         "vcm_v": bias["vcm"],
         "best_bias_v": {"vcm": best_vcm, "vcp_below_vdd": best_vcp, "headroom": best_margin},
+        "tuning": {name: {"ends_khz": ends[name],
+                          "codes_khz": [{key: None if value is None else value * 1e-3 for key, value in code.items()}
+                                        for code in found_reach["codes"]],
+                          "followers_na": found_reach["followers_na"],
+                          "replica_error_pct": {key: 100 * value for key, value in found_reach["errors"].items()}}
+                   for name, found_reach in reaches.items()},
+        "matching": matched,
+        "recovery": {"threshold": detector, "edge_modulation": crossings,
+                     "upper_edge": [upper[ota].gm if ota in upper else None for ota in range(1, len(weights) + 1)],
+                     "leakage_fa": leakage.across * 1e15, "leakage_at": leakage.where,
+                     "leakage_share": leakage_share},
+        "common_mode_na": {name: {"imbalance_per_pair": imbalance[name] * 1e9,
+                                  "required_per_node": [value * 1e9 for value in needed[name]]} for name in needed},
         "unit_weights": {"full_scale_allowed_na": unit["full_scale"] * 1e9, "dr_db": unit["dr_db"],
                          "supply_ua": unit["supply_ua"], "smallest_pf": unit["smallest_pf"]},
         "chosen_search_dr_db": chosen["dr_db"],
@@ -399,6 +523,7 @@ def compute(design, prototype, sizing_record, noise_results, limits, headroom_ma
 # Inputs
 
 BUDGET_KEYS = {"supply_ua": "positive", "dynamic_range_db": "positive", "noise_allowance_db": "non-negative",
+               "cmfb_range_na": "positive",
                "node_parasitic_pf": "non-negative", "parasitic_share": "fraction", "search_cutoff_khz": "positive"}
 
 
@@ -433,6 +558,11 @@ def check(design):
         raise BudgetError("[budget.allowances_ua] must list the allowances of the cells not built yet")
     for key in allowances:
         number(allowances, key, "[budget.allowances_ua]", "non-negative")
+    try:
+        tuning.check(design)
+        threshold.check(design)
+    except (tuning.TuningError, threshold.ThresholdError) as error:
+        raise BudgetError(str(error)) from None
 
 
 def noise_check_pct(synthesis, weights, shared, own, cutoff_hz, folder):
@@ -491,10 +621,21 @@ def run(design_path, build, limits_path, jobs=2):
     limit = modulation_limit(thd, loaded["ota"]["full_scale_modulation"])
     swings = {corner.name: limit * loaded["ota"]["branch_ua"] * 1e-6 / results[corner.name]["low"].gm
               for corner in corners}
-    margins = headroom.run(sized, netlist, corners, swings, folder / "headroom", jobs=jobs,
-                           source=Path(design_path).as_posix())
+    margins, currents = headroom.run(sized, netlist, corners, swings, folder / "headroom", jobs=jobs,
+                                     source=Path(design_path).as_posix())
 
-    budget = compute(sized, prototype, record, results, limits, margins)
+    try:
+        parameters = mismatch.read_parameters(kit_root(loaded["kit"]))
+        operating = tuning.operating_points(sized, sizing.read_corners(limits_path, build / "tables"))
+    except (mismatch.MismatchError, tuning.TuningError, sizing.SizingError) as error:
+        raise BudgetError(str(error)) from None
+    try:
+        leakage, _ = threshold.hot_leakage(sized, limits_path, max(swings.values()), folder / "leakage",
+                                           kit=kit_root(loaded["kit"]))
+    except threshold.ThresholdError as error:
+        raise BudgetError(f"recovery threshold: {error}") from None
+    budget = compute(sized, prototype, record, results, limits, margins, operating, parameters, currents,
+                     leakage, max(swings.values()))
     search = budget["search"]
     weights = [Fraction(value).limit_denominator(LARGEST_UNITS) for value in budget["feedback"]]
     nominal = record["corners"]["tt"]["gm_nominal_us"] * 1e-6
@@ -539,6 +680,40 @@ def table(budget):
               "|---|" + "---|" * len(cutoffs)]
     for corner, values in budget["dr_db"].items():
         lines.append(f"| {corner} | " + " | ".join(f"{values[key]:.1f}" for key in cutoffs) + " |")
+
+    def khz(value):
+        return "none" if value is None else f"{value:.1f}"
+
+    lines += ["", "| corner | lowest fc (kHz) | with errors | highest fc (kHz) | with errors | follower at itune ends (nA) "
+              "| replica error, three sigma (%) |", "|---|---|---|---|---|---|---|"]
+    for corner, found in budget["tuning"].items():
+        ends, followers, errors = found["ends_khz"], found["followers_na"], found["replica_error_pct"]
+        lines.append(f"| {corner} | {khz(ends['fc_low_khz'])} | {khz(ends['fc_low_error_khz'])} | "
+                     f"{khz(ends['fc_high_khz'])} | {khz(ends['fc_high_error_khz'])} | "
+                     f"{khz(followers['low'])} to {khz(followers['high'])} | "
+                     f"{errors['low']:.1f} to {errors['high']:.1f} |")
+    lines += ["", "| corner | " + " | ".join(f"code {code} (kHz)" for code in range(tuning.CODES)) + " |",
+              "|---|" + "---|" * tuning.CODES]
+    for corner, found in budget["tuning"].items():
+        lines.append(f"| {corner} | " + " | ".join(f"{khz(code['low_error'])} to {khz(code['high_error'])}"
+                                                   for code in found["codes_khz"]) + " |")
+    lines += ["", "| matching case | code | follower (nA) | mirror unit (%) | copy (%) | Gm (%) | ripple (%) | "
+              "three-sigma ripple (%) |", "|---|---|---|---|---|---|---|---|"]
+    for case, found in budget["matching"].items():
+        lines.append(f"| {case} kHz | {found['code']} | {found['follower_na']:.3g} | "
+                     f"{found['mirror_unit_sigma_pct']:.2f} | {found['copy_sigma_pct']:.2f} | "
+                     f"{found['gm_sigma_pct']:.2f} | {found['ripple_pct']:.2f} | {found['ripple_3sigma_pct']:.1f} |")
+    lines += ["", "| corner | imbalance of one output pair at rest (nA) | "
+              + " | ".join(f"node {index} (nA)" for index in range(1, len(budget["feedback"]) + 1)) + " |",
+              "|---|---|" + "---|" * len(budget["feedback"])]
+    for corner, found in budget["common_mode_na"].items():
+        lines.append(f"| {corner} | {found['imbalance_per_pair']:+.3g} | "
+                     + " | ".join(f"{value:.3g}" for value in found["required_per_node"]) + " |")
+    found = budget["recovery"]
+    lines += ["", f"Detector threshold {found['threshold']:g}; off reset switch leakage {found['leakage_fa']:.3g} fA at "
+              f"{found['leakage_at']}, {found['leakage_share']:.2g} of its allowance.", "",
+              "| case | modulation at the edge |", "|---|---|"]
+    lines += [f"| {case} | {value:.3f} |" for case, value in found["edge_modulation"].items()]
     lines += ["", "| supply part | uA |", "|---|---|"]
     lines += [f"| {name} | {value:.4g} |" for name, value in budget["idd_parts_ua"].items()]
     return "\n".join(lines) + "\n"

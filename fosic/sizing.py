@@ -34,6 +34,9 @@ TONE_HZ = 10e3
 TONE_SAMPLES = 32
 TONE_PASSES = 4
 
+# Samples a period of the describing function; a multiple of 4
+DESCRIBING_SAMPLES = 64
+
 # Follower currents searched for a target Gm, in A, and how often the top may step down by 30%
 # to stay on the tables
 SEARCHED_FOLLOWER = (0.1e-9, 2e-6)
@@ -299,24 +302,31 @@ class Operating:
         centre, bulk, fit = self._forward_fit()
         return math.exp(float(np.dot(fit, self._terms(vsg - centre, vsb - bulk))))
 
-    def _half_current(self, end_a, end_b, gate):
+    def _half_current(self, end_a, end_b, gate, forward=None):
         """Current of one MR half from end a to end b."""
-        return (self._forward_current(end_a - gate, self.vdd - end_a)
-                - self._forward_current(end_b - gate, self.vdd - end_b))
+        forward = forward or self._forward_current
+        return forward(end_a - gate, self.vdd - end_a) - forward(end_b - gate, self.vdd - end_b)
 
-    def _pair_current(self, signal, gates, code):
-        """The MR current i at one instant, from s_a to s_b, by bisection over -branch to +branch."""
+    def _pair_current(self, signal, gates, code, clip=False, forward=None):
+        """The MR current i at one instant, from s_a to s_b, by bisection over -branch to +branch.
+
+        With clip, a signal that would drive i past that range turns one input device off, and i is
+        the whole branch current. The MR's forward current comes from the fit unless given."""
         inp, inn = self.vcm + signal / 2, self.vcm - signal / 2
         gate_p, gate_n = gates
 
         def mismatch(current):
             source_a = inp + self._vsg_curve(self.branch - current)
             source_b = inn + self._vsg_curve(self.branch + current)
-            flow = self._half_current(source_a, source_b, gate_p) + self._half_current(source_a, source_b, gate_n)
+            flow = (self._half_current(source_a, source_b, gate_p, forward)
+                    + self._half_current(source_a, source_b, gate_n, forward))
             return (1 + code) * flow - current
 
         low, high = -0.999 * self.branch, 0.999 * self.branch
-        if mismatch(low) < 0 or mismatch(high) > 0:
+        above, below = mismatch(high) > 0, mismatch(low) < 0
+        if clip and above != below:
+            return self.branch if above else -self.branch
+        if above or below:
             raise SizingError(f"at {self.corner.name} the pair leaves its linear range at {signal:g} V")
         for _ in range(BISECTION_STEPS):
             middle = (low + high) / 2
@@ -381,6 +391,46 @@ class Operating:
         thd = measure.thd_percent(measure.harmonics(time, samples, TONE_HZ))
         slew = follower / (capacitance * 2 * math.pi * TONE_HZ * amplitude / 2)
         return thd, amplitude, slew
+
+    def _table_forward(self, vsg, vsb):
+        """The MR's forward current read from the tables, with VSG and VSB held on their grid."""
+        size = self.sizes["mr"]
+        axes = self.corner.pmos.tables[0].axes
+        vsg = min(max(vsg, axes["vgs"][0]), axes["vgs"][-1])
+        vsb = min(max(vsb, axes["vsb"][0]), axes["vsb"][-1])
+        return self.corner.pmos.current(size["w"], size["l"], vsg, SATURATED_MR_VDS, vsb)
+
+    def describing(self, code, follower, amplitude):
+        """Describing-function gain of the output pair for a sine of this peak differential input,
+        in V, over the small-signal Gm, and the peak modulation that the sine drives. The MR gates
+        follow the input through the followers without lag, and an input device that turns off
+        clips i at the branch current."""
+        if isinstance(amplitude, bool) or not 0 < amplitude < math.inf:
+            raise SizingError(f"a describing function needs a positive, finite amplitude, not {amplitude!r}")
+
+        # The fit of thd() cannot serve here: it would have to span the swing up to the clip, and
+        # over that span it misreads the slope at the bias by a third or more. The tables serve
+        # instead, since their kinks hardly move a fundamental. Past the clip the ends of an MR half
+        # leave the grid, the reverse end where the device is off, so they are held on its edge.
+        gain = self.follower_gain(follower)
+        rest = self.vcm - self.follower_vgs(follower)
+        quarter = DESCRIBING_SAMPLES // 4
+        rising = []
+        for index in range(quarter + 1):
+            signal = amplitude * math.sin(2 * math.pi * index / DESCRIBING_SAMPLES)
+            swing = signal / 2 * gain
+            rising.append(self._pair_current(signal, (rest + swing, rest - swing), code, clip=True,
+                                             forward=self._table_forward))
+
+        # the pair is odd and has no memory, so the first quarter gives the period
+        half = np.array(rising + rising[-2::-1])
+        currents = np.concatenate((half, -half[1:-1]))
+        phase = 2 * math.pi * np.arange(DESCRIBING_SAMPLES) / DESCRIBING_SAMPLES
+
+        # i is half the differential output current, so a linear pair gives gm * amplitude / 2
+        fundamental = 2 * float(np.mean(currents * np.sin(phase)))
+        linear = self.gm(code, follower) * amplitude / 2
+        return fundamental / linear, float(np.abs(currents).max()) / self.branch
 
 
 # The sizing

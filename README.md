@@ -52,7 +52,8 @@ at every corner of the specification (about 6 minutes of CPU, with two runs at a
 then `fosic size designs/flf7.toml`, which turns the design file's choices into W and L,
 prints the OTA's Gm range, follower currents and THD estimate at every corner, runs the
 OTA's noise at every corner and closes the filter's budget (feedback weights, full scale,
-supply current, dynamic range), and then `fosic write designs/flf7.toml`, which draws
+supply current, dynamic range, excess phase, output conductance, capacitors, headroom,
+tuning, matching, common-mode range and the recovery threshold), and then `fosic write designs/flf7.toml`, which draws
 the views from that sizing. `fosic budget designs/flf7.toml` prints the budget again,
 and with `--json` as one object.
 
