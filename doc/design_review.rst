@@ -80,9 +80,16 @@ medium when the fault measures at the wrong point or leaves a check unable to fa
        ota_gm_max_us (at least 3.3 uS) of the OTA bench take the lowest and the
        highest Gm over every code and the follower range at every corner on the
        extracted cell, and both are met with the sized OTA (0.917 uS at ff_cold,
-       3.66 uS at ss_hot). The filter rows are not built yet (pending
-       ``flf7:spec:fc_low_khz``, ``flf7:spec:fc_high_khz``,
-       ``flf7:spec:uncovered_points``).
+       3.66 uS at ss_hot). The budget's tuning line follows both ends through
+       the bias cell's replica servo at every corner, each code's band and
+       the overlap of neighbouring codes, with the replica's errors (finding
+       19). It does not hold. Without the errors, 60 kHz is reached at four
+       corners (54.2 to 57.8 kHz) but not at ff_cold (62.9 kHz), and with them
+       at none (61.2 to 72.1 kHz). The codes do not tile the band either,
+       since with the errors code 0 ends at 71 to 80 kHz and code 1 starts at
+       106 to 132 kHz (pending ``fosic:budget:tuning``). The filter rows
+       are not built yet (pending ``flf7:spec:fc_low_khz``,
+       ``flf7:spec:fc_high_khz``, ``flf7:spec:uncovered_points``).
    * - 2
      - THD is above 1% at the tuning ends at the first full scale.
      - With a peak signal of half the branch current, a degenerated pair gives
@@ -148,11 +155,19 @@ medium when the fault measures at the wrong point or leaves a check unable to fa
        mirrors are drawn in the unit OTA. The normalised model has a gain on
        every output copy, and ``tests/test_model.py`` gives 4.108% with OTA 5's
        feedback copy 1% high. The same copy 1% low gives 5.16%, above the
-       review's range, and stays in as a listed miss. The sizing from gm/ID
-       tables keeps the degeneration drops of the first OTA, which the matching
-       budget has yet to set. The rows and the sensitivity pytest are not built
-       yet (pending
-       ``flf7:spec:gd_ripple_mc_pct``, ``flf7:spec:gd_ripple_mc_cold_pct``).
+       review's range, and stays in as a listed miss. The budget's matching
+       line takes the ripple's sensitivity to every copy and Gm from the model
+       (``tests/test_tuning.py`` holds it to perturbed runs, and the
+       root-sum-square spread to a Monte Carlo of the model within 1.5%), and
+       each copy's one-sigma error from the kit's mismatch parameters
+       (``tests/test_mismatch.py`` holds a pair's current error to an ngspice
+       Monte Carlo). The sized OTA's mirror units, with the first OTA's drop
+       of 0.07 V, give 2.1% to 2.8% each and 1.3% to 1.7% per copy, and the
+       three-sigma ripple comes out at 32.2% at tt and 100 kHz and 42.3% at
+       ff_cold and 60 kHz, against 5% (pending ``fosic:budget:matching``). With
+       0.3% per copy, the plan's figure, the same estimate gives 8.1%. The rows
+       are not built yet (pending ``flf7:spec:gd_ripple_mc_pct``,
+       ``flf7:spec:gd_ripple_mc_cold_pct``).
    * - 6
      - The mirrors' excess phase uses up the ripple budget.
      - A mirror node of about 80 fF at 2.25 uS has its pole at 4.5 MHz, which is
@@ -168,7 +183,10 @@ medium when the fault measures at the wrong point or leaves a check unable to fa
        normalised model gives 3.08% at 30 fc and 2.00% at 40 fc with the boost
        off (``tests/test_model.py``), and the ripple falls as the pole rises.
        At the cell level, row ota_pole_mhz of the OTA bench measures the pole
-       (not met, pending ``flf7:spec:ota_pole_mhz``). The filter row is not
+       (not met, pending ``flf7:spec:ota_pole_mhz``). The budget's excess-phase
+       line takes the pole from the noise runs on the OTA's schematic, 7.77 MHz
+       at ss_hot and 150 kHz against 6 MHz, with 1.43% ripple in the model, and
+       holds, while the extracted cell gives 2.07 MHz. The filter row is not
        built yet (pending ``flf7:spec:gd_ripple_pct``).
    * - 7
      - The tuning current would have to span about five decades.
@@ -189,7 +207,13 @@ medium when the fault measures at the wrong point or leaves a check unable to fa
        (11.5 nA to 249 nA for 3.3 uS at code 3, 14.7 nA to 142 nA for 1.08 uS at
        code 0), all inside that range. The low end is still too slow for the THD
        and phase rows (pending ``flf7:spec:ota_thd_pct`` and
-       ``flf7:spec:ota_pole_mhz``).
+       ``flf7:spec:ota_pole_mhz``). The budget's tuning line shows what the
+       servo costs. It holds Gm to ``itune`` at every corner, so the corners'
+       spread of Gm at a fixed follower current falls on the follower current.
+       For the declared ``itune`` range of 0.35 to 0.49 uA the followers run at
+       6.1 to 53 nA at ff_cold and 100 to 480 nA at ss_hot, and the replica's
+       errors push them out of the 5 to 500 nA range at both ends (pending
+       ``fosic:budget:tuning``).
    * - 8
      - The bench tuned on the boosted response.
      - With boost on, the response peaks at 1.32 fc and falls to -3 dB only at
@@ -453,7 +477,14 @@ swing past the OTA's linear input range.
        budget. V, the declared ``itune`` range and the MR segments are sized so
        that 60 and 150 kHz are still reached, which with 3 mV means reaching 54
        and 165 kHz without offset.
-     - Not built yet (pending ``fosic:review:replica_offset``).
+     - The budget's tuning line counts the replica's three-sigma offset and
+       current errors at both ends of the declared ``itune`` range at every
+       corner, from the kit's mismatch parameters and the replica of the design
+       file (two unit pairs, V = 50 mV, a 2/40 um NMOS mirror): 9.8% to 13.3%.
+       With them no corner reaches 60 kHz (61.2 to 72.1 kHz). The line does
+       not hold, and the bias cell and its bench with mismatch samples are not
+       built yet (pending ``fosic:budget:tuning``,
+       ``fosic:review:replica_offset``).
    * - 5
      - The plan does not say whether the servo's replica follows the coarse code,
        and the two readings give different tuning laws.
@@ -470,20 +501,19 @@ swing past the OTA's linear input range.
        cut-off depends on code and ``itune`` and the follower current on
        ``itune`` alone. The datasheet gives the code for each cut-off, and the
        bias cell bench shows the same follower current at every code.
-     - Not built yet (pending ``fosic:review:replica_segments``).
+     - The design file declares the replica's fixed segments (two) and the
+       band of cut-offs of each code, and the tuning line sets the follower
+       current from ``itune`` alone and each code's cut-off from it. The bias
+       cell is not built yet (pending ``fosic:review:replica_segments``).
 
 Findings of the review of the changed plan
 ------------------------------------------
 
-The review of the plan as changed for the cases above reported findings 16 to 19.
-Finding 16 is covered in the normalised model. Of the lines of the budget's second
-part, the headroom line of finding 18 is built: from operating points of the OTA at
-every corner it finds the PMOS output sources without margin at ss_hot, the tails 30 mV
-out of saturation at vcm 1.5 V, and the follower sink out of saturation at the top of
-the follower range, and no vcm and vcp tried close it (pending
-``fosic:budget:headroom``). The common-mode range of finding 18 and findings 17 and 19
-(the clamp that cannot follow the tuning, the replica's current errors) are not built
-yet.
+The review of the plan as changed for the cases above reported findings 16 to 20.
+Finding 16 is covered in the normalised model, and findings 17 to 19 by lines of
+the budget (design note *Budget of the filter*). The figures of those lines come
+from ``fosic size`` on git commit b1e9265. The filter bench rows of finding 20
+are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -510,3 +540,79 @@ yet.
        random start states all trip the detector at once, so they show the
        reset but not how close a state below the threshold comes to locking.
        The recovery cell is not built yet (pending ``fosic:cell:recovery``).
+   * - 17
+     - A fixed clamp cannot follow the linear range over tuning.
+     - Ib/Gm is 0.38 V at 60 kHz and 0.15 V at 150 kHz at tt (3.06:1 with the
+       MIM corners). A knee at twice the linear range at 60 kHz is five times
+       it at 150 kHz, and a knee at 0.30 V leaks about 4 nA, 2.4% of the 175 nA
+       signal at 60 kHz, against 0.1%.
+     - The node limiter is dropped. The detector's threshold is a fraction of
+       each OTA's own branch current, so it follows the tuning and the corners.
+     - The budget's recovery-threshold line. At the low setting the pair's
+       describing-function Gm expands to about 1.3 before it clips, and OTA 4's
+       upper stability edge (1.175) is reached at a modulation of 0.550 at
+       ss_hot, so a threshold of 0.85 would fail (0.648 on git commit b1e9265).
+       The design file's threshold is now 0.45, above the full scale's
+       largest modulation up to fc (0.185) and at 1.5 fc (0.360) and below
+       0.550, and the lower edge with the highest factor (OTA 2 at 0.832) is
+       reached only above 0.889. The off reset switch leaks 1.45 fA at ss_hot,
+       1e-5 of its allowance of 0.1% of a node's signal current.
+       ``tests/test_threshold.py`` holds the describing function to a hand
+       figure at small signal and to a hard limiter past the clip. The
+       overload-recovery rows at 60 and 150 kHz and the recovery cell are not
+       built yet (pending ``fosic:review:overload_recovery``,
+       ``fosic:cell:recovery``).
+   * - 18
+     - vcm = 1.5 V leaves no headroom at 3.0 V, and the CMFB at node 1 is sized
+       for too few outputs.
+     - At ss_hot the tail source has 30 mV of margin and the PMOS output source
+       is in triode (464 against 498 nA), so the tail enters triode on every
+       full-scale peak. Node 1 takes 11.5 units of feedback current with the
+       weights of finding 16, not eight outputs.
+     - vcm is chosen by the headroom budget (about 1.3 V) with vcp re-centred.
+       The CMFB range is sized from the sum of the feedback units.
+     - The headroom line tries vcm from 1.2 V to 1.5 V and vcp from 1.9 V to
+       2.4 V below vdd and chooses the pair whose tightest devices have the
+       most margin. The design file and the OTA bench now use vcm 1.5 V and vcp
+       2.4 V below vdd, which lifts the PMOS output sources from 0.007 V to
+       0.15 V. The follower sink at 500 nA stays out of saturation at ss_hot
+       (-0.083 V at vcm 1.5 V, worse at lower vcm), and at vcm 1.5 V the tails
+       and the output cascodes are 30 mV out of it as well (pending
+       ``fosic:budget:headroom``;
+       ``tests/test_headroom.py`` holds the margins to the OTA note's operating
+       point). The common-mode line sums the imbalance of every unit output
+       pair on each node, at rest from the headroom runs and at three sigma
+       from the kit's mismatch parameters. Node 1 takes nine pairs with the
+       chosen weights (eight feedback units and the input) and needs 67.4 nA
+       at ff_cold, so each CMFB's declared 150 nA a side gives 2.2 times it
+       and the line holds. The CMFB cell and its bench are not built yet
+       (pending ``fosic:cell:cmfb``), and thd_pct at ss_hot waits for the
+       filter bench.
+   * - 19
+     - The replica margin covers its offset but not its current errors.
+     - At V = 30 mV the replica's differential signal at the 60 kHz end is 79
+       nA, so tail and mirror errors of 0.3% per copy add 11% at three sigma.
+       With the offset, the 54 kHz end moves to 63 kHz and the 165 kHz end
+       falls to about 148 kHz.
+     - The tuning budget counts both terms, and V, the replica devices and the
+       ``itune`` range are sized for them.
+     - The budget's tuning line counts the offset of the replica's input
+       pairs over V, its tails' and mirror's current errors over its signal
+       current, and the error of the copy of ``itune``, from the kit's mismatch
+       parameters: 9.8% to 13.3% at three sigma with V = 50 mV, two unit pairs
+       and a 2/40 um mirror. ``tests/test_tuning.py`` holds each term to a hand
+       figure and the sense in which each end moves. The ends are not reached
+       with them (finding 1), and the bias cell bench with mismatch samples is
+       not built yet (pending ``fosic:budget:tuning``, ``fosic:cell:bias``).
+   * - 20
+     - The two-tone row could not see a full scale declared too high.
+     - The inner nodes peak at fc. With tones at 0.8 fc and 0.9 fc at half
+       full scale each, OTA 5 reaches only 0.80 of its limit, so a full scale
+       1.9 dB too high passes, and at full scale each tone clips everything.
+     - A single tone at fc at full scale, whose gain must stay within 0.1 dB of
+       the small-signal gain, and two tones at 0.95 fc and fc at half full
+       scale each, whose third-order products must stay 40 dB below a tone,
+       both at 60 and 150 kHz.
+     - Project rows of the filter bench at 60 and 150 kHz. Not built yet
+       (pending ``fosic:review:full_scale_tones``). The budget already sets
+       the full scale from every OTA's peak modulation up to fc.

@@ -127,6 +127,13 @@ def worst(values):
     return min(values, key=lambda key: values[key])
 
 
+def largest(values):
+    """The key of the greatest value of a mapping; the first of equals."""
+    if not values:
+        raise BudgetError("nothing to pick the largest of")
+    return max(values, key=lambda key: values[key])
+
+
 # Capacitors and noise of a set of weights
 
 def capacitors_pf(synthesis, weights, unit_gm, unit_hz):
@@ -371,7 +378,8 @@ def compute(design, prototype, sizing_record, noise_results, limits, headroom_ma
         reaches = {name: tuning.reach(operating[name], design, parameters, nominal_gm, capacitance.get(name, 1.0))
                    for name in corners}
         span = (spec_limit(limits, "fc_low_khz", "max") * 1e3, spec_limit(limits, "fc_high_khz", "min") * 1e3)
-        tightest_item, tuning_margin = tuning.least(tuning.margins(design, reaches, span))
+        tuning_items = tuning.margins(design, reaches, span)
+        tightest_item, tuning_margin = tuning.least(tuning_items)
     except (tuning.TuningError, mismatch.MismatchError) as error:
         raise BudgetError(f"tuning: {error}") from None
     ends = {name: {"fc_low_khz": found["codes"][0]["low"], "fc_high_khz": found["codes"][-1]["high"],
@@ -391,7 +399,7 @@ def compute(design, prototype, sizing_record, noise_results, limits, headroom_ma
                                                                    capacitance.get(name, 1.0), slopes)
     except (tuning.TuningError, mismatch.MismatchError) as error:
         raise BudgetError(f"matching: {error}") from None
-    worst_match = max(matched, key=lambda key: matched[key]["ripple_3sigma_pct"])
+    worst_match = largest({key: found["ripple_3sigma_pct"] for key, found in matched.items()})
 
     # common-mode range of each node's CMFB against the imbalance of the outputs on the node
     try:
@@ -405,8 +413,8 @@ def compute(design, prototype, sizing_record, noise_results, limits, headroom_ma
     except (common_mode.CommonModeError, mismatch.MismatchError) as error:
         raise BudgetError(f"common-mode range: {error}") from None
     cmfb_range = budget["cmfb_range_na"] * 1e-9
-    widest_name = max(needed, key=lambda name: max(needed[name]))
-    widest_node = int(np.argmax(needed[widest_name])) + 1
+    widest_name, widest_node = largest({(name, node): value for name, values in needed.items()
+                                        for node, value in enumerate(values, start=1)})
 
     # recovery threshold against the full scale, the stability edges and the switch leakage
     found = recovery.edges(synthesis)
@@ -431,11 +439,12 @@ def compute(design, prototype, sizing_record, noise_results, limits, headroom_ma
         leakage_share = threshold.leakage_ratio(leakage.across, lowest_gm, swing)
     except threshold.ThresholdError as error:
         raise BudgetError(f"recovery threshold: {error}") from None
-    factors = {"full scale": detector / max(peaks), "switch leakage": 1 / leakage_share}
+    factors = {"full scale": detector / max(peaks), "full scale at 1.5 fc": detector / max(out_of_band),
+               "switch leakage": 1 / leakage_share}
     if crossings:
-        first = min(crossings, key=crossings.get)
+        first = worst(crossings)
         factors[f"edge at {first}"] = crossings[first] / detector
-    tightest_factor = min(factors, key=factors.get)
+    tightest_factor = worst(factors)
 
     supply, parts = supply_ua(design, weights, ota["follower_range_na"][1])
     lines = [
@@ -463,18 +472,19 @@ def compute(design, prototype, sizing_record, noise_results, limits, headroom_ma
              f"MIM area {mim_area:.0f} um^2"),
         line("tuning", tuning_margin, 0.0, "at least", "%",
              f"least margin of the bands, overlaps of {tuning.OVERLAP_PCT:g}% and follower range, with the "
-             f"replica's three-sigma errors: {tightest_item}"),
+             f"replica's three-sigma errors: {tightest_item}; "
+             f"{sum(value < 0 for value in tuning_items.values())} of {len(tuning_items)} items fail"),
         line("matching", matched[worst_match]["ripple_3sigma_pct"], ripple_limit, "at most", "%",
              f"three-sigma ripple estimate at {worst_match} kHz, {matched[worst_match]['copy_sigma_pct']:.2f}% "
              f"per copy and {matched[worst_match]['gm_sigma_pct']:.2f}% per Gm (one sigma); most from "
              f"{matched[worst_match]['largest']}"),
-        line("common_mode_range", cmfb_range / max(needed[widest_name]), 2.0, "at least", "",
+        line("common_mode_range", cmfb_range / needed[widest_name][widest_node - 1], 2.0, "at least", "",
              f"each CMFB's {budget['cmfb_range_na']:g} nA a side over the summed imbalance of node {widest_node} at "
-             f"{widest_name}, {max(needed[widest_name]) * 1e9:.3g} nA ({per_node[widest_node - 1]} unit output pairs, "
+             f"{widest_name}, {needed[widest_name][widest_node - 1] * 1e9:.3g} nA ({per_node[widest_node - 1]} unit output pairs, "
              f"{imbalance[widest_name] * 1e9:+.3g} nA each at rest and three sigma of mismatch)"),
         line("recovery_threshold", factors[tightest_factor], 1.0, "at least", "",
              f"least factor, {tightest_factor}: threshold {detector:g} over the full scale's peak modulation "
-             f"{max(peaks):.3f}; "
+             f"{max(peaks):.3f} up to fc and {max(out_of_band):.3f} at 1.5 fc; "
              + (f"least edge modulation {crossings[first]:.3f} ({first}); " if crossings else "no edge reached; ")
              + f"leakage {abs(leakage.across) * 1e15:.3g} fA at {leakage.where}, {leakage_share:.2g} of 0.1% "
                f"of the node's signal current"),
@@ -503,7 +513,9 @@ def compute(design, prototype, sizing_record, noise_results, limits, headroom_ma
                           "codes_khz": [{key: None if value is None else value * 1e-3 for key, value in code.items()}
                                         for code in found_reach["codes"]],
                           "followers_na": found_reach["followers_na"],
-                          "replica_error_pct": {key: 100 * value for key, value in found_reach["errors"].items()}}
+                          "replica_error_pct": {key: 100 * value for key, value in found_reach["errors"].items()},
+                          "failing": sorted(item for item, value in tuning_items.items()
+                                            if value < 0 and item.startswith(f"{name} "))}
                    for name, found_reach in reaches.items()},
         "matching": matched,
         "recovery": {"threshold": detector, "edge_modulation": crossings,

@@ -69,6 +69,29 @@ def test_worst_case_in_either_order(values, expected):
     assert budget.worst(values) == expected
 
 
+@pytest.mark.parametrize("values, expected", [({"tt 100": 32.2, "ff_cold 60": 42.3}, "ff_cold 60"),
+                                             ({"ff_cold 60": 42.3, "tt 100": 32.2}, "ff_cold 60"),
+                                             ({("tt", 1): 5.0, ("ss_hot", 1): 5.0}, ("tt", 1))])
+def test_largest_in_either_order(values, expected):
+    assert budget.largest(values) == expected
+
+
+def test_largest_of_nothing_fails():
+    with pytest.raises(BudgetError, match="nothing to pick the largest"):
+        budget.largest({})
+
+
+def test_spec_limit_reads_a_row_and_fails_without_it():
+    limits = {"spec": [{"name": "gd_ripple_mc_pct", "max": 5}, {"name": "fc_low_khz", "max": "60"}]}
+    assert budget.spec_limit(limits, "gd_ripple_mc_pct", "max") == 5.0
+    with pytest.raises(BudgetError, match="no row fc_high_khz"):
+        budget.spec_limit(limits, "fc_high_khz", "min")
+    with pytest.raises(BudgetError, match="no number 'max'"):
+        budget.spec_limit(limits, "fc_low_khz", "max")
+    with pytest.raises(BudgetError, match="no number 'min'"):
+        budget.spec_limit(limits, "gd_ripple_mc_pct", "min")
+
+
 def test_worst_of_nothing_fails():
     with pytest.raises(BudgetError, match="nothing to pick"):
         budget.worst({})

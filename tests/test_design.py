@@ -100,8 +100,8 @@ def test_reference_design(sized_flf7):
     ("vcm = 1.5", "vcm = 3.0", "'vcm' = 3.0 V lies outside"),
     ("vcm = 1.5", "vcm = 0.0", "'vcm' = 0.0 V lies outside"),
     ("vcn = 1.25", "vcn = -0.1", "'vcn' = -0.1 V lies outside"),
-    ("vcp_below_vdd = 2.2", "vcp_below_vdd = 3.01", "'vcp_below_vdd' = 3.01 V lies outside"),
-    ("vcp_below_vdd = 2.2", "vcp_below_vdd = inf", "finite"),
+    ("vcp_below_vdd = 2.4", "vcp_below_vdd = 3.01", "'vcp_below_vdd' = 3.01 V lies outside"),
+    ("vcp_below_vdd = 2.4", "vcp_below_vdd = inf", "finite"),
     ("vcn = 1.25", "", "'vcn' is missing"),
     ("vcn = 1.25", "vcn = 1.25\nvbn = 1.0", r"\[bias\]: unknown keys"),
 ])

@@ -18,7 +18,7 @@ FLF7 = design.load(ROOT / "designs" / "flf7.toml")
 LOW = (0, 5e-9)
 TOP = (3, 500e-9)
 
-SWITCH = {"threshold": 0.85, "switch_w": 0.5, "switch_l": 2.0}
+SWITCH = {"threshold": 0.45, "switch_w": 0.5, "switch_l": 2.0}
 
 
 @pytest.fixture(scope="module")
@@ -96,11 +96,12 @@ def test_edge_modulation_fails_without_a_bracket(slow, edge, message):
         threshold.edge_modulation(slow, *TOP, edge)
 
 
-@pytest.mark.parametrize("edges", [(1.1, 1.2), (1.2, 1.1)])
+@pytest.mark.parametrize("edges", [(1.02, 1.05), (1.05, 1.02)])
 def test_rising_edge_modulation_rises_with_the_edge(slow, edges):
-    # at the low setting the pair's gain expands before it clips, up to about 1.3 at ss_hot
+    # at the low setting the pair's gain expands before it clips, up to about 1.09 at ss_hot
+    # with the first hand sizes (about 1.3 with the sized OTA)
     found = {edge: threshold.rising_edge_modulation(slow, *LOW, edge) for edge in edges}
-    assert 0.2 < found[1.1] < found[1.2] < 1
+    assert 0.2 < found[1.02] < found[1.05] < 1
 
 
 def test_rising_edge_above_the_largest_gain_is_not_reached(slow):
@@ -179,6 +180,14 @@ def test_leakage_is_higher_hot(tmp_path):
         hot = threshold.run(SWITCH, process, process, 125, 1.5, 0.5, tmp_path / f"{process}_hot")
         assert hot.across > abs(cold.across) > 0, process
         assert hot.high > abs(cold.high) and hot.low > abs(cold.low), process
+
+
+def test_leakage_of_a_switch_twice_as_wide(tmp_path):
+    # junction area grows with W and the perimeter nearly so, so the leakage about doubles
+    narrow = threshold.run(SWITCH, "ss_hot", "ss", 125, 1.5, 0.5, tmp_path / "narrow")
+    wide = threshold.run(dict(SWITCH, switch_w=2 * SWITCH["switch_w"]), "ss_hot", "ss", 125, 1.5, 0.5, tmp_path / "wide")
+    assert 1.5 < wide.high / narrow.high < 2.2
+    assert 1.5 < wide.low / narrow.low < 2.2
 
 
 def test_hot_leakage_runs_the_hot_corner_and_the_fast_hot_bound(tmp_path):

@@ -1,6 +1,6 @@
 # Budget of the filter
 
-Before anything more is drawn, `fosic size` closes a budget of the whole filter on the sized OTA and writes it to `build/flf7/budget.md`; `fosic budget designs/flf7.toml` prints the same table, and with `--json` one object. This first part of the budget chooses the feedback weights, sets the full scale, counts the supply current and computes the dynamic range at every corner and cut-off. Each line states its value, its limit and whether it holds.
+Before anything more is drawn, `fosic size` closes a budget of the whole filter on the sized OTA and writes it to `build/flf7/budget.md`; `fosic budget designs/flf7.toml` prints the same table, and with `--json` one object. The budget chooses the feedback weights, sets the full scale, counts the supply current and computes the dynamic range at every corner and cut-off. It then predicts, before layout, every other row of the specification that the filter bench will measure: the tuning range through the bias cell's servo, the ripple under mismatch, the excess phase, the output conductance, the capacitors, the headroom, the range that each CMFB must provide and the detector threshold of the overload recovery. Each line states its value, its limit and whether it holds, and `fosic budget --json` lists the lines by name in `lines`.
 
 ## How each line is computed
 
@@ -16,9 +16,9 @@ Before anything more is drawn, `fosic size` closes a budget of the whole filter 
 
 **Dynamic range.** The rms output of a full-scale tone at low frequency over the rms output noise from 1 Hz to the cut-off, less a noise allowance of 0.5 dB for the cells not built yet, at each corner and at 60, 100 and 150 kHz. The Gm at each cut-off is the nominal Gm scaled by the cut-off and by the corner's MIM capacitance (+10% at ss_hot, -10% at ff_cold).
 
-**Excess phase, output conductance and capacitors.** These are the first lines of the budget's second part. The noise runs also sweep the phase of Gm and read the conductance of one output. The excess pole is the single pole whose phase at 1.5 MHz has the size of the OTA's, as the characterisation bench takes it, at ss_hot and 150 kHz (between the two settings in log-log against Gm), against 40 fc; the model gives the group-delay ripple with one such pole on every OTA. The output conductance of every feedback unit on node 1 is compared with 1% of OTA 1's forward Gm, at the worst corner and setting. The capacitors C_k = tau_k m_k Gm/(2 pi f_unit) are compared with the node parasitic allowance of the design file (the parasitics must stay below 30% of the smallest C_k), and their MIM area counts a capacitor on each side of each node at the kit's 1.5 fF/um^2.
+**Excess phase, output conductance and capacitors.** The noise runs also sweep the phase of Gm and read the conductance of one output. The excess pole is the single pole whose phase at 1.5 MHz has the size of the OTA's, as the characterisation bench takes it, at ss_hot and 150 kHz (between the two settings in log-log against Gm), against 40 fc; the model gives the group-delay ripple with one such pole on every OTA. The output conductance of every feedback unit on node 1 is compared with 1% of OTA 1's forward Gm, at the worst corner and setting. The capacitors C_k = tau_k m_k Gm/(2 pi f_unit) are compared with the node parasitic allowance of the design file (the parasitics must stay below 30% of the smallest C_k), and their MIM area counts a capacitor on each side of each node at the kit's 1.5 fF/um^2.
 
-**Headroom.** An ngspice operating point of the OTA's schematic at every corner, at both settings, gives VDS less the saturation voltage of every input device, tail, PMOS source, cascode, NMOS mirror unit and follower sink, at rest and with the input difference at the full-scale swing (the modulation limit times the branch current over the low setting's Gm) and each output half that swing above or below vcm. The least margin at the design file's vcm and vcp must be at least 0.2 V. The same runs try vcm from 1.2 V to 1.5 V and vcp from 1.9 V to 2.2 V below vdd, and the line names the pair with the largest least margin.
+**Headroom.** An ngspice operating point of the OTA's schematic at every corner, at both settings, gives VDS less the saturation voltage of every input device, tail, PMOS source, cascode, NMOS mirror unit and follower sink, at rest and with the input difference at the full-scale swing (the modulation limit times the branch current over the low setting's Gm) and each output half that swing above or below vcm. The least margin at the design file's vcm and vcp must be at least 0.2 V. The same runs try vcm from 1.2 V to 1.5 V and vcp from 1.9 V to 2.4 V below vdd, and the line names the pair whose tightest device has the most margin. Where one device limits every pair alike, the pairs are compared on the next tightest device, and so on, and the chosen pair goes into the design file's `[bias]` table, which the OTA bench also uses.
 
 **Tuning.** The bias cell's replica servo sets the follower current so that the replica's signal current, its Gm times the drive V made from `iref`, equals a fraction of `itune`. The replica is `replica_units` unit pairs in parallel with `replica_segments` MR segments on whatever the code, so its Gm, and with it every OTA's MR gate, follows `itune` alone, and each code scales the unit Gm from there. The design file's `[tuning]` table declares the `itune` range, the fraction, V, the replica and its NMOS mirror, and the band of cut-offs of each code. For every corner the line finds, from the gm/ID tables, the follower current at both ends of the `itune` range and the cut-off that each code gives there, with the capacitors sized for the tt corner's nominal Gm at 100 kHz and the corner's MIM capacitance. It then repeats this with the replica's three-sigma errors, which raise the low end and lower the top end: the input pair's offset over V, and the tails' and mirrors' current errors and the error of the copy of `itune` over the replica's signal current, all from the kit's mismatch parameters (below). The items are each code's band reached within 60 to 150 kHz, neighbouring codes overlapping by at least 10%, and the follower current within the OTA's range at both ends, with and without the errors. The line's value is the least margin of all of them, in percent, and it holds at 0 or above.
 
@@ -26,9 +26,13 @@ Before anything more is drawn, `fosic size` closes a budget of the whole filter 
 
 **Matching.** The normalised model gives the growth of the group-delay ripple, boost off, for a 1% gain error of each forward and feedback copy and of each OTA's Gm. The ripple grows for an error of either sign about the flat design, so each sensitivity is the larger of the two one-sided slopes. Each copy of u unit outputs has the unit copy's error over the square root of u. The three-sigma estimate is the ripple without mismatch plus three times the root sum of squares of sensitivity times sigma, at tt and 100 kHz and at ff_cold and 60 kHz, with the code that the design file declares for the cut-off and the follower current that reaches it. The limit is the specification's 5% of the mismatch rows. A Monte Carlo of the model with 200 draws checks the root sum of squares against the rms growth of the ripple (pytest).
 
+**Common-mode range.** Each unit output pair has a PMOS output source and an NMOS sink on each side, set by different bias chains, so their DC currents differ by corner. The headroom runs also write the current that each output drives into its node at vcm, and the common mode of a pair, (i_p + i_n)/2, is what the node's CMFB must correct. The random part takes the PMOS source's current error and the two NMOS mirror units' errors in power, and the pair's common mode averages its two outputs. A node sums the pairs that land on it: node 1 every feedback unit and one pair for the input (the previous stage), node k+1 the forward units of OTA k. The systematic parts add and the random ones add in power, at three sigma. The line compares the CMFB's correction range of the design file (`cmfb_range_na`, a side) with the largest sum over the nodes and corners, and asks for at least twice the sum.
+
+**Recovery threshold.** The detector fires when an OTA's modulation reaches the threshold of the design file's `[recovery]` table. The line takes the least of four factors, each of which must be at least 1. The first two are the threshold over the largest modulation of any OTA at the declared full scale from DC to fc, so the reset never acts on a signal within full scale, and at 1.5 fc, so a full-scale interferer just above the band does not trip it either. The third is the modulation at which an OTA's describing-function Gm reaches a stability edge, over the threshold, so the detector fires before a clipping OTA can hold the filter in a limit cycle. The describing function comes from the sized OTA's large-signal model at the low and top settings of every corner, the pair clipping at its branch current. It is checked against the lower edge with the highest Gm factor (the OTA that can lose the least Gm) and against the upper edge with the lowest (the model's edges with Gm above 1, up to 2), because at the low setting the pair's gain expands before it clips. The fourth is 0.1% of a node's signal current, one unit copy at the lowest Gm of any corner at 60 kHz across the full-scale swing, over the leakage of an off reset switch (the design file's NMOS across the swing, gate and bulk at vss) from ngspice at the specification's 125 C corner and with the fast process at 125 C.
+
 ## Results
 
-From `fosic budget designs/flf7.toml` on git commit 7b35636 (the excess phase, output conductance and capacitors on git commit 2886f3c, and the headroom on git commit 2eb5667, where the other figures are the same), with the OTA as sized in the design note *gm/ID tables and the sizing of the unit OTA*.
+From `fosic size designs/flf7.toml` in a fresh build of git commit b1e9265, with the OTA as sized in the design note *gm/ID tables and the sizing of the unit OTA*. The lines of the first part and the excess phase, output conductance and capacitors are the same as on git commits 7b35636 and 2886f3c.
 
 | line | value | limit | holds |
 |---|---|---|---|
@@ -37,9 +41,13 @@ From `fosic budget designs/flf7.toml` on git commit 7b35636 (the excess phase, o
 | feedback_weights | 10.8 dB below the equalised full scale | at most 3 dB | no |
 | dynamic_range | 27.2 dB at ff_cold and 150 kHz | at least 45 dB | no |
 | excess_phase | 7.77 MHz at ss_hot and 150 kHz | at least 6 MHz | yes |
-| output_conductance | 0.044% of Gm at ss_hot, low setting | at most 1% | yes |
+| output_conductance | 0.031% of Gm at ff_cold, low setting | at most 1% | yes |
 | headroom | -0.083 V (follower sink MFSP at ss_hot) | at least 0.2 V | no |
 | capacitors | parasitics 0.20 of the smallest C_k (1.01 pF) | at most 0.3 | yes |
+| tuning | -100% (ss_hot, follower out of reach at the top of `itune` with the replica's errors) | at least 0% | no |
+| matching | 42.3% three-sigma ripple at ff_cold and 60 kHz | at most 5% | no |
+| common_mode_range | 2.23 times the 67.4 nA that node 1 needs at ff_cold | at least 2 | yes |
+| recovery_threshold | 1.22 (OTA 4's upper edge at a modulation of 0.550 over the threshold of 0.45) | at least 1 | yes |
 
 The search keeps unit weights except F_1 = 2/5, which it needs only to lift the smallest capacitor (C_1, 0.51 pF with unit weights) above 0.67 pF. With unit weights the supply would be 49 uA and the dynamic range at the search case 28.6 dB, against 28.4 dB with the chosen weights. The plan's weights F = 1, 1, 1.5, 2.5, 2.5, 2, 1 take 28 output units in place of 14 and would need 63 uA.
 
@@ -63,11 +71,29 @@ The search keeps unit weights except F_1 = 2/5, which it needs only to lift the 
 
 The excess-phase line holds on the schematic, with 1.43% ripple in the model, but the characterisation bench on the extracted cell puts the pole at 2.07 MHz at ss_hot (design note *Unit OTA*), because the wiring of the input-drain nets is not in the schematic; the line will read the extracted cell once its noise deck runs on it. The capacitors take 26977 um^2 of MIM.
 
-The headroom line fails at ss_hot (vdd = 3.0 V) on two sides. At the top setting, 500 nA in the follower takes the MR gate node, and with it the follower sink's drain, too low: -0.083 V at vcm 1.5 V and -0.167 V at 1.2 V. At both settings the PMOS output sources have no margin: 0.002 V with vcp 2.2 V below vdd and less with vcp higher, and at vcm 1.5 V the tails are 30 mV out of saturation as well (the design review's finding 18). No pair tried closes it. A lower top of the follower range or a follower sink with a lower saturation voltage would free the NMOS side, and lower saturation voltages of the tails and PMOS sources (a higher gm/ID than 3.3 /V, at the price of their matching and noise) the PMOS side.
+The headroom line fails at ss_hot (vdd = 3.0 V). At the top setting, 500 nA in the follower takes the MR gate node, and with it the follower sink's drain, too low: -0.083 V at vcm 1.5 V and -0.167 V at 1.2 V. At vcm 1.5 V the tails and the output cascodes are 30 mV out of saturation as well (the design review's finding 18). The PMOS output sources need vcp well below vdd: 0.007 V of margin with vcp 2.2 V below vdd and 0.15 V with 2.4 V, where the PMOS cascodes keep 0.09 V. The line chooses the pair whose tightest devices have the most margin, first the tightest, then the next, so vcm 1.5 V and vcp 2.4 V below vdd are now in the design file and the OTA bench. A lower top of the follower range or a follower sink with a lower saturation voltage would free the NMOS side, and lower saturation voltages of the tails (a higher gm/ID than 3.3 /V, at the price of their matching and noise) the PMOS side.
 
 The noise sum agrees with the ngspice run of the ideal netlist to 0.01%. The OTA's white noise is 2.9 to 3.2 times 4kT Gm at the top setting and 13 to 16 times at the low setting, where the copies' own noise does not fall with Gm, and its 1/f corner lies between 6 and 11 kHz.
 
-At ff_cold the nominal Gm scaled to 60 kHz with the MIM capacitance 10% low is 0.899 uS, just below the lowest Gm of the sized OTA there (0.917 uS), so the 60 kHz end is not reached at that corner. The dynamic range takes the low setting's noise there. The tuning line of the budget's second part will size the range for this.
+At ff_cold the nominal Gm scaled to 60 kHz with the MIM capacitance 10% low is 0.899 uS, just below the lowest Gm of the sized OTA there (0.917 uS), so the 60 kHz end is not reached at that corner. The dynamic range takes the low setting's noise there.
+
+The tuning line shows why, and that the servo makes it worse. The design file's replica is two unit pairs with two segments on, driven with 50 mV, with a 2/40 um NMOS mirror, and its signal current is half of `itune`. For an `itune` range of 0.35 to 0.49 uA the followers stay within 5 to 500 nA at every corner without errors, but the corners split that range between them.
+
+| corner | followers at the `itune` ends (nA) | lowest fc (kHz) | with errors | highest fc (kHz) | with errors | replica error, three sigma |
+|---|---|---|---|---|---|---|
+| tt | 14.3 to 115 | 57.8 | 65.7 | 234.9 | 215.0 | 12.3% to 10.4% |
+| ss_hot | 99.8 to 480 | 54.2 | 61.2 | 200.7 | 185.6 | 11.3% to 9.8% |
+| ff_cold | 6.1 to 52.9 | 62.9 | 72.1 | 271.9 | 246.4 | 13.3% to 11.1% |
+| sf | 9.6 to 92.2 | 57.7 | 65.6 | 235.3 | 215.3 | 12.3% to 10.4% |
+| fs | 21.2 to 143 | 57.8 | 65.8 | 234.6 | 214.6 | 12.4% to 10.5% |
+
+The servo holds Gm to `itune` at every corner, so the spread of Gm between ss_hot and ff_cold at a fixed follower current (about 1.6:1) is taken up by the follower current, and within two decades of it each code is left about 1.45:1 of Gm. The first two steps between the codes are larger (about 1.8 and 1.4, then 1.2), so even without errors the codes leave a gap (code 0 ends at 84 kHz and code 1 starts at 105 kHz at tt), and with the replica's errors of 10% to 13% neither 60 kHz nor the overlaps are reached and the followers leave their range at both ends. Closing it needs more codes with smaller steps, or a wider follower range than the plan allows, which is a change of the architecture for the design review.
+
+The matching line takes the sized OTA's mirror units at their own operating point: gm/ID 10.8 with a degeneration drop of 0.07 V gives 2.1% (tt) to 2.8% (ff_cold) per unit, 1.3% to 1.7% per unit copy, and the Gm errors are 1.0% to 1.4%. With the model's sensitivities (the largest is OTA 5's feedback copy, 4.7% of ripple per 1% of gain) the three-sigma ripple is 32.2% at tt and 100 kHz and 42.3% at ff_cold and 60 kHz. The plan's 0.3% per copy would give 8.1%. The plan's degeneration drop of 0.4 V to 0.5 V divides the mirror device's threshold error by 5 to 6 rather than 1.8, at the price of the headroom that the line above already lacks.
+
+The common-mode line holds. One unit output pair at rest is -0.18 nA to +0.55 nA out of balance, and its random part is 4.0 nA to 7.1 nA at one sigma, so node 1 with nine pairs needs 41 nA to 67 nA over the corners, and node 2 with OTA 1's five forward units 30 nA to 50 nA. A CMFB with 150 nA a side covers twice the worst.
+
+The recovery-threshold line set the detector's threshold. With the MR nearly off at the 5 nA follower floor, the pair's describing-function Gm rises with the signal (to about 1.3 at ss_hot) before the input device turns off, and the model gives OTAs 3 to 6 upper stability edges at 1.37, 1.18, 1.22 and 1.44 times their Gm. At ss_hot OTA 4 reaches its edge at a modulation of 0.550, so the plan's threshold of about 0.85 would let a clipping OTA hold the filter in a limit cycle without a reset (0.648 on git commit b1e9265). The lower edge with the highest factor (OTA 2 at 0.832) is reached only above a modulation of 0.889 at the top setting, and at the clip at the low setting. The full scale drives the OTAs to 0.185 up to fc and to 0.360 at 1.5 fc. The design file's threshold is therefore 0.45, which gives factors of 2.4, 1.25 and 1.22 on the full scale, the full scale at 1.5 fc and the edge. An off 0.5/2 um reset switch leaks 1.45 fA at ss_hot, 1e-5 of its allowance. A full scale raised towards the plan's modulation of 0.35 would leave no room between the two, so the expansion at the low setting is the item to move.
 
 ## What would move the lines that do not hold
 
