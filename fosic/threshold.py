@@ -68,11 +68,9 @@ def check(design):
 
 # Stability edge
 
-def edge_modulation(operating, code, follower, edge_gain):
-    """The peak modulation at which the OTA's describing-function gain falls to edge_gain."""
-    edge_gain = _number(edge_gain, "the edge gain")
-    if not 0 < edge_gain < 1:
-        raise ThresholdError(f"the edge gain must lie between 0 and 1, not {edge_gain:g}")
+def _describer(operating, code, follower):
+    """The OTA's describing function at a setting, the amplitude that a linear pair would drive
+    to a modulation of 1, and the setting's name for errors."""
     where = f"{operating.corner.name}, code {code}, {follower * 1e9:g} nA"
 
     def describing(amplitude):
@@ -81,11 +79,21 @@ def edge_modulation(operating, code, follower, edge_gain):
         except (SizingError, TablesError) as error:
             raise ThresholdError(f"{where}: no describing function at {amplitude * 1e3:.4g} mV ({error})") from None
 
-    # bracket
     try:
         full = 2 * operating.branch / operating.gm(code, follower)
     except TablesError as error:
         raise ThresholdError(f"{where}: no Gm ({error})") from None
+    return describing, full, where
+
+
+def edge_modulation(operating, code, follower, edge_gain):
+    """The peak modulation at which the OTA's describing-function gain falls to edge_gain."""
+    edge_gain = _number(edge_gain, "the edge gain")
+    if not 0 < edge_gain < 1:
+        raise ThresholdError(f"the edge gain must lie between 0 and 1, not {edge_gain:g}")
+    describing, full, where = _describer(operating, code, follower)
+
+    # bracket
     low = EDGE_START * full
     if describing(low)[0] <= edge_gain:
         raise ThresholdError(f"{where}: the gain is at or below {edge_gain:g} already at {low * 1e3:.4g} mV")
@@ -113,18 +121,7 @@ def rising_edge_modulation(operating, code, follower, edge_gain):
     edge_gain = _number(edge_gain, "the edge gain")
     if not edge_gain > 1:
         raise ThresholdError(f"a rising edge must lie above 1, not {edge_gain:g}")
-    where = f"{operating.corner.name}, code {code}, {follower * 1e9:g} nA"
-
-    def describing(amplitude):
-        try:
-            return operating.describing(code, follower, amplitude)
-        except (SizingError, TablesError) as error:
-            raise ThresholdError(f"{where}: no describing function at {amplitude * 1e3:.4g} mV ({error})") from None
-
-    try:
-        full = 2 * operating.branch / operating.gm(code, follower)
-    except TablesError as error:
-        raise ThresholdError(f"{where}: no Gm ({error})") from None
+    describing, full, where = _describer(operating, code, follower)
 
     # scan up to the clip, then bisect on the first step that reaches the edge
     low = EDGE_START * full
