@@ -1,5 +1,6 @@
 """gm/ID tables of the kit's 3.3 V devices from ngspice sweeps, and interpolation on them."""
 
+import bisect
 import math
 import os
 import shutil
@@ -277,8 +278,7 @@ def _build_one(folder, device, corner, kit, keep_runs, width=W_REF):
     run = Path(folder) / "runs" / f"{device}_{corner.name}_w{width:g}"
     target = table_path(folder, device, corner, width)
 
-    # a table or a file of an earlier run must not outlive a failed one
-    target.unlink(missing_ok=True)
+    # a file of an earlier run must not outlive a failed one
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
@@ -287,11 +287,14 @@ def _build_one(folder, device, corner, kit, keep_runs, width=W_REF):
     (run / "run.sp").write_text(deck(device, corner, width))
     run_ngspice(run, kit)
 
-    # table
+    # The table is written beside its target and moved over it only once it is whole, so that a
+    # failed run leaves the earlier table as it was.
     axes, values = read_run(run, device, width)
     stored = {name: value.astype(np.float32) for name, value in values.items()}
-    np.savez(target, device=device, corner=corner.name, process=corner.process, temp=corner.temp, w_ref=width,
+    partial = run / target.name
+    np.savez(partial, device=device, corner=corner.name, process=corner.process, temp=corner.temp, w_ref=width,
              **axes, **stored)
+    os.replace(partial, target)
     if not keep_runs:
         for name in sweep_files():
             (run / name).unlink()
@@ -331,14 +334,65 @@ def build_tables(folder, corners, jobs=2, kit=None, keep_runs=False, widths=WIDT
 
 # Interpolation
 
+NUMBERS = (int, float, np.integer, np.floating)
+
+
 def _check_drain(vds):
     # at VDS = 0 there is no drain current, and no gm/ID
     if not vds > 0:
         raise TablesError(f"a drain current needs a VDS above 0, not {vds!r}")
 
 
-def _weights(fractions):
-    return np.einsum("i,j,k->ijk", *[np.array([1 - fraction, fraction]) for fraction in fractions])
+def _weights(along_length, along_gate, along_bulk):
+    """The eight weights of a cell in L, VGS and VSB, in the order of its flat values."""
+    lower, upper = 1 - along_length, along_length
+    lower_low, lower_high = lower * (1 - along_gate), lower * along_gate
+    upper_low, upper_high = upper * (1 - along_gate), upper * along_gate
+    rest = 1 - along_bulk
+    return (lower_low * rest, lower_low * along_bulk, lower_high * rest, lower_high * along_bulk,
+            upper_low * rest, upper_low * along_bulk, upper_high * rest, upper_high * along_bulk)
+
+
+def _plane(values, offset, steps, weights):
+    """The weighted sum of the 2x2x2 cell at a flat offset, in L, VGS and VSB."""
+    # The products are added in the pairs of numpy's own sum of eight values, and onto +0.0 as
+    # numpy does, so that the result matches np.sum over the block to the bit. A block of -0.0
+    # (PSP's gmb at VDS = 0) thus sums to +0.0.
+    gate, length = steps
+    far = offset + length
+    return 0.0 + (((weights[0] * values[offset] + weights[1] * values[offset + 1])
+                   + (weights[2] * values[offset + gate] + weights[3] * values[offset + gate + 1]))
+                  + ((weights[4] * values[far] + weights[5] * values[far + 1])
+                     + (weights[6] * values[far + gate] + weights[7] * values[far + gate + 1])))
+
+
+def _log_plane(values, offset, steps, weights):
+    """As _plane, on the logarithm of the values."""
+    gate, length = steps
+    far = offset + length
+    block = [math.log(values[at]) for at in (offset, offset + 1, offset + gate, offset + gate + 1,
+                                             far, far + 1, far + gate, far + gate + 1)]
+    return _plane(block, 0, (2, 4), weights)
+
+
+def _exp_each(values):
+    # math.exp on every element, so that a curve matches its single points to the bit; np.exp
+    # may not
+    return np.array([math.exp(value) for value in values.tolist()])
+
+
+def _log_each(values):
+    return np.array([math.log(value) for value in values.tolist()])
+
+
+class _Reader:
+    """Flat values of a table with the exp and log to use on them: memoryviews and math for one
+    point, arrays and elementwise math for a curve along one axis."""
+
+    def __init__(self, values, exp, log):
+        self.values = values
+        self.exp = exp
+        self.log = log
 
 
 class Table:
@@ -364,8 +418,38 @@ class Table:
             raise TablesError("the table must start at a positive L and at VDS = 0, with two VDS steps at least")
         _check_values(self.axes, self.values)
         self._log_l = np.log(self.axes["l"])
-        self._ratios = {name: self.values[name][:, :, 1:, :] / self.values["id"][:, :, 1:, :]
-                        for name in ("gm", "gds", "gmb")}
+
+        # Ratios to id from the first VDS step, and the logarithm of id above VDS = 0. Both keep
+        # the grid's shape, so that one flat offset serves every array; their VDS = 0 plane is
+        # never read.
+        shape = self.values["id"].shape
+        flat = {name: np.ascontiguousarray(self.values[name]).reshape(-1) for name in QUANTITIES}
+        above = self.values["id"][:, :, 1:, :]
+        for name in ("gm", "gds", "gmb"):
+            ratio = np.full(shape, np.nan)
+            ratio[:, :, 1:, :] = self.values[name][:, :, 1:, :] / above
+            flat["ratio_" + name] = ratio.reshape(-1)
+        log_id = np.full(shape, np.nan)
+        log_id[:, :, 1:, :] = np.log(above)
+        flat["log_id"] = log_id.reshape(-1)
+
+        # flat steps of one grid point in VGS, L and VDS
+        self._steps = (shape[2] * shape[3], shape[1] * shape[2] * shape[3])
+        self._drain_step = shape[3]
+        self._grid = {name: axis.tolist() for name, axis in self.axes.items()}
+        self._log_lengths = self._log_l.tolist()
+        self._scalar = _Reader({name: memoryview(array) for name, array in flat.items()}, math.exp, math.log)
+        self._vector = _Reader(flat, _exp_each, _log_each)
+
+        # every grid point's step and fraction, for the curves of the searches
+        self._grid_brackets = {}
+        for name, axis in self._grid.items():
+            indices, fractions = zip(*[self._bracket(name, value) for value in axis])
+            self._grid_brackets[name] = (np.array(indices), np.array(fractions))
+
+    def __reduce__(self):
+        # the memoryviews do not pickle, so a copy is built again from the axes and values
+        return Table, (self.axes, self.values, self.device, self.corner, self.temp, self.w_ref)
 
     @classmethod
     def load(cls, path):
@@ -389,64 +473,98 @@ class Table:
     # Points
 
     def _bracket(self, name, value):
-        axis = self.axes[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
-            raise TablesError(f"{name} = {value!r} is not a number")
-        if not axis[0] <= value <= axis[-1]:
+        """The grid step that holds a value and the fraction along it, in log L for the length."""
+        axis = self._grid[name]
+        number = value
+        if value.__class__ is not float:
+            if isinstance(value, bool) or not isinstance(value, NUMBERS):
+                raise TablesError(f"{name} = {value!r} is not a number")
+            # a float32 would be compared at its own precision against a plain float
+            number = float(value)
+        if not axis[0] <= number <= axis[-1]:
             raise TablesError(f"{name} = {value!r} lies outside the {axis[0]:g} to {axis[-1]:g} "
                               f"of the table of {self._where()}")
-        index = min(int(np.searchsorted(axis, value, side="right")) - 1, len(axis) - 2)
+        # the last point belongs to the last step
+        index = bisect.bisect_right(axis, number, 0, len(axis) - 1) - 1
         if name == "l":
-            logarithm = math.log(value)
-            return index, float((logarithm - self._log_l[index]) / (self._log_l[index + 1] - self._log_l[index]))
-        return index, float((value - axis[index]) / (axis[index + 1] - axis[index]))
+            logarithms = self._log_lengths
+            return index, (math.log(number) - logarithms[index]) / (logarithms[index + 1] - logarithms[index])
+        return index, (number - axis[index]) / (axis[index + 1] - axis[index])
 
     def _point(self, l, vgs, vds, vsb):
-        brackets = [self._bracket(name, value) for name, value in zip(("l", "vgs", "vds", "vsb"), (l, vgs, vds, vsb))]
-        return tuple(zip(*brackets))
+        """Flat offset of the point's cell at VDS = 0, its VDS step, the fraction along that step
+        and the weights of the cell."""
+        length, along_length = self._bracket("l", l)
+        gate, along_gate = self._bracket("vgs", vgs)
+        drain, along = self._bracket("vds", vds)
+        bulk, along_bulk = self._bracket("vsb", vsb)
+        offset = length * self._steps[1] + gate * self._steps[0] + bulk
+        return offset, drain, along, _weights(along_length, along_gate, along_bulk)
 
-    def _plane(self, array, indices, fractions, drain, logarithm=False):
-        """Interpolation in L, VGS and VSB at one VDS grid index."""
-        block = array[indices[0]:indices[0] + 2, indices[1]:indices[1] + 2, drain, indices[3]:indices[3] + 2]
-        weights = _weights((fractions[0], fractions[1], fractions[3]))
-        if logarithm:
-            return math.exp(float(np.sum(weights * np.log(block))))
-        return float(np.sum(weights * block))
+    def _sweep(self, name, l, vgs, vds, vsb):
+        """The points of a bias with one axis at every grid point, as arrays along that axis."""
+        brackets = [self._grid_brackets[axis] if axis == name else self._bracket(axis, value)
+                    for axis, value in zip(("l", "vgs", "vds", "vsb"), (l, vgs, vds, vsb))]
+        (length, along_length), (gate, along_gate), (drain, along), (bulk, along_bulk) = brackets
+        offset = length * self._steps[1] + gate * self._steps[0] + bulk
+        return offset, drain, along, _weights(along_length, along_gate, along_bulk)
 
-    def _along_drain(self, array, indices, fractions, logarithm=False):
-        drain, along = indices[2], fractions[2]
-        low = self._plane(array, indices, fractions, drain, logarithm)
-        high = self._plane(array, indices, fractions, drain + 1, logarithm)
+    def _along_drain(self, reader, name, point, logarithm=False):
+        """Between the planes of the two VDS points around the point; in the logarithm for one point only."""
+        offset, drain, along, weights = point
+        values = reader.values[name]
+        low_offset = offset + drain * self._drain_step
+        high_offset = low_offset + self._drain_step
         if logarithm:
+            low = math.exp(_log_plane(values, low_offset, self._steps, weights))
+            high = math.exp(_log_plane(values, high_offset, self._steps, weights))
             return math.exp((1 - along) * math.log(low) + along * math.log(high))
+        low = _plane(values, low_offset, self._steps, weights)
+        high = _plane(values, high_offset, self._steps, weights)
         return (1 - along) * low + along * high
 
-    def _current(self, indices, fractions):
-        if indices[2] > 0:
-            return self._along_drain(self.values["id"], indices, fractions, logarithm=True)
-        zero = self._plane(self.values["id"], indices, fractions, 0)
-        first = self._plane(self.values["id"], indices, fractions, 1, logarithm=True)
-        return (1 - fractions[2]) * zero + fractions[2] * first
+    def _current(self, reader, point):
+        offset, drain, along, weights = point
+        exp, log, logarithms = reader.exp, reader.log, reader.values["log_id"]
+        step = self._drain_step
+        if drain > 0:
+            low = exp(_plane(logarithms, offset + drain * step, self._steps, weights))
+            high = exp(_plane(logarithms, offset + (drain + 1) * step, self._steps, weights))
+            return exp((1 - along) * log(low) + along * log(high))
+        zero = _plane(reader.values["id"], offset, self._steps, weights)
+        first = exp(_plane(logarithms, offset + step, self._steps, weights))
+        return (1 - along) * zero + along * first
 
-    def _small_signal(self, name, indices, fractions):
+    def _small_signal(self, reader, name, point, current):
         """gm, gds or gmb, from its ratio to id; the ratios start at the first VDS step."""
-        if indices[2] > 0:
-            shifted = indices[:2] + (indices[2] - 1,) + indices[3:]
-            return self._current(indices, fractions) * self._along_drain(self._ratios[name], shifted, fractions)
-        zero = self._plane(self.values[name], indices, fractions, 0, logarithm=name == "gds")
-        first = (self._plane(self.values["id"], indices, fractions, 1, logarithm=True)
-                 * self._plane(self._ratios[name], indices, fractions, 0))
-        return (1 - fractions[2]) * zero + fractions[2] * first
+        offset, drain, along, weights = point
+        if drain > 0:
+            return current * self._along_drain(reader, "ratio_" + name, point)
+        first_offset = offset + self._drain_step
+        if name == "gds":
+            zero = math.exp(_log_plane(reader.values[name], offset, self._steps, weights))
+        else:
+            zero = _plane(reader.values[name], offset, self._steps, weights)
+        first = (reader.exp(_plane(reader.values["log_id"], first_offset, self._steps, weights))
+                 * _plane(reader.values["ratio_" + name], first_offset, self._steps, weights))
+        return (1 - along) * zero + along * first
+
+    def _current_at(self, point):
+        return self._current(self._scalar, point)
+
+    def _quantities(self, point):
+        reader = self._scalar
+        current = self._current(reader, point)
+        values = {"id": current}
+        for name in ("gm", "gds", "gmb"):
+            values[name] = self._small_signal(reader, name, point, current)
+        values["cgg"] = self._along_drain(reader, "cgg", point, logarithm=True)
+        values["vth"] = self._along_drain(reader, "vth", point)
+        return values
 
     def at(self, l, vgs, vds, vsb):
         """Every quantity at a point, per um of W but vth."""
-        indices, fractions = self._point(l, vgs, vds, vsb)
-        values = {"id": self._current(indices, fractions)}
-        for name in ("gm", "gds", "gmb"):
-            values[name] = self._small_signal(name, indices, fractions)
-        values["cgg"] = self._along_drain(self.values["cgg"], indices, fractions, logarithm=True)
-        values["vth"] = self._along_drain(self.values["vth"], indices, fractions)
-        return {name: float(values[name]) for name in QUANTITIES}
+        return self._quantities(self._point(l, vgs, vds, vsb))
 
     def current_per_width(self, l, vgs, vds, vsb):
         """id alone, per um of W."""
@@ -454,17 +572,18 @@ class Table:
 
     def channel_conductance(self, l, vgs, vsb):
         """gds at VDS = 0, per um of W, for a device used as a resistor."""
-        indices, fractions = self._point(l, vgs, 0.0, vsb)
-        return self._plane(self.values["gds"], indices, fractions, 0, logarithm=True)
+        offset, _, _, weights = self._point(l, vgs, 0.0, vsb)
+        return math.exp(_log_plane(self._scalar.values["gds"], offset, self._steps, weights))
 
     # Searches
 
     def _gm_id(self, l, vgs, vds, vsb):
         point = self._point(l, vgs, vds, vsb)
-        return self._small_signal("gm", *point) / self._current(*point)
+        current = self._current(self._scalar, point)
+        return self._small_signal(self._scalar, "gm", point, current) / current
 
     def _id(self, l, vgs, vds, vsb):
-        return self._current(*self._point(l, vgs, vds, vsb))
+        return self._current_at(self._point(l, vgs, vds, vsb))
 
     def _where(self):
         return f"{self.device} at {self.corner}" if self.corner else self.device
@@ -473,7 +592,9 @@ class Table:
         """The |VGS| above the gm/ID peak of weak inversion where gm/ID equals the target, in 1/V."""
         _check_drain(vds)
         gates = self.axes["vgs"]
-        curve = np.array([self._gm_id(l, vgs, vds, vsb) for vgs in gates])
+        point = self._sweep("vgs", l, None, vds, vsb)
+        current = self._current(self._vector, point)
+        curve = self._small_signal(self._vector, "gm", point, current) / current
 
         # falling part, from the peak to the end of strong inversion
         peak = int(np.argmax(curve))
@@ -512,7 +633,7 @@ class Table:
         """The |VGS| at which a device of width W and length L carries the current."""
         target = self._target(current, w, vds)
         gates = self.axes["vgs"]
-        curve = np.array([self._id(l, vgs, vds, vsb) for vgs in gates])
+        curve = self._current(self._vector, self._sweep("vgs", l, None, vds, vsb))
         bias = f"L = {l:g}, VDS = {vds:g}, VSB = {vsb:g}"
         if not np.all(np.diff(curve) > 0):
             raise TablesError(f"id of {self._where()} does not rise steadily with VGS ({bias})")
@@ -530,7 +651,7 @@ class Table:
         """The L, between grid lengths, at which a device of width W at this bias carries the current."""
         target = self._target(current, w, vds)
         grid = self.axes["l"]
-        curve = np.array([self._id(length, vgs, vds, vsb) for length in grid])
+        curve = self._current(self._vector, self._sweep("l", None, vgs, vds, vsb))
         bias = f"VGS = {vgs:g}, VDS = {vds:g}, VSB = {vsb:g}"
         if not np.all(np.diff(curve) < 0):
             raise TablesError(f"id of {self._where()} does not fall steadily with L ({bias})")
@@ -566,6 +687,10 @@ class Device:
         if len(set(self.widths)) != len(self.widths):
             raise TablesError("two tables of the same width")
         self.device, self.corner, self.temp = self.tables[0].device, self.tables[0].corner, self.tables[0].temp
+        self._widths = self.widths.tolist()
+
+        # tables on one grid share each point's cell and weights
+        self._shared_grid = all(table._grid == self.tables[0]._grid for table in self.tables)
 
     @classmethod
     def load(cls, folder, device, corner, widths=WIDTHS):
@@ -573,19 +698,32 @@ class Device:
 
     def _blend(self, w):
         """The two tables around w and the weight of the upper one, in log W."""
-        if isinstance(w, bool) or not isinstance(w, (int, float, np.integer, np.floating)) or not w >= self.widths[0]:
+        widths = self._widths
+        number = w.__class__ is float or (not isinstance(w, bool) and isinstance(w, NUMBERS))
+        if not number or not float(w) >= widths[0]:
             raise TablesError(f"W = {w!r} um lies below the narrowest table of {self.device}, "
                               f"{self.widths[0]:g} um")
-        if len(self.tables) == 1 or w >= self.widths[-1]:
+        w = float(w)
+        if len(self.tables) == 1 or w >= widths[-1]:
             return self.tables[-1], self.tables[-1], 0.0
-        index = min(int(np.searchsorted(self.widths, w, side="right")) - 1, len(self.widths) - 2)
-        fraction = math.log(w / self.widths[index]) / math.log(self.widths[index + 1] / self.widths[index])
+        index = min(bisect.bisect_right(widths, w) - 1, len(widths) - 2)
+        fraction = math.log(w / widths[index]) / math.log(widths[index + 1] / widths[index])
         return self.tables[index], self.tables[index + 1], fraction
+
+    def _pair(self, w, l, vgs, vds, vsb, evaluate):
+        """evaluate(table, point) on the two tables around w, and the weight of the upper one."""
+        lower, upper, fraction = self._blend(w)
+        point = lower._point(l, vgs, vds, vsb)
+        low = evaluate(lower, point)
+        if upper is lower:
+            return low, low, fraction
+        if not self._shared_grid:
+            point = upper._point(l, vgs, vds, vsb)
+        return low, evaluate(upper, point), fraction
 
     def at(self, w, l, vgs, vds, vsb):
         """Every quantity of a device of width w at a point, per um of W but vth."""
-        lower, upper, fraction = self._blend(w)
-        low, high = lower.at(l, vgs, vds, vsb), upper.at(l, vgs, vds, vsb)
+        low, high, fraction = self._pair(w, l, vgs, vds, vsb, Table._quantities)
         values = {name: (1 - fraction) * low[name] + fraction * high[name] for name in QUANTITIES}
         for name in ("id", "cgg"):
             if low[name] > 0 and high[name] > 0:
@@ -600,8 +738,7 @@ class Device:
 
     def current(self, w, l, vgs, vds, vsb):
         """Drain current of a device of width w, in A."""
-        lower, upper, fraction = self._blend(w)
-        low, high = lower.current_per_width(l, vgs, vds, vsb), upper.current_per_width(l, vgs, vds, vsb)
+        low, high, fraction = self._pair(w, l, vgs, vds, vsb, Table._current_at)
         if low > 0 and high > 0:
             return math.exp((1 - fraction) * math.log(low) + fraction * math.log(high)) * w
         return ((1 - fraction) * low + fraction * high) * w

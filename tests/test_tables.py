@@ -1,13 +1,17 @@
 """gm/ID tables against weak-inversion physics and ngspice operating points."""
 
 import itertools
+import math
+import pickle
+import re
 import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import optimize
 
-from fosic import tables
+from fosic import cli, tables
 from fosic.measure import read_table
 from fosic.tables import Table, TablesError
 
@@ -28,6 +32,9 @@ GM_ID_TOLERANCE = 0.03
 
 # a 0.5 um wide device in strong inversion carries about 3% less per um than the 1 um reference
 NARROW_TOLERANCE = 0.05
+
+# the tables' interpolation against the plain one below, which may differ only in rounding
+PLAIN_TOLERANCE = 1e-12
 
 
 # Build
@@ -265,6 +272,173 @@ def test_gate_voltage_of_a_weak_inversion_follower(tmp_path, built, loaded):
     assert direct["id"] == pytest.approx(2e-9, rel=CURRENT_TOLERANCE)
 
 
+# Against a plain interpolation
+
+def plain_at(table, l, vgs, vds, vsb):
+    """Every quantity at a point by the interpolation of the Table docstring, written out with
+    numpy on the 2x2x2 blocks around the point."""
+    cells = []
+    for name, value in zip(("l", "vgs", "vds", "vsb"), (l, vgs, vds, vsb)):
+        axis = table.axes[name]
+        assert axis[0] <= value <= axis[-1]
+        index = min(int(np.searchsorted(axis, value, side="right")) - 1, len(axis) - 2)
+        if name == "l":
+            axis, value = np.log(axis), math.log(value)
+        cells.append((index, (value - axis[index]) / (axis[index + 1] - axis[index])))
+    (length, along_length), (gate, along_gate), (drain, along), (bulk, along_bulk) = cells
+    weights = np.einsum("i,j,k->ijk", *[np.array([1 - fraction, fraction])
+                                        for fraction in (along_length, along_gate, along_bulk)])
+
+    def block(name, step):
+        return table.values[name][length:length + 2, gate:gate + 2, step, bulk:bulk + 2]
+
+    def plane(name, step, logarithm=False):
+        if logarithm:
+            return np.exp(np.sum(weights * np.log(block(name, step))))
+        return np.sum(weights * block(name, step))
+
+    def ratio(name, step):
+        return np.sum(weights * (block(name, step) / block("id", step)))
+
+    def along_drain(low, high, logarithm=False):
+        if logarithm:
+            return np.exp((1 - along) * np.log(low) + along * np.log(high))
+        return (1 - along) * low + along * high
+
+    # id, and gm, gds and gmb from their ratio to it
+    values = {}
+    if drain > 0:
+        values["id"] = along_drain(plane("id", drain, True), plane("id", drain + 1, True), True)
+        for name in ("gm", "gds", "gmb"):
+            values[name] = values["id"] * along_drain(ratio(name, drain), ratio(name, drain + 1))
+    else:
+        first = plane("id", 1, True)
+        values["id"] = (1 - along) * plane("id", 0) + along * first
+        for name in ("gm", "gds", "gmb"):
+            values[name] = (1 - along) * plane(name, 0, name == "gds") + along * (first * ratio(name, 1))
+
+    values["cgg"] = along_drain(plane("cgg", drain, True), plane("cgg", drain + 1, True), True)
+    values["vth"] = along_drain(plane("vth", drain), plane("vth", drain + 1))
+    return {name: float(value) for name, value in values.items()}
+
+
+def sample_points(table, count, seed):
+    """Random points of a table, with coordinates on grid lines and at the edges, and VDS below
+    the first step, and every corner of the grid."""
+    axes = table.axes
+    rng = np.random.default_rng(seed)
+    edges = [axis[[0, -1]].tolist() for axis in axes.values()]
+    points = [dict(zip(axes, corner)) for corner in itertools.product(*edges)]
+    for _ in range(count):
+        point = {name: rng.uniform(axis[0], axis[-1]) for name, axis in axes.items()}
+        point["l"] = math.exp(rng.uniform(*np.log(axes["l"][[0, -1]])))
+        for name, axis in axes.items():
+            choice = rng.integers(6)
+            if choice == 0:
+                point[name] = float(rng.choice(axis))
+            elif choice in (1, 2):
+                point[name] = float(axis[0] if choice == 1 else axis[-1])
+        if rng.integers(4) == 0:
+            point["vds"] = rng.uniform(0, axes["vds"][1])
+        points.append(point)
+    return points
+
+
+def relative_difference(value, reference):
+    return 0.0 if value == reference else abs(value - reference) / abs(reference)
+
+
+@pytest.mark.parametrize("device, corner", [(NMOS, "tt"), (PMOS, "tt"), (PMOS, "ff_cold")])
+def test_interpolation_matches_the_plain_one(loaded, device, corner):
+    table = loaded[device, corner]
+    points = sample_points(table, 2000, seed=1)
+    assert sum(0 < point["vds"] < table.axes["vds"][1] for point in points) > 300
+    worst, where = 0.0, None
+    for point in points:
+        plain = plain_at(table, **point)
+        found = table.at(**point)
+        found["current_per_width"] = table.current_per_width(**point)
+        plain["current_per_width"] = plain["id"]
+        bias = (point["l"], point["vgs"], point["vsb"])
+        found["channel_conductance"] = table.channel_conductance(*bias)
+        plain["channel_conductance"] = plain_at(table, bias[0], bias[1], 0.0, bias[2])["gds"]
+        for name, value in found.items():
+            difference = relative_difference(value, plain[name])
+            if difference > worst:
+                worst, where = difference, (name, point)
+    assert worst <= PLAIN_TOLERANCE, where
+
+
+def plain_crossing(function, curve, grid, target, rising):
+    """The root of function between the two grid points around the target on a steady curve."""
+    curve = np.asarray(curve)
+    assert np.all(np.diff(curve) > 0 if rising else np.diff(curve) < 0)
+    index = int(np.flatnonzero(curve >= target if rising else curve <= target)[0])
+    assert 0 < index and curve[index] != target
+    return optimize.brentq(function, grid[index - 1], grid[index], xtol=1e-12)
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_searches_match_the_plain_interpolation(loaded, device):
+    table = loaded[device, "tt"]
+    gates, grid = table.axes["vgs"], table.axes["l"]
+    rng = np.random.default_rng(3)
+    for _ in range(8):
+        l, vds, vsb = math.exp(rng.uniform(0, math.log(200))), rng.uniform(0.01, 1.5), rng.uniform(0, 1.5)
+        vgs = rng.uniform(0.2, 2.5)
+        point = plain_at(table, l, vgs, vds, vsb)
+
+        # VGS for a current in 0.7 um
+        current = 0.7 * point["id"]
+        curve = [plain_at(table, l, gate, vds, vsb)["id"] for gate in gates]
+        plain = plain_crossing(lambda gate: math.log(plain_at(table, l, gate, vds, vsb)["id"] / (current / 0.7)),
+                               curve, gates, current / 0.7, rising=True)
+        found = table.vgs_for_current(current, 0.7, l, vds, vsb)
+        assert relative_difference(found, plain) <= PLAIN_TOLERANCE
+
+        # L for that current, in log L
+        curve = [plain_at(table, length, vgs, vds, vsb)["id"] for length in grid]
+        plain = plain_crossing(
+            lambda value: math.log(plain_at(table, math.exp(value), vgs, vds, vsb)["id"] / point["id"]),
+            curve, np.log(grid), point["id"], rising=False)
+        found = table.length_for_current(point["id"], 1.0, vgs, vds, vsb)
+        assert relative_difference(found, math.exp(plain)) <= PLAIN_TOLERANCE
+
+        # VGS for a gm/ID, above the peak
+        def plain_gm_id(gate):
+            values = plain_at(table, l, gate, vds, vsb)
+            return values["gm"] / values["id"]
+
+        gm_id = plain_gm_id(vgs)
+        curve = np.array([plain_gm_id(gate) for gate in gates])
+        peak = int(np.argmax(curve))
+        if vgs > gates[peak]:
+            plain = plain_crossing(lambda gate: plain_gm_id(gate) - gm_id, curve[peak:], gates[peak:], gm_id,
+                                   rising=False)
+            found = table.vgs_for_gm_id(gm_id, l, vds, vsb)
+            assert relative_difference(found, plain) <= PLAIN_TOLERANCE
+
+
+@pytest.mark.parametrize("width", [0.5, 0.7, 1.0, 3.0, 10.0, 20.0])
+def test_blend_matches_the_plain_interpolation(devices, width):
+    device = devices[PMOS, "tt"]
+    widths = [table.w_ref for table in device.tables]
+    if width >= widths[-1]:
+        lower = upper = device.tables[-1]
+        fraction = 0.0
+    else:
+        index = max(number for number, edge in enumerate(widths[:-1]) if edge <= width)
+        lower, upper = device.tables[index], device.tables[index + 1]
+        fraction = math.log(width / widths[index]) / math.log(widths[index + 1] / widths[index])
+    for point in sample_points(lower, 200, seed=round(width * 10)):
+        low, high = plain_at(lower, **point)["id"], plain_at(upper, **point)["id"]
+        if low > 0 and high > 0:
+            plain = math.exp((1 - fraction) * math.log(low) + fraction * math.log(high)) * width
+        else:
+            plain = ((1 - fraction) * low + fraction * high) * width
+        assert relative_difference(device.current(width, **point), plain) <= PLAIN_TOLERANCE, point
+
+
 # Failed runs
 
 def damaged_copy(run, tmp_path, name):
@@ -327,7 +501,22 @@ def test_failed_run_fails_naming_its_folder(tmp_path, monkeypatch):
     with pytest.raises(TablesError, match="ngspice exited with status 1") as caught:
         tables.build_tables(tmp_path, [corner], jobs=1, widths=(tables.W_REF,))
     assert str(tmp_path / "runs" / f"{NMOS}_tt_w1") in str(caught.value)
-    assert not target.exists()
+    assert target.read_bytes() == b"an earlier table"
+
+
+def test_failed_rebuild_keeps_every_table(tmp_path, monkeypatch, capsys):
+    # every table of the limits file present, and no ngspice on PATH
+    corners = tables.read_corners(LIMITS)
+    build = tmp_path / "build"
+    paths = [tables.table_path(build / "tables", device, corner, width)
+             for corner in corners for device in tables.DEVICES for width in tables.WIDTHS]
+    for path in paths:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_bytes(f"earlier {path.name}".encode())
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert cli.main(["tables", "--limits", str(LIMITS), "--build", str(build)]) == 1
+    assert capsys.readouterr().err.count("\n") == 1
+    assert [path.read_bytes() for path in paths] == [f"earlier {path.name}".encode() for path in paths]
 
 
 def test_error_in_the_log_fails(tmp_path):
@@ -380,6 +569,22 @@ def test_grid_edges(loaded, axis, value, passes):
         assert table.at(**bias)["gds"] > 0
     else:
         with pytest.raises(TablesError, match=f"{axis} = {value} lies outside"):
+            table.at(**bias)
+
+
+# a float32 of 0.45 lies just below 0.45, and one of 3.6 just below 3.6
+@pytest.mark.parametrize("axis, value, message", [
+    ("l", np.float32(0.45), "lies outside"), ("vgs", np.float32(3.6), None), ("l", np.int64(2), None),
+    ("vds", float("nan"), "lies outside"), ("vsb", float("inf"), "lies outside"),
+    ("vgs", True, "is not a number"), ("vsb", "0.5", "is not a number"),
+])
+def test_grid_edges_for_other_kinds_of_number(loaded, axis, value, message):
+    bias = {"l": 2.0, "vgs": 0.8, "vds": 1.2, "vsb": 0.5, axis: value}
+    table = loaded[NMOS, "tt"]
+    if message is None:
+        assert table.at(**bias) == table.at(**dict(bias, **{axis: float(value)}))
+    else:
+        with pytest.raises(TablesError, match=re.escape(f"{axis} = {value!r} {message}")):
             table.at(**bias)
 
 
@@ -492,6 +697,12 @@ def test_device_at_a_table_width_is_that_table(built, devices, width):
         assert blended[name] == pytest.approx(direct[name], rel=1e-12), name
 
 
+def test_device_survives_a_pickle(devices):
+    device = devices[NMOS, "tt"]
+    copy = pickle.loads(pickle.dumps(device))
+    assert copy.at(3.0, 2.0, 0.8, 1.2, 0.5) == device.at(3.0, 2.0, 0.8, 1.2, 0.5)
+
+
 @pytest.mark.parametrize("width, lower, upper", [(0.7, 0.5, 1.0), (3.0, 1.0, 10.0)])
 def test_blend_lies_between_its_two_tables(devices, width, lower, upper):
     device = devices[PMOS, "tt"]
@@ -526,6 +737,19 @@ def test_width_below_the_narrowest_table_fails(devices, width, passes):
         assert device.current(width, 2.0, 0.8, 1.2, 0.5) > 0
     else:
         with pytest.raises(TablesError, match="below the narrowest table"):
+            device.current(width, 2.0, 0.8, 1.2, 0.5)
+
+
+@pytest.mark.parametrize("width, passes", [(np.float32(0.5), True), (np.float32(0.4999), False), (np.int64(3), True),
+                                           (True, False), (float("nan"), False)])
+def test_width_of_another_kind_of_number(devices, width, passes):
+    device = devices[NMOS, "tt"]
+    if passes:
+        # the current takes the float32's precision
+        expected = device.current(float(width), 2.0, 0.8, 1.2, 0.5)
+        assert device.current(width, 2.0, 0.8, 1.2, 0.5) == pytest.approx(expected, rel=1e-6)
+    else:
+        with pytest.raises(TablesError, match=re.escape(f"W = {width!r} um lies below the narrowest table")):
             device.current(width, 2.0, 0.8, 1.2, 0.5)
 
 
