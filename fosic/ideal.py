@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import sympy
 
-from . import measure, model
+from . import measure, model, noise, tables
 
 s = sympy.Symbol("s")
 
@@ -25,10 +25,18 @@ NOISE_POINTS_PER_DECADE = 100
 NOISE_SPECTRUM = "ideal_noise_spectrum.txt"
 NOISE_TOTAL = "ideal_noise_total.txt"
 
+# Noise check: the netlist's unit Gm, and its run's guard in s
+CHECK_GM = 1e-6
+CHECK_LIMIT = 300
+
 # ngspice's Boltzmann constant, and the deck's temperature in C and in K
 BOLTZMANN = 1.38064852e-23
 TEMPERATURE_C = 27.0
 TEMPERATURE_K = TEMPERATURE_C + 273.15
+
+
+class CheckError(Exception):
+    """A noise check whose ngspice run cannot be made or read."""
 
 
 def transfer(result, shunt=0):
@@ -246,3 +254,36 @@ def read_noise_total(path):
     if not total > 0:
         raise measure.MeasureError(f"{Path(path).name}: the total noise is {total:g}, it must be positive")
     return float(total)
+
+
+def tabulated(pairs, order, name):
+    """Each OTA's a + b/f sampled on the OTA noise sweep as a model.Spectrum, a zero pair as it is."""
+    frequency = noise.sweep()
+    return [model.Spectrum(frequency, white + flicker / frequency) if white or flicker else (white, flicker)
+            for white, flicker in model.densities(pairs, order, name)]
+
+
+def tabulated_noise_check_pct(result, unit_hz, shared, own, units, folder, gm=CHECK_GM, kit=None):
+    """The model's rms output noise through tabulated spectra against an ngspice noise run of the
+    ideal netlist with the same noise currents, in percent of the latter.
+
+    shared and own are pairs (a, b) as noise_netlist takes them. ngspice gets them as a + b/f,
+    and the model gets them sampled on the OTA noise sweep, the path by which the budget
+    integrates the simulated spectra. The run is made in folder."""
+    order = result.order
+    shared_spectra = tabulated(shared, order, "shared")
+    own_spectra = tabulated(own, order, "own")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # an earlier run's files would pass for this one's
+    for name in (NOISE_SPECTRUM, NOISE_TOTAL):
+        (folder / name).unlink(missing_ok=True)
+    (folder / "run.sp").write_text(noise_netlist(result, unit_hz, gm, "the noise check", shared, own, units))
+    try:
+        tables.run_ngspice(folder, tables.kit_folder(kit), limit=CHECK_LIMIT)
+        simulated = read_noise_total(folder / NOISE_TOTAL)
+    except (tables.TablesError, measure.MeasureError) as error:
+        raise CheckError(f"the noise check in {folder} gave no total: {error}") from None
+    summed = model.rms_noise(result, unit_hz, shared_spectra, own_spectra, units, boost=True)
+    return 100 * (summed - simulated) / simulated

@@ -14,11 +14,13 @@ SWEEP = np.logspace(-3, 2, 5001)
 
 # States are V_1 to V_n, then the current of each OTA that has an excess pole, in OTA
 # order; outputs are V_1 to V_n, then I_out. OTA k's current is
-#   i_k = gm_k V_k / (1 + s/p_k)
-# for every one of its copies, and with the copy gains g:
+#   i_k = gm_k G_k(w) V_k / (1 + s/p_k)
+# for every one of its copies, G_k being the shape of its Gm against the normalised frequency
+# w (1 where none is given), and with the copy gains g:
 #   tau_1 s V_1 = I_in - (g_fb,1 F_1 i_1 + ... + g_fb,n F_n i_n)
 #   tau_k s V_k = g_fw,(k-1) i_(k-1)                 for k = 2 to n
 #   I_out       = g_out,0 beta_0 I_in + sum g_out,k beta_k i_k
+# Only OTA k senses V_k, so G_k(w) multiplies column k of A and of the output row of C.
 
 
 class ModelError(ValueError):
@@ -88,11 +90,46 @@ def _frequencies(frequency_hz):
     return frequency
 
 
-def state_space(synthesis, copies=None, gm=None, poles=None, boost=True):
+def _shape_factors(shapes, order, at):
+    """G_1 to G_n at each normalised frequency of 'at', one row per frequency.
+
+    shapes is one callable for every OTA or a list of one per OTA; each takes an array of
+    normalised frequencies and gives the complex factor on that OTA's Gm at each."""
+    if callable(shapes):
+        shapes = [shapes] * order
+    if not isinstance(shapes, (list, tuple)) or len(shapes) != order:
+        raise ModelError(f"the Gm shapes must be one callable for every OTA or a list of {order}, "
+                         f"OTA 1 to {order}, not {shapes!r}")
+    if at is None:
+        raise ModelError("Gm shapes need the normalised frequencies at which to take them")
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if at.ndim != 1 or at.size == 0 or not np.all((at > 0) & np.isfinite(at)):
+        raise ModelError("the normalised frequencies of the Gm shapes must be positive and finite")
+
+    factors = np.empty((len(at), order), complex)
+    for k, shape in enumerate(shapes, start=1):
+        if not callable(shape):
+            raise ModelError(f"the Gm shape of OTA {k} is {shape!r}; it must be callable")
+        try:
+            values = np.asarray(shape(at), dtype=complex)
+        except (TypeError, ValueError) as error:
+            raise ModelError(f"the Gm shape of OTA {k} gives no complex values ({error})") from None
+        if values.shape != at.shape:
+            raise ModelError(f"the Gm shape of OTA {k} gives {values.size} values for {at.size} frequencies")
+        if not np.all(np.isfinite(values)) or not np.all(values != 0):
+            raise ModelError(f"the Gm shape of OTA {k} is zero or not finite at some frequency")
+        factors[:, k - 1] = values
+    return factors
+
+
+def state_space(synthesis, copies=None, gm=None, poles=None, boost=True, shapes=None, at=None):
     """A, B, C and D of the normalised structure, input I_in.
 
     poles is a single excess pole for every OTA or one per OTA (None for none), in units
-    of the normalised frequency. With boost off, only OTA n's output copy is summed."""
+    of the normalised frequency. With boost off, only OTA n's output copy is summed. Gm
+    shapes, one callable for every OTA or a list of one per OTA, make A and C depend on
+    frequency, and they then hold one matrix per normalised frequency of 'at' along a
+    first axis."""
     order = synthesis.order
     copies = copies or Copies()
     forward = _vector(copies.forward, order - 1, "the forward gain")
@@ -142,38 +179,56 @@ def state_space(synthesis, copies=None, gm=None, poles=None, boost=True):
             d[order, 0] = output_gain[0] * weight
         else:
             c[order] += output_gain[k] * weight * current[k]
+    if shapes is None:
+        return a, b, c, d
+
+    # Gm shapes on the sensing columns
+    factors = _shape_factors(shapes, order, at)
+    scale = np.ones((len(factors), size), complex)
+    scale[:, :order] = factors
+    a = a * scale[:, None, :]
+    c = np.repeat(c[None].astype(complex), len(scale), axis=0)
+    c[:, order] *= scale
     return a, b, c, d
 
 
-def response(synthesis, frequency_hz, unit_hz, copies=None, gm=None, poles=None, boost=True):
-    """V_1 / I_in to V_n / I_in, one row per frequency, and I_out / I_in, with s = 1 at unit_hz."""
+def _states(a, inputs, s):
+    """The states at each s for the given input columns; a may hold one matrix per s."""
+    return np.linalg.solve(s[:, None, None] * np.eye(a.shape[-1]) - a,
+                           np.broadcast_to(inputs, (len(s),) + inputs.shape))
+
+
+def response(synthesis, frequency_hz, unit_hz, copies=None, gm=None, poles=None, boost=True, shapes=None):
+    """V_1 / I_in to V_n / I_in, one row per frequency, and I_out / I_in, with s = 1 at unit_hz.
+
+    shapes take the normalised frequency, frequency_hz / unit_hz."""
     unit_hz = _positive(unit_hz, "unit_hz")
     frequency = _frequencies(frequency_hz)
 
-    a, b, c, d = state_space(synthesis, copies, gm, poles, boost)
+    a, b, c, d = state_space(synthesis, copies, gm, poles, boost, shapes, frequency / unit_hz)
     s = 1j * frequency / unit_hz
-    states = np.linalg.solve(s[:, None, None] * np.eye(len(a)) - a, np.broadcast_to(b, (len(s),) + b.shape))
-    outputs = states[:, :, 0] @ c.T + d[:, 0]
+    states = _states(a, b, s)
+    outputs = (c @ states)[:, :, 0] + d[:, 0]
     return outputs[:, :-1], outputs[:, -1]
 
 
-def cut_off(synthesis, copies=None, gm=None, poles=None):
+def cut_off(synthesis, copies=None, gm=None, poles=None, shapes=None):
     """The boost-off cut-off, in units of the normalised frequency."""
-    _, output = response(synthesis, SWEEP, 1.0, copies, gm, poles, boost=False)
+    _, output = response(synthesis, SWEEP, 1.0, copies, gm, poles, boost=False, shapes=shapes)
     return measure.cut_off_hz(SWEEP, output, reference_hz=SWEEP[0])
 
 
-def ripple_pct(synthesis, copies=None, gm=None, poles=None, boost=True):
+def ripple_pct(synthesis, copies=None, gm=None, poles=None, boost=True, shapes=None):
     """Group-delay ripple from fc/100 to fc, fc being the boost-off cut-off of the same case."""
-    fc = cut_off(synthesis, copies, gm, poles)
-    _, output = response(synthesis, SWEEP, 1.0, copies, gm, poles, boost)
+    fc = cut_off(synthesis, copies, gm, poles, shapes)
+    _, output = response(synthesis, SWEEP, 1.0, copies, gm, poles, boost, shapes)
     return measure.group_delay_ripple_pct(SWEEP, output, fc)
 
 
 # Noise
 #
-# Each noise current of OTA k is a density a + b/f, in A^2/Hz with b in A^2, at one unit
-# copy, and adds to the copies' currents after any excess pole. The shared part comes from
+# Each noise current of OTA k is a density a + b/f, in A^2/Hz with b in A^2, or a tabulated
+# Spectrum, at one unit copy, and adds to the copies' currents after any excess pole. The shared part comes from
 # the input pair, the MR and the followers that every copy mirrors, so it enters each copy
 # with that copy's gain and sign: forward 1, feedback -F_k, output beta_k. The own part of
 # a copy of u units is u times the unit's and independent of every other copy. A copy whose
@@ -215,6 +270,82 @@ def densities(values, order, name):
     return np.array([_density(pair, f"the {name} density of OTA {k}") for k, pair in enumerate(values, start=1)])
 
 
+class Spectrum:
+    """A tabulated noise density in A^2/Hz against frequency in Hz, taken between its points
+    linearly in log density against log frequency and refused outside them."""
+
+    def __init__(self, frequency, density):
+        frequency = _table(frequency, "the spectrum's frequencies")
+        density = _table(density, "the spectrum's densities")
+        if frequency.shape != density.shape:
+            raise ModelError(f"a spectrum of {frequency.size} frequencies and {density.size} densities; "
+                             "they must pair up")
+        if frequency.size < 2:
+            raise ModelError("a spectrum needs at least two points")
+        if not np.all((frequency > 0) & np.isfinite(frequency)) or not np.all(np.diff(frequency) > 0):
+            raise ModelError("the spectrum's frequencies must be positive, finite and rising")
+        if not np.all((density > 0) & np.isfinite(density)):
+            where = frequency[np.argmax(~((density > 0) & np.isfinite(density)))]
+            raise ModelError(f"the spectrum's density at {where:g} Hz is not positive and finite")
+        frequency.setflags(write=False)
+        density.setflags(write=False)
+        self.frequency = frequency
+        self.density = density
+        self._log_frequency = np.log(frequency)
+        self._log_density = np.log(density)
+
+    def __repr__(self):
+        return f"Spectrum({self.frequency.size} points from {self.frequency[0]:g} Hz to {self.frequency[-1]:g} Hz)"
+
+    def scaled(self, factor):
+        """The same spectrum times a positive factor."""
+        return Spectrum(self.frequency, self.density * _positive(factor, "the spectrum's scale factor"))
+
+    def at(self, frequency_hz, what="the spectrum"):
+        """The density at each frequency in Hz."""
+        frequency = _frequencies(frequency_hz)
+        outside = frequency[(frequency < self.frequency[0]) | (frequency > self.frequency[-1])]
+        if outside.size:
+            raise ModelError(f"{what} is tabulated from {self.frequency[0]:g} Hz to {self.frequency[-1]:g} Hz, "
+                             f"not at {outside[0]:.9g} Hz")
+        return np.exp(np.interp(np.log(frequency), self._log_frequency, self._log_density))
+
+
+def _table(values, what):
+    if isinstance(values, (str, bytes)) or not isinstance(values, (list, tuple, np.ndarray)):
+        raise ModelError(f"{what} must be a list of numbers, not {values!r}")
+    array = np.asarray(values)
+    if array.dtype.kind not in "iuf" or array.ndim != 1:
+        raise ModelError(f"{what} must be a one-dimensional list of numbers, not {values!r}")
+    return array.astype(float)
+
+
+def _sources(values, order, name):
+    """OTA 1 to n's densities, each a Spectrum or a pair [a, b], from one for every OTA or a list
+    of one per OTA."""
+    single = isinstance(values, Spectrum) or (isinstance(values, (list, tuple, np.ndarray)) and len(values) == 2
+                                              and all(map(_is_number, values)))
+    if single:
+        return [values if isinstance(values, Spectrum) else _density(values, f"the {name} density")] * order
+    if not isinstance(values, (list, tuple, np.ndarray)) or len(values) != order:
+        raise ModelError(f"the {name} density must be one pair (a, b) or Spectrum for every OTA or a list of "
+                         f"{order}, OTA 1 to {order}, not {values!r}")
+    return [value if isinstance(value, Spectrum) else _density(value, f"the {name} density of OTA {k}")
+            for k, value in enumerate(values, start=1)]
+
+
+def _source_densities(sources, frequency, name):
+    """Each OTA's density at each frequency, one row per frequency."""
+    columns = []
+    for k, source in enumerate(sources, start=1):
+        if isinstance(source, Spectrum):
+            columns.append(source.at(frequency, f"the {name} density of OTA {k}"))
+        else:
+            white, flicker = source
+            columns.append(white + flicker / frequency)
+    return np.column_stack(columns)
+
+
 def unit_counts(synthesis, units=None):
     """Unit output devices of every copy, as Copies with every field filled.
 
@@ -252,30 +383,30 @@ def _noise_copies(synthesis, units, copies, boost):
     return result
 
 
-def node_transfer(synthesis, frequency_hz, unit_hz, copies=None, gm=None, poles=None, boost=True):
+def node_transfer(synthesis, frequency_hz, unit_hz, copies=None, gm=None, poles=None, boost=True, shapes=None):
     """I_out over a current injected into node m, one row per frequency and one column per node from node 1."""
     unit_hz = _positive(unit_hz, "unit_hz")
     frequency = _frequencies(frequency_hz)
 
-    a, _, c, _ = state_space(synthesis, copies, gm, poles, boost)
+    a, _, c, _ = state_space(synthesis, copies, gm, poles, boost, shapes, frequency / unit_hz)
     order = synthesis.order
-    injected = np.zeros((len(a), order))
+    injected = np.zeros((a.shape[-1], order))
     injected[:order, :order] = np.diag(1 / np.array(synthesis.tau))
     s = 1j * frequency / unit_hz
-    states = np.linalg.solve(s[:, None, None] * np.eye(len(a)) - a,
-                             np.broadcast_to(injected, (len(s),) + injected.shape))
-    return c[-1] @ states
+    states = _states(a, injected, s)
+    return (c[..., -1:, :] @ states)[:, 0]
 
 
 def output_noise(synthesis, frequency_hz, unit_hz, shared, own, units=None, copies=None, gm=None, poles=None,
                  boost=True):
     """Output noise current density in A^2/Hz at each frequency in Hz, with s = 1 at unit_hz.
 
-    shared and own are pairs (a, b) of a + b/f at one unit copy, for every OTA or a list of
-    one per OTA; units is a Copies of unit devices, as unit_counts takes it."""
+    shared and own are each a pair (a, b) of a + b/f or a Spectrum at one unit copy, for
+    every OTA, or a list of one per OTA; units is a Copies of unit devices, as unit_counts
+    takes it."""
     order = synthesis.order
-    shared = densities(shared, order, "shared")
-    own = densities(own, order, "own")
+    shared = _sources(shared, order, "shared")
+    own = _sources(own, order, "own")
     taps = _noise_copies(synthesis, units, copies, boost)
     frequency = _frequencies(frequency_hz)
     nodes = node_transfer(synthesis, frequency, unit_hz, copies, gm, poles, boost)
@@ -290,8 +421,8 @@ def output_noise(synthesis, frequency_hz, unit_hz, shared, own, units=None, copi
         coherent[:, k - 1] += gain * transfer[:, target]
         independent[:, k - 1] += gain**2 / count * np.abs(transfer[:, target]) ** 2
 
-    shared_density = shared[:, 0] + shared[:, 1] / frequency[:, None]
-    own_density = own[:, 0] + own[:, 1] / frequency[:, None]
+    shared_density = _source_densities(shared, frequency, "shared")
+    own_density = _source_densities(own, frequency, "own")
     return np.sum(shared_density * np.abs(coherent) ** 2 + own_density * independent, axis=1)
 
 

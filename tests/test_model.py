@@ -227,3 +227,78 @@ def test_boost_off_needs_ota_n_summed():
     model.state_space(band_pass)
     with pytest.raises(ModelError, match="boost off"):
         model.state_space(band_pass, boost=False)
+
+
+# Gm shapes
+
+def lag(pole):
+    return lambda frequency: 1 / (1 + 1j * np.asarray(frequency) / pole)
+
+
+def test_shape_of_one_pole_is_the_excess_pole():
+    pole = 30 * model.cut_off(REFERENCE)
+    for boost in (True, False):
+        nodes, output = model.response(REFERENCE, CHECK_HZ, UNIT_HZ, poles=pole, boost=boost)
+        shaped_nodes, shaped = model.response(REFERENCE, CHECK_HZ, UNIT_HZ, boost=boost, shapes=lag(pole))
+        assert np.allclose(shaped, output, rtol=1e-12, atol=0)
+        assert np.allclose(shaped_nodes, nodes, rtol=1e-9, atol=0)
+    assert np.allclose(model.node_transfer(REFERENCE, CHECK_HZ, UNIT_HZ, shapes=lag(pole)),
+                       model.node_transfer(REFERENCE, CHECK_HZ, UNIT_HZ, poles=pole), rtol=1e-12, atol=0)
+    assert model.cut_off(REFERENCE, shapes=lag(pole)) == pytest.approx(model.cut_off(REFERENCE, poles=pole), abs=1e-9)
+    assert model.ripple_pct(REFERENCE, boost=False, shapes=lag(pole)) == pytest.approx(
+        model.ripple_pct(REFERENCE, poles=pole, boost=False), abs=1e-9)
+
+
+def test_shape_on_one_ota_only():
+    shapes = [lambda frequency: np.ones(len(frequency))] * ORDER
+    shapes[2] = lag(30.0)
+    poles = [None] * ORDER
+    poles[2] = 30.0
+    _, output = model.response(REFERENCE, CHECK_HZ, UNIT_HZ, poles=poles)
+    _, shaped = model.response(REFERENCE, CHECK_HZ, UNIT_HZ, shapes=shapes)
+    assert np.allclose(shaped, output, rtol=1e-12, atol=0)
+    _, every = model.response(REFERENCE, CHECK_HZ, UNIT_HZ, poles=30.0)
+    assert not np.allclose(shaped, every, rtol=1e-3, atol=0)
+
+
+def test_shape_beside_a_pole():
+    # each integrator sees s (1 + s/p)^2
+    pole = 30.0
+    _, output = model.response(REFERENCE, CHECK_HZ, UNIT_HZ, poles=pole, shapes=lag(pole))
+    assert np.allclose(output, ideal(PROTOTYPE["numerator"], S * (1 + S / pole) ** 2), rtol=1e-9, atol=0)
+
+
+def test_flat_shape_leaves_every_figure():
+    def flat(frequency):
+        return np.ones(len(frequency))
+
+    _, output = model.response(REFERENCE, CHECK_HZ, UNIT_HZ, shapes=flat)
+    assert np.allclose(output, ideal(PROTOTYPE["numerator"]), rtol=1e-9, atol=0)
+    assert model.ripple_pct(REFERENCE, shapes=flat) == pytest.approx(model.ripple_pct(REFERENCE), abs=1e-9)
+
+
+def test_state_space_with_shapes_has_a_matrix_per_frequency():
+    at = np.array([0.5, 2.0])
+    a, b, c, d = model.state_space(REFERENCE, shapes=lag(30.0), at=at)
+    plain, _, plain_c, _ = model.state_space(REFERENCE)
+    assert a.shape == (2, ORDER, ORDER) and c.shape == (2, ORDER + 1, ORDER)
+    assert np.allclose(a[1], plain * lag(30.0)(at)[1], rtol=1e-12, atol=0)
+    assert np.array_equal(c[1, :ORDER], plain_c[:ORDER])
+    with pytest.raises(ModelError, match="normalised frequencies"):
+        model.state_space(REFERENCE, shapes=lag(30.0))
+
+
+@pytest.mark.parametrize("shapes", [
+    [lag(30.0)] * (ORDER - 1),
+    [lag(30.0)] * (ORDER + 1),
+    [None] + [lag(30.0)] * (ORDER - 1),
+    30.0,
+    lambda frequency: np.ones(len(frequency) + 1),
+    lambda frequency: np.full(len(frequency), math.nan),
+    lambda frequency: np.full(len(frequency), math.inf * 1j),
+    lambda frequency: np.zeros(len(frequency)),
+    lambda frequency: ["a"] * len(frequency),
+])
+def test_garbled_shapes(shapes):
+    with pytest.raises(ModelError, match="shape"):
+        model.response(REFERENCE, CHECK_HZ, UNIT_HZ, shapes=shapes)

@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fosic import design, ideal, model, synth
+from fosic import design, ideal, model, noise, synth
 from fosic.measure import MeasureError
-from fosic.model import Copies, ModelError
+from fosic.model import Copies, ModelError, Spectrum
 
 from conftest import run_plain_deck
 
@@ -360,3 +360,165 @@ def test_noise_deck_title_and_sources():
         ["Gownfeedback5", "Gownforward5", "Gownoutput5"]
     assert float(elements["Gownoutput5"][5]) == pytest.approx(GM * REFERENCE.beta[5], rel=1e-9)
     assert all(line.endswith("noisy=0") for line in lines if line.startswith("Rshunt"))
+
+
+# Tabulated spectra
+
+# Linear interpolation in log density against log frequency between points a tenth of a decade
+# apart puts a + b/f at most (ln 10 / 10)^2 / 32 = 0.166% high, at its corner, and never low
+INTERPOLATION_BOUND = math.log(10) ** 2 / 100 / 32
+
+
+def tabulate(pairs):
+    """a + b/f of each OTA on the OTA noise sweep, a pair of zeros as it is."""
+    frequency = noise.sweep()
+    return [Spectrum(frequency, white + flicker / frequency) if white or flicker else (white, flicker)
+            for white, flicker in pairs]
+
+
+def test_tabulated_density_against_the_pair_path():
+    table_points = noise.sweep()[noise.sweep() <= 2e5]
+    between = np.geomspace(1, 2e5, 2001)
+    for points, exact in ((table_points, True), (between, False)):
+        pairs = model.output_noise(FREE, points, UNIT_HZ, SHARED, OWN)
+        tabulated = model.output_noise(FREE, points, UNIT_HZ, tabulate(SHARED), tabulate(OWN))
+        if exact:
+            assert np.allclose(tabulated, pairs, rtol=1e-12, atol=0)
+        else:
+            assert np.all(tabulated >= pairs * (1 - 1e-12))
+            assert np.all(tabulated <= pairs * (1 + INTERPOLATION_BOUND))
+
+
+@pytest.mark.parametrize("name", ["reference", "free weights", "own only", "OTA 7 shared only"])
+def test_tabulated_rms_noise_against_the_pair_path(name):
+    # within 0.009% for these sources
+    result, shared, own, units = CASES_RUN[name]
+    shared_tables = tabulate(shared if isinstance(shared, list) else [shared] * ORDER)
+    own_tables = tabulate(own if isinstance(own, list) else [own] * ORDER)
+    assert model.rms_noise(result, UNIT_HZ, shared_tables, own_tables, units) == \
+        pytest.approx(model.rms_noise(result, UNIT_HZ, shared, own, units), rel=1.5e-4)
+
+
+def test_one_spectrum_stands_for_every_ota():
+    frequency = np.geomspace(1, 3e5, 30)
+    (table,) = tabulate([SHARED[2]])
+    assert np.array_equal(model.output_noise(REFERENCE, frequency, UNIT_HZ, table, OWN),
+                          model.output_noise(REFERENCE, frequency, UNIT_HZ, [table] * ORDER, OWN))
+
+
+def test_spectra_and_pairs_mix():
+    # OTA 3 tabulated, the others as pairs, against OTA 3's part alone
+    frequency = noise.sweep()[:50]
+    mixed = [SHARED[index] if index != 2 else tabulate([SHARED[2]])[0] for index in range(ORDER)]
+    third = only(3, SHARED[2])
+    others = [NONE if index == 2 else SHARED[index] for index in range(ORDER)]
+    expected = (model.output_noise(REFERENCE, frequency, UNIT_HZ, third, NONE)
+                + model.output_noise(REFERENCE, frequency, UNIT_HZ, others, NONE))
+    assert np.allclose(model.output_noise(REFERENCE, frequency, UNIT_HZ, mixed, NONE), expected, rtol=1e-12, atol=0)
+
+
+def test_spectrum_scaled():
+    table = Spectrum([1.0, 10.0, 100.0], [4e-24, 1e-24, 2e-25])
+    doubled = table.scaled(2)
+    assert np.array_equal(doubled.frequency, table.frequency)
+    assert np.array_equal(doubled.density, 2 * table.density)
+    assert table.density[0] == 4e-24
+    # half-way in log frequency the geometric mean
+    assert table.at(math.sqrt(10))[0] == pytest.approx(2e-24, rel=1e-12)
+    assert doubled.at([3.0, 30.0]) == pytest.approx(2 * table.at([3.0, 30.0]), rel=1e-12)
+
+
+@pytest.mark.parametrize("frequency, passes", [
+    (1.0, True), (1e6, True), (1.0 * (1 - 1e-12), False), (1e6 * (1 + 1e-12), False), ([1e3, 2e6], False),
+])
+def test_spectrum_at_and_just_outside_its_span(frequency, passes):
+    (table,) = tabulate([SHARED[0]])
+    if passes:
+        assert table.at(frequency)[0] == pytest.approx(SHARED[0][0] + SHARED[0][1] / frequency, rel=1e-12)
+    else:
+        with pytest.raises(ModelError, match="the spectrum is tabulated from 1 Hz to 1e\\+06 Hz, not at"):
+            table.at(frequency)
+
+
+def test_band_outside_the_table_is_refused():
+    # a table from 1.01 Hz, and a cut-off above the sweep's 1 MHz
+    frequency = noise.sweep()
+    late = Spectrum(frequency * 1.01, SHARED[0][0] + SHARED[0][1] / frequency)
+    with pytest.raises(ModelError, match="the shared density of OTA 4 is tabulated from 1.01 Hz .* not at 1 Hz"):
+        model.rms_noise(REFERENCE, UNIT_HZ, [SHARED[0]] * 3 + [late] + [SHARED[0]] * 3, OWN)
+    (table,) = tabulate([OWN[0]])
+    with pytest.raises(ModelError, match="the own density of OTA 1 is tabulated from 1 Hz to 1e\\+06 Hz"):
+        model.rms_noise(REFERENCE, 20 * UNIT_HZ, SHARED, table)
+
+
+@pytest.mark.parametrize("frequency, density, message", [
+    ([1.0, 10.0], [1e-24], "2 frequencies and 1 densities"),
+    ([1.0], [1e-24], "at least two points"),
+    ([], [], "at least two points"),
+    ([1.0, 1.0, 10.0], [1e-24] * 3, "positive, finite and rising"),
+    ([10.0, 1.0], [1e-24] * 2, "positive, finite and rising"),
+    ([0.0, 1.0], [1e-24] * 2, "positive, finite and rising"),
+    ([1.0, math.inf], [1e-24] * 2, "positive, finite and rising"),
+    ([1.0, math.nan], [1e-24] * 2, "positive, finite and rising"),
+    ([1.0, 10.0], [1e-24, 0.0], "density at 10 Hz is not positive"),
+    ([1.0, 10.0], [-1e-24, 1e-24], "density at 1 Hz is not positive"),
+    ([1.0, 10.0], [1e-24, math.nan], "density at 10 Hz is not positive"),
+    ([1.0, 10.0], [math.inf, 1e-24], "density at 1 Hz is not positive"),
+    ([1.0, 10.0], ["1e-24", "1e-24"], "list of numbers"),
+    ([1.0, 10.0], [True, True], "list of numbers"),
+    ([[1.0, 10.0]], [[1e-24, 1e-24]], "one-dimensional"),
+    ("1 10", [1e-24, 1e-24], "list of numbers"),
+    (None, [1e-24, 1e-24], "list of numbers"),
+    ([1.0, 10.0], 1e-24, "list of numbers"),
+])
+def test_garbled_spectrum_is_refused(frequency, density, message):
+    with pytest.raises(ModelError, match=message):
+        Spectrum(frequency, density)
+
+
+@pytest.mark.parametrize("factor", [0.0, -1.0, math.inf, math.nan, True, "2"])
+def test_spectrum_scaled_by_what_is_not_positive(factor):
+    with pytest.raises(ModelError, match="scale factor"):
+        Spectrum([1.0, 10.0], [1e-24, 1e-25]).scaled(factor)
+
+
+def test_netlist_takes_no_spectrum():
+    (table,) = tabulate([SHARED[0]])
+    with pytest.raises(ModelError, match="shared density"):
+        ideal.noise_netlist(REFERENCE, UNIT_HZ, GM, "bad", table, OWN)
+
+
+# The check of the tabulated path against ngspice
+
+@pytest.mark.parametrize("name", ["free weights", "OTA 5 flicker shared only"])
+def test_tabulated_noise_check(name, tmp_path):
+    # 0.002% and 0.0007%
+    result, shared, own, units = CASES_RUN[name]
+    assert abs(ideal.tabulated_noise_check_pct(result, UNIT_HZ, shared, own, units, tmp_path)) < 100 * TOLERANCE
+
+
+def test_noise_check_sees_a_doubled_density(tmp_path, monkeypatch):
+    # every density twice what ngspice gets gives sqrt(2) - 1 = 41.4% too much
+    tabulated = ideal.tabulated
+    monkeypatch.setattr(ideal, "tabulated", lambda pairs, order, name: [
+        source.scaled(2) for source in tabulated(pairs, order, name)])
+    assert ideal.tabulated_noise_check_pct(REFERENCE, UNIT_HZ, SHARED, OWN, None, tmp_path) == \
+        pytest.approx(100 * (math.sqrt(2) - 1), abs=0.05)
+
+
+def test_noise_check_that_cannot_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ideal.CheckError, match="ngspice is not on PATH"):
+        ideal.tabulated_noise_check_pct(REFERENCE, UNIT_HZ, SHARED, OWN, None, tmp_path / "run")
+
+
+def test_noise_check_without_its_total_fails(tmp_path, monkeypatch):
+    # a deck that writes its spectrum but not its total, after a finished check has left both
+    # files in the folder
+    ideal.tabulated_noise_check_pct(REFERENCE, UNIT_HZ, SHARED, OWN, None, tmp_path)
+    netlist = ideal.noise_netlist
+    monkeypatch.setattr(ideal, "noise_netlist", lambda *arguments: "".join(
+        line for line in netlist(*arguments).splitlines(keepends=True)
+        if line not in ("setplot noise2\n", f"wrdata {ideal.NOISE_TOTAL} onoise_total\n")))
+    with pytest.raises(ideal.CheckError, match="ideal_noise_total.txt is missing"):
+        ideal.tabulated_noise_check_pct(REFERENCE, UNIT_HZ, SHARED, OWN, None, tmp_path)

@@ -1,6 +1,7 @@
 """The OTA's noise deck on the schematic of the first hand sizes, its split and its fits."""
 
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -8,15 +9,16 @@ import numpy as np
 import pytest
 from scipy import optimize
 
-from fosic import benches, noise, tables, xschem
+from fosic import benches, design, noise, sizing, tables, xschem
 from fosic.cli import kit_root
 from fosic.measure import read_table
-from fosic.noise import NoiseError
+from fosic.noise import Fit, NoiseError, Result
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "flf7.limits.toml"
 SOURCE = "designs/flf7.toml"
 SWEEP = np.logspace(0, 6, 61)
+AC_SWEEP = np.logspace(3, 7, 81)
 
 # Tolerances
 
@@ -245,25 +247,52 @@ def test_fit_gives_back_known_white_and_flicker():
     assert fitted.residual < 1e-9
 
 
-def test_negative_flicker_fails():
-    with pytest.raises(NoiseError, match="flicker coefficient of -1e-26"):
-        noise.fit(SWEEP, 1e-25 - 1e-26 / SWEEP)
+def relative_deviation(fitted, density):
+    return math.sqrt(np.mean((fitted.density(SWEEP) / density - 1) ** 2))
 
 
-def test_negative_white_fails():
-    with pytest.raises(NoiseError, match="white density of -1e-28"):
-        noise.fit(SWEEP, 1e-21 / SWEEP - 1e-28)
+def test_fit_against_unconstrained_least_squares():
+    # 1/f^1.15 with a corner at 10 kHz, which no white plus 1/f follows; where both terms come
+    # out positive the non-negative fit is the plain least squares one
+    density = 1e-25 * (1 + (1e4 / SWEEP) ** 1.15)
+    rows = np.column_stack((1 / density, 1 / (SWEEP * density)))
+    (white, flicker), *_ = np.linalg.lstsq(rows, np.ones_like(density), rcond=None)
+    fitted = noise.fit(SWEEP, density)
+    assert fitted.white == pytest.approx(white, rel=1e-9)
+    assert fitted.flicker == pytest.approx(flicker, rel=1e-9)
+    assert fitted.residual == pytest.approx(relative_deviation(fitted, density), rel=1e-12)
 
 
-def test_spectrum_of_another_shape_fails():
+def test_flicker_that_would_be_negative_is_zero():
+    # with no flicker term the best white is sum(1/d) / sum(1/d^2)
+    density = 1e-25 - 1e-26 / SWEEP
+    fitted = noise.fit(SWEEP, density)
+    assert fitted.flicker == 0.0
+    assert fitted.white == pytest.approx(np.sum(1 / density) / np.sum(1 / density**2), rel=1e-9)
+    assert fitted.residual == pytest.approx(relative_deviation(fitted, density), rel=1e-12)
+
+
+def test_white_that_would_be_negative_is_zero():
+    # with no white term the best flicker is sum(1/(f d)) / sum(1/(f d)^2)
+    density = 1e-21 / SWEEP - 1e-28
+    fitted = noise.fit(SWEEP, density)
+    assert fitted.white == 0.0 and fitted.corner_hz == math.inf
+    assert fitted.flicker == pytest.approx(np.sum(1 / (SWEEP * density)) / np.sum(1 / (SWEEP * density) ** 2),
+                                           rel=1e-9)
+
+
+def test_spectrum_of_another_shape_is_reported():
     # 1/f^2 below a 10 kHz corner
-    with pytest.raises(NoiseError, match="rms deviation of .* above the 25% allowed"):
-        noise.fit(SWEEP, 1e-25 * (1 + (1e4 / SWEEP) ** 2))
+    density = 1e-25 * (1 + (1e4 / SWEEP) ** 2)
+    fitted = noise.fit(SWEEP, density)
+    assert fitted.residual > 0.5
+    assert fitted.residual == pytest.approx(relative_deviation(fitted, density), rel=1e-12)
 
 
-def test_part_that_is_not_positive_fails():
+@pytest.mark.parametrize("value", [-1e-27, 0.0, math.nan])
+def test_part_that_is_not_positive_fails(value):
     density = 1e-25 + 1e-21 / SWEEP
-    density[40] = -1e-27
+    density[40] = value
     with pytest.raises(NoiseError, match="shared part: the density is not positive at 10000 Hz"):
         noise.fit(SWEEP, density, part="shared part")
 
@@ -278,15 +307,11 @@ def ripple(depth):
     return (1e-25 + 1e-21 / SWEEP) * (1 + depth * (-1) ** np.arange(len(SWEEP)))
 
 
-@pytest.mark.parametrize("step, passes", [(0.999, True), (1.001, False)])
-def test_residual_just_inside_and_just_past_the_bound(step, passes):
-    depth = optimize.brentq(lambda depth: noise.fit(SWEEP, ripple(depth), limit=math.inf).residual
-                            - noise.FIT_RESIDUAL_LIMIT, 0.01, 0.9, xtol=1e-12)
-    if passes:
-        assert noise.fit(SWEEP, ripple(depth * step)).residual < noise.FIT_RESIDUAL_LIMIT
-    else:
-        with pytest.raises(NoiseError, match="above the 25% allowed"):
-            noise.fit(SWEEP, ripple(depth * step))
+def test_deviation_of_40_percent_is_reported():
+    depth = optimize.brentq(lambda depth: noise.fit(SWEEP, ripple(depth)).residual - 0.40, 0.01, 0.9, xtol=1e-12)
+    fitted = noise.fit(SWEEP, ripple(depth))
+    assert fitted.residual == pytest.approx(0.40, rel=1e-9)
+    assert fitted.residual == pytest.approx(relative_deviation(fitted, ripple(depth)), rel=1e-12)
 
 
 # Output files
@@ -295,8 +320,13 @@ SHARED = 1.4e-25 + 1.3e-21 / SWEEP
 OWN = 1.2e-25 + 1.0e-21 / SWEEP
 
 
-def write_run(folder, copy2=None, gm=2e-6):
-    """A run's tables as wrdata writes them, from known parts; amplitudes, not powers."""
+def one_pole(gm, pole_hz=6e6):
+    return lambda frequency: gm / (1 + 1j * frequency / pole_hz)
+
+
+def write_run(folder, copy2=None, gm=2e-6, response=None):
+    """A run's tables as wrdata writes them, from known parts; amplitudes, not powers. Gm has one
+    pole at 6 MHz unless response gives it against frequency."""
     copy1 = SHARED + OWN
     copy2 = copy1 if copy2 is None else copy2
     folder.mkdir(parents=True, exist_ok=True)
@@ -306,11 +336,10 @@ def write_run(folder, copy2=None, gm=2e-6):
         (folder / name).write_text("".join(rows))
     (folder / "gm.txt").write_text(f" 1e3 {gm:.17e} -1e-10 1e3 {gm:.17e} -1e-10 \n")
 
-    # Gm with one pole at 6 MHz, half on each output, and an output conductance of 1 nS
-    frequency = np.logspace(3, 7, 81)
-    response = gm / 2 / (1 + 1j * frequency / 6e6)
+    # Gm half on each output, and an output conductance of 1 nS
+    response = (response or one_pole(gm))(AC_SWEEP) / 2
     rows = [f" {f:.17e} {r.real:.17e} {r.imag:.17e} {f:.17e} {-r.real:.17e} {-r.imag:.17e} \n"
-            for f, r in zip(frequency, response)]
+            for f, r in zip(AC_SWEEP, response)]
     (folder / "gm_phase.txt").write_text("".join(rows))
     (folder / "output.txt").write_text(" 1e3 -1e-09 0 \n")
     return folder
@@ -329,6 +358,152 @@ def test_result_of_known_parts(tmp_path):
     assert figures.thermal == pytest.approx(4 * 1.380649e-23 * 300.15 * 2e-6, rel=1e-6)
     assert figures.white_over_thermal == pytest.approx(2.6e-25 / figures.thermal, rel=1e-9)
     assert figures.corner_hz == pytest.approx(2.3e-21 / 2.6e-25, rel=1e-9)
+
+
+def test_result_carries_the_spectra_and_the_gm_sweep(tmp_path):
+    # wrdata's amplitudes are written with 17 digits here
+    figures = noise.result(write_run(tmp_path), 27.0)
+    assert np.allclose(figures.frequency, SWEEP, rtol=1e-15, atol=0)
+    assert np.allclose(figures.shared_density, SHARED, rtol=1e-12, atol=0)
+    assert np.allclose(figures.own_density, OWN, rtol=1e-12, atol=0)
+    assert np.allclose(figures.ac_frequency, AC_SWEEP, rtol=1e-15, atol=0)
+    assert np.allclose(figures.gm_response, one_pole(2e-6)(AC_SWEEP), rtol=1e-12, atol=0)
+    assert figures.pole_reason == ""
+    with pytest.raises(ValueError):
+        figures.shared_density[0] = 0.0
+
+
+def test_result_made_from_figures_alone_has_no_spectra():
+    fitted = Fit(1e-25, 1e-21, 0.0)
+    figures = Result(fitted, fitted, 1e-6, 1.0, 0.0, 5e6, 1e-9)
+    assert figures.pole_hz == 5e6 and figures.output_conductance == 1e-9
+    assert figures.frequency is None and figures.gm_response is None and figures.pole_reason == ""
+
+
+def equal_poles(count, lag_degrees):
+    """Gm with count equal poles that lag by lag_degrees at the phase frequency against 1 kHz."""
+    def lag(pole):
+        return count * (math.atan(noise.PHASE_AT_HZ / pole) - math.atan(noise.AC_START_HZ / pole))
+
+    pole = optimize.brentq(lambda pole: math.degrees(lag(pole)) - lag_degrees, 1e4, 1e8, xtol=1e-6)
+    return lambda frequency: 2e-6 / (1 + 1j * frequency / pole) ** count
+
+
+@pytest.mark.parametrize("count, lag", [(2, 89.0), (2, 91.0), (3, 214.0)])
+def test_phase_beyond_one_pole_leaves_no_pole_and_says_why(tmp_path, count, lag):
+    # one pole gives at most 90 degrees; the phase is read to 0.01 degree near 1.5 MHz
+    response = equal_poles(count, lag)
+    figures = noise.result(write_run(tmp_path, response=response), 27.0)
+    if lag < 90:
+        assert figures.pole_hz == pytest.approx(noise.PHASE_AT_HZ / math.tan(math.radians(lag)), rel=2e-3)
+        assert figures.pole_reason == ""
+    else:
+        assert math.isnan(figures.pole_hz)
+        assert figures.pole_reason == (f"the phase at 1.5e+06 Hz is {lag:.3g} degrees off, "
+                                       "beyond what one pole can give")
+    assert np.allclose(figures.gm_response, response(AC_SWEEP), rtol=1e-12, atol=0)
+
+
+@pytest.mark.parametrize("sweep, message", [
+    (AC_SWEEP * 2, "is not a rising sweep from 1000 Hz to 1e\\+07 Hz"),
+    (AC_SWEEP[::-1], "is not a rising sweep"),
+    (np.where(np.arange(81) == 40, AC_SWEEP[39], AC_SWEEP), "is not a rising sweep"),
+])
+def test_gm_sweep_off_its_frequencies_fails(tmp_path, sweep, message):
+    folder = write_run(tmp_path)
+    path = folder / "gm_phase.txt"
+    rows = [line.split() for line in path.read_text().splitlines()]
+    path.write_text("".join(f" {f:.17e} {row[1]} {row[2]} {f:.17e} {row[4]} {row[5]} \n"
+                            for f, row in zip(sweep, rows)))
+    with pytest.raises(NoiseError, match=message):
+        noise.result(folder, 27.0)
+
+
+def test_gm_traces_on_two_sweeps_fail(tmp_path):
+    folder = write_run(tmp_path)
+    path = folder / "gm_phase.txt"
+    rows = path.read_text().splitlines(keepends=True)
+    fields = rows[10].split()
+    fields[3] = f"{float(fields[3]) * 1.01:.17e}"
+    rows[10] = " " + " ".join(fields) + " \n"
+    path.write_text("".join(rows))
+    with pytest.raises(NoiseError, match="the traces do not share one sweep"):
+        noise.result(folder, 27.0)
+
+
+# Between the settings
+
+def figures_with(gm, shared, own, sweep=SWEEP):
+    fitted = Fit(1e-25, 1e-21, 0.0)
+    return Result(fitted, fitted, gm, 1.0, 0.0, frequency=sweep, shared_density=shared, own_density=own)
+
+
+# The low setting's shared part is above the top's below 1 kHz and below it above, and the own
+# parts the other way round, so a blend that takes the wrong setting shows at either end
+LOW_SHARED = 4e-25 + 4e-21 / SWEEP
+TOP_SHARED = 9e-25 + 1e-22 / SWEEP
+LOW_OWN = 2e-25 + 1e-23 / SWEEP
+TOP_OWN = 1e-25 + 1e-22 / SWEEP
+SETTINGS_AT = {"low": figures_with(1e-6, LOW_SHARED, LOW_OWN), "top": figures_with(4e-6, TOP_SHARED, TOP_OWN)}
+
+
+def test_spectra_between_the_settings():
+    # half-way in log Gm the geometric mean of the two settings at every point
+    assert np.any(LOW_SHARED > TOP_SHARED) and np.any(LOW_SHARED < TOP_SHARED)
+    assert np.any(LOW_OWN > TOP_OWN) and np.any(LOW_OWN < TOP_OWN)
+    frequency, shared, own, inside = noise.spectra_at(SETTINGS_AT, 2e-6)
+    assert inside and np.array_equal(frequency, SWEEP)
+    assert np.allclose(shared, np.sqrt(LOW_SHARED * TOP_SHARED), rtol=1e-12, atol=0)
+    assert np.allclose(own, np.sqrt(LOW_OWN * TOP_OWN), rtol=1e-12, atol=0)
+
+    # a quarter of the way
+    _, shared, _, _ = noise.spectra_at(SETTINGS_AT, math.sqrt(2) * 1e-6)
+    assert np.allclose(shared, LOW_SHARED ** 0.75 * TOP_SHARED ** 0.25, rtol=1e-12, atol=0)
+
+
+@pytest.mark.parametrize("gm, setting, inside", [
+    (1e-6, "low", True), (4e-6, "top", True),
+    (1e-6 * (1 - 1e-9), "low", False), (4e-6 * (1 + 1e-9), "top", False),
+    (0.1e-6, "low", False), (40e-6, "top", False),
+])
+def test_spectra_at_and_beyond_the_settings(gm, setting, inside):
+    _, shared, own, found = noise.spectra_at(SETTINGS_AT, gm)
+    assert found is inside
+    assert np.array_equal(shared, SETTINGS_AT[setting].shared_density)
+    assert np.array_equal(own, SETTINGS_AT[setting].own_density)
+
+
+@pytest.mark.parametrize("top_gm", [1e-6, 0.5e-6])
+def test_settings_swapped_or_equal_fail(top_gm):
+    results = {"low": SETTINGS_AT["low"], "top": figures_with(top_gm, TOP_SHARED, TOP_OWN)}
+    with pytest.raises(NoiseError, match="is not below the top setting's"):
+        noise.spectra_at(results, 1e-6)
+    with pytest.raises(NoiseError, match="is not below the top setting's"):
+        noise.spectra_at({"low": SETTINGS_AT["top"], "top": SETTINGS_AT["low"]}, 2e-6)
+
+
+@pytest.mark.parametrize("top, message", [
+    (figures_with(4e-6, None, None), "the top setting carries no spectra"),
+    (figures_with(4e-6, TOP_SHARED, TOP_OWN, SWEEP * (1 + 1e-6)), "not on one sweep"),
+    (figures_with(4e-6, TOP_SHARED[:-1], TOP_OWN[:-1], SWEEP[:-1]), "not on one sweep"),
+    (figures_with(4e-6, np.where(np.arange(61) == 30, 0.0, TOP_SHARED), TOP_OWN), "spectra are not positive"),
+    (figures_with(4e-6, TOP_SHARED, -TOP_OWN), "the top setting's spectra are not positive"),
+])
+def test_spectra_that_cannot_be_blended_fail(top, message):
+    with pytest.raises(NoiseError, match=message):
+        noise.spectra_at({"low": SETTINGS_AT["low"], "top": top}, 2e-6)
+
+
+@pytest.mark.parametrize("gm", [0.0, -1e-6, math.inf, math.nan, True, "2e-6", None])
+def test_gm_that_is_not_positive_fails(gm):
+    with pytest.raises(NoiseError, match="the Gm must be a positive, finite number"):
+        noise.spectra_at(SETTINGS_AT, gm)
+
+
+def test_noise_sweep():
+    frequency = noise.sweep()
+    assert len(frequency) == 61 and frequency[0] == 1.0 and frequency[-1] == 1e6
+    assert np.allclose(frequency, SWEEP, rtol=1e-12, atol=0)
 
 
 @pytest.mark.parametrize("first, last, passes", [
@@ -435,3 +610,61 @@ def test_missing_netlist_fails(tmp_path, sized_flf7):
 def test_jobs_that_are_not_a_positive_whole_number_fail(tmp_path, sized_flf7, jobs):
     with pytest.raises(NoiseError, match="jobs must be"):
         noise.ota_noise(sized_flf7, tmp_path / "ota.spice", [tt()], tmp_path / "runs", jobs=jobs)
+
+
+# A candidate that the former fit limit of 25% refused
+
+FORMER_FIT_LIMIT = 0.25
+
+
+@pytest.fixture(scope="module")
+def candidate(tmp_path_factory):
+    """The reference design with the NMOS mirror degeneration at 0.45 V, sized from the reference
+    build's tables, its netlist, and its folder."""
+    require_ngspice()
+    folder = tmp_path_factory.mktemp("degenerated")
+    text, count = re.subn(r"^(\[ota\.n_degeneration\]\ndrop_v = )[0-9.]+$", r"\g<1>0.45",
+                          (ROOT / SOURCE).read_text(), flags=re.M)
+    assert count == 1
+    path = folder / "flf7.toml"
+    path.write_text(text)
+    loaded = design.load(path)
+    tables_folder = ROOT / "build" / "tables"
+    if not tables_folder.is_dir():
+        pytest.fail(f"{tables_folder} is missing: the candidate is sized from the reference build's tables")
+    targets = sizing.read_targets(ROOT / "signoff" / "flf7.toml")
+    record = sizing.size(loaded, sizing.read_corners(LIMITS, tables_folder), targets)
+    sized = design.sized(loaded, record["devices"])
+    xschem.write_ota(sized, folder / "xschem", source=str(path))
+    netlist = xschem.netlist(folder / "xschem" / f"{xschem.CELL}.sch", folder / "ota.spice", kit_root(sized["kit"]))
+    return sized, netlist, folder
+
+
+def corner_named(name):
+    return next(corner for corner in noise.read_corners(LIMITS) if corner.name == name)
+
+
+def test_candidate_reports_its_fit_at_tt(candidate):
+    # the shared part leaves 39% at the low setting and 38% at the top one
+    sized, netlist, folder = candidate
+    figures = noise.ota_noise(sized, netlist, [corner_named("tt")], folder / "runs", jobs=2)["tt"]
+    assert max(figures[setting].shared.residual for setting in noise.SETTINGS) > FORMER_FIT_LIMIT
+    for setting, figure in figures.items():
+        frequency, copy1, _, difference = noise.spectra(folder / "runs" / "tt" / setting)
+        shared, own = noise.split(copy1, difference)
+        assert np.array_equal(figure.frequency, frequency) and len(frequency) == 61
+        assert np.array_equal(figure.shared_density, shared) and np.array_equal(figure.own_density, own)
+        assert figure.shared.residual == pytest.approx(
+            math.sqrt(np.mean((figure.shared.density(frequency) / shared - 1) ** 2)), rel=1e-12)
+
+        # the AC sweep's first point against the Gm of its own AC point
+        assert len(figure.ac_frequency) == 81 and figure.ac_frequency[0] == pytest.approx(1e3, rel=1e-9)
+        assert abs(figure.gm_response[0]) == pytest.approx(figure.gm, rel=1e-6)
+
+
+def test_candidate_without_gm_at_ss_hot_fails(candidate):
+    # At ss_hot the candidate's OTA has a Gm of a few pS at both settings, so each copy's noise
+    # is its own alone and the shared part is zero to the nine digits that wrdata writes.
+    sized, netlist, folder = candidate
+    with pytest.raises(NoiseError, match="shared part: the density is not positive"):
+        noise.ota_noise(sized, netlist, [corner_named("ss_hot")], folder / "runs", jobs=2)
