@@ -9,7 +9,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/installed
 
-.PHONY: all venv views check test signoff clean ota-gm ota-gm-extracted
+.PHONY: all venv views check test signoff clean ota-gm ota-gm-extracted parasitics-check
 
 all: views
 
@@ -36,13 +36,14 @@ views: $(TABLES)
 	$(PYTHON) -m fosic size $(DESIGN) --limits $(LIMITS)
 	$(PYTHON) -m fosic write $(DESIGN)
 
-test: $(INSTALLED)
+# the tests read the reference build's tables and budget, so they follow the views
+test: views
 	$(PYTHON) -m pytest -q
 
 signoff: views
 	$(SIGNOFF) run signoff/flf7.toml
 
-check: test signoff
+check: test signoff parasitics-check
 
 clean:
 	rm -rf build
@@ -54,3 +55,8 @@ ota-gm: views
 ota-gm-extracted: views
 	$(SIGNOFF) extract signoff/flf7.toml ota
 	RUN_DIR=/tmp/fosic_ota_gm_extracted sh benches/ota_gm_tt/run.sh build/extracted/ota.spice ota_gm_tt
+
+# The OTA's internal net capacitances in designs/ota_parasitics.toml against a fresh extraction
+# of the layout in build/
+parasitics-check: views
+	$(PYTHON) -m fosic parasitics $(DESIGN) --check

@@ -1,19 +1,36 @@
-"""The filter's closed budget: feedback weights, full scale, supply current and dynamic range."""
+"""The filter's closed budget, one function per line, on the sized OTA's ngspice runs."""
 
 import json
 import math
 import shutil
+import tomllib
+from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
-from . import common_mode, headroom, ideal, mismatch, model, recovery, synth, tables, threshold, tuning
+from . import (common_mode, design as designs, headroom, ideal, mismatch, model, noise, parasitics, phase, recovery,
+               sizing, synth, tables, thd, threshold, tuning, xschem)
+from .common_mode import CommonModeError
+from .headroom import HeadroomError
+from .measure import MeasureError
+from .mismatch import MismatchError
+from .model import ModelError
+from .noise import NoiseError
+from .sizing import SizingError
+from .tables import TablesError
+from .threshold import ThresholdError
+from .tools import ToolError, kit_root
+from .tuning import TuningError
+from .weights import LARGEST_UNITS, WeightError, as_fractions, forward_units, ratios, units
 
 FILE = "budget.md"
+JSON_FILE = "budget.json"
 
-# Feedback weights are ratios n/m of unit output devices
-LARGEST_UNITS = 8
+# The OTA's internal wiring capacitances from its extracted layout, which every budget deck carries
+PARASITICS = "designs/ota_parasitics.toml"
 
 # Coordinate passes of the weight search, each trying every ratio on every free weight
 SEARCH_PASSES = 2
@@ -22,12 +39,10 @@ SEARCH_PASSES = 2
 PEAK_POINTS = 400
 OUT_OF_BAND = 1.5
 
-# The THD of an output pair grows as the square of its modulation, since the third harmonic leads
-THD_LIMIT_PCT = 0.7
-
-# Limits of the second part of the budget: the excess pole in cut-offs, the output conductance on
-# node 1 in percent of Gm, and the kit's MIM capacitance per area (cap_cmim, typical)
-EXCESS_POLE_FC = 40
+# Limits of the lines that the specification does not give: the ripple that the excess phase may
+# take, so that nominal ripple and mismatch share the specification's 5%, the headroom, the output
+# conductance on node 1 in percent of Gm, and the kit's MIM capacitance per area (cap_cmim, typical)
+EXCESS_RIPPLE_PCT = 2.0
 HEADROOM_V = 0.2
 OUTPUT_CONDUCTANCE_PCT = 1.0
 MIM_F_PER_UM2 = 1.5e-15
@@ -35,41 +50,77 @@ MIM_F_PER_UM2 = 1.5e-15
 # Stability edges above 1 are sought up to this Gm factor, for a pair whose gain expands
 UPPER_EDGE_BOUND = 2.0
 
+# The capacitor fit's case, kept at every corner and cut-off
+FIT_CORNER = "tt"
+FIT_CUTOFF_HZ = 100e3
+
 # The cases of the matching line: corner and cut-off
 MATCHING_CASES = (("tt", 100e3), ("ff_cold", 60e3))
 
-# The noise check: the ideal netlist's unit Gm, and its run's guard in s
-NOISE_CHECK_GM = 1e-6
-NOISE_CHECK_LIMIT = 300
+# What stops one line or one case of a line, but never the whole budget
+STOPS = (TablesError, SizingError, NoiseError, HeadroomError, TuningError, MismatchError, CommonModeError,
+         ThresholdError, ModelError, WeightError, MeasureError)
 
 
 class BudgetError(Exception):
     """A budget that cannot be computed from its inputs."""
 
 
-def ratios():
-    """Every ratio n/m of unit devices with 1 <= n, m <= 8, once each, rising."""
-    return sorted({Fraction(n, m) for n in range(1, LARGEST_UNITS + 1) for m in range(1, LARGEST_UNITS + 1)})
+def _quiet(message):
+    pass
 
 
-def units(weight):
-    """Feedback and forward units (n, m) of a weight n/m in its lowest terms."""
-    fraction = Fraction(weight).limit_denominator(LARGEST_UNITS)
-    if fraction <= 0 or fraction.numerator > LARGEST_UNITS or fraction.denominator > LARGEST_UNITS:
-        raise BudgetError(f"the feedback weight {weight} is no ratio of at most {LARGEST_UNITS} unit devices")
-    if abs(float(fraction) - float(weight)) > 1e-9:
-        raise BudgetError(f"the feedback weight {weight} is no ratio of at most {LARGEST_UNITS} unit devices")
-    return fraction.numerator, fraction.denominator
+# Lines
 
+def line(name, value, limit, sense, unit, note="", stopped=None):
+    """One line; it holds when its value meets its limit and nothing under it stopped."""
+    if sense not in ("at least", "at most"):
+        raise BudgetError(f"a line is 'at least' or 'at most', not {sense!r}")
+    stopped = dict(stopped or {})
+    holds = value is not None and (value >= limit if sense == "at least" else value <= limit)
+    if stopped:
+        note = "; ".join(filter(None, [note, "stopped: " + "; ".join(f"{case}: {reason}"
+                                                                       for case, reason in stopped.items())]))
+    return {"name": name, "value": value, "limit": limit, "sense": sense, "unit": unit,
+            "pass": bool(holds) and not stopped, "note": note, "stopped": stopped}
+
+
+def worst(values):
+    """The key of the least value of a mapping; the first of equals."""
+    if not values:
+        raise BudgetError("nothing to pick the worst of")
+    return min(values, key=lambda key: values[key])
+
+
+def largest(values):
+    """The key of the greatest value of a mapping; the first of equals."""
+    if not values:
+        raise BudgetError("nothing to pick the largest of")
+    return max(values, key=lambda key: values[key])
+
+
+def spec_limit(limits, name, key):
+    """A limit of the specification's row, by the row's name."""
+    for row in limits.get("spec", []):
+        if row.get("name") == name:
+            value = row.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise BudgetError(f"the specification's row {name} has no number '{key}'")
+            return float(value)
+    raise BudgetError(f"the specification has no row {name}")
+
+
+def cap_factors(limits):
+    """The MIM capacitance of each corner over its typical value."""
+    factors = {"wcs": 1.1, "bcs": 0.9}
+    return {corner["name"]: factors.get(corner.get("cap"), 1.0) for corner in limits.get("corner", [])}
+
+
+# Weights, swings and noise of the structure
 
 def resynthesise(prototype, weights):
     """The synthesis of the prototype with these feedback weights."""
     return synth.synthesise(prototype.denominator[::-1], prototype.numerator[::-1], [float(w) for w in weights])
-
-
-def forward_units(weights):
-    """Units of each OTA's forward copy; OTA n has no forward copy."""
-    return [units(weight)[1] for weight in weights[:-1]] + [0]
 
 
 def peak_modulation(synthesis, weights, full_scale, branch, upper=1.0):
@@ -88,6 +139,14 @@ def peak_modulation(synthesis, weights, full_scale, branch, upper=1.0):
     return result
 
 
+def out_of_band_modulation(synthesis, weights, full_scale, branch):
+    """Each OTA's modulation at 1.5 fc for a full-scale input."""
+    frequency = OUT_OF_BAND * model.cut_off(synthesis)
+    nodes, _ = model.response(synthesis, [frequency], 1.0, boost=True)
+    return [float(abs(nodes[0, index])) / (units(w)[1] if index < len(weights) - 1 else units(w)[0])
+            * full_scale / branch for index, w in enumerate(weights)]
+
+
 def supply_ua(design, weights, follower_top_na):
     """Supply current of the filter at the top tuning current, with the allowances of the design file."""
     ota = design["ota"]
@@ -102,40 +161,6 @@ def supply_ua(design, weights, follower_top_na):
                                                                for name, value in allowances.items()}}
 
 
-def modulation_limit(thd_pct, modulation=0.35):
-    """The modulation at which THD reaches its limit, from THD at a modulation, worst of every end given."""
-    if not thd_pct:
-        raise BudgetError("no THD estimate to set the modulation limit from")
-    worst = max(thd_pct)
-    if not worst > 0:
-        raise BudgetError(f"a THD of {worst!r} cannot set a modulation limit")
-    return modulation * math.sqrt(THD_LIMIT_PCT / worst)
-
-
-def line(name, value, limit, sense, unit, note=""):
-    if sense not in ("at least", "at most"):
-        raise BudgetError(f"a line is 'at least' or 'at most', not {sense!r}")
-    holds = value >= limit if sense == "at least" else value <= limit
-    return {"name": name, "value": value, "limit": limit, "sense": sense, "unit": unit, "pass": bool(holds),
-            "note": note}
-
-
-def worst(values):
-    """The key of the least value of a mapping; the first of equals."""
-    if not values:
-        raise BudgetError("nothing to pick the worst of")
-    return min(values, key=lambda key: values[key])
-
-
-def largest(values):
-    """The key of the greatest value of a mapping; the first of equals."""
-    if not values:
-        raise BudgetError("nothing to pick the largest of")
-    return max(values, key=lambda key: values[key])
-
-
-# Capacitors and noise of a set of weights
-
 def capacitors_pf(synthesis, weights, unit_gm, unit_hz):
     """C_k of every node, in pF, with OTA k's forward copy of m_k units of Gm unit_gm.
 
@@ -148,7 +173,8 @@ def capacitors_pf(synthesis, weights, unit_gm, unit_hz):
 
 
 def noise_sources(weights, shared, own):
-    """The model's shared and own densities per OTA, and its unit counts, from one unit copy's.
+    """The model's shared and own densities per OTA, and its unit counts, from one unit copy's,
+    each a model.Spectrum or a pair (a, b) of a + b/f.
 
     The normalised forward copy of OTA k is m_k units, so a unit's current is 1/m_k of it:
     shared and own densities in the model's units are m_k squared times a unit's."""
@@ -161,9 +187,21 @@ def noise_sources(weights, shared, own):
         feedback.append(n)
         if index < order - 1:
             forward.append(m)
-    shared_pairs = [(scale * shared[0], scale * shared[1]) for scale in scales]
-    own_pairs = [(scale * own[0], scale * own[1]) for scale in scales]
-    return shared_pairs, own_pairs, model.Copies(forward=tuple(forward), feedback=tuple(feedback))
+
+    def scaled(density, scale):
+        if isinstance(density, model.Spectrum):
+            return density.scaled(scale)
+        return scale * density[0], scale * density[1]
+
+    return ([scaled(shared, scale) for scale in scales], [scaled(own, scale) for scale in scales],
+            model.Copies(forward=tuple(forward), feedback=tuple(feedback)))
+
+
+def unit_spectra(results, gm):
+    """The shared and own spectra of one unit copy at a Gm, between the corner's two settings, and
+    whether the Gm lies between them."""
+    frequency, shared, own, inside = noise.spectra_at(results, gm)
+    return model.Spectrum(frequency, shared), model.Spectrum(frequency, own), inside
 
 
 def node_loading(weights, results):
@@ -175,21 +213,9 @@ def node_loading(weights, results):
             for name, settings in results.items() for setting, figure in settings.items()}
 
 
-def mim_area_um2(capacitors_pf):
+def mim_area_um2(capacitors):
     """The MIM area of a capacitor of each value on each side of its node."""
-    return 2 * sum(capacitors_pf) * 1e-12 / MIM_F_PER_UM2
-
-
-def between(results, gm, name):
-    """A figure of the OTA at a Gm, in log-log between the low and top settings, the nearer beyond them."""
-    low, top = results["low"], results["top"]
-    if not low.gm < top.gm:
-        raise BudgetError(f"the low setting's Gm {low.gm:.3g} S is not below the top setting's {top.gm:.3g} S")
-    fraction = min(max(math.log(gm / low.gm) / math.log(top.gm / low.gm), 0.0), 1.0)
-    first, second = getattr(low, name), getattr(top, name)
-    if not (0 < first < math.inf and 0 < second < math.inf):
-        return first if fraction < 0.5 else second
-    return math.exp((1 - fraction) * math.log(first) + fraction * math.log(second))
+    return 2 * sum(capacitors) * 1e-12 / MIM_F_PER_UM2
 
 
 def density_at(results, gm):
@@ -216,9 +242,9 @@ def dynamic_range(synthesis, weights, full_scale, shared, own, cutoff_hz, allowa
     less the noise allowance of the cells not built yet."""
     fc = model.cut_off(synthesis)
     shared_pairs, own_pairs, counts = noise_sources(weights, shared, own)
-    noise = model.rms_noise(synthesis, cutoff_hz / fc, shared_pairs, own_pairs, counts, boost=True)
+    noise_rms = model.rms_noise(synthesis, cutoff_hz / fc, shared_pairs, own_pairs, counts, boost=True)
     signal = model.full_scale_rms(synthesis, full_scale, boost=True)
-    return model.dynamic_range_db(signal, noise) - allowance_db
+    return model.dynamic_range_db(signal, noise_rms) - allowance_db
 
 
 # The weight search
@@ -230,9 +256,11 @@ def evaluate(prototype, weights, context):
     full_scale = context["modulation_limit"] / max(peaks)
     supply, _ = supply_ua(context["design"], weights, context["follower_top_na"])
     capacitors = capacitors_pf(synthesis, weights, context["unit_gm"], context["unit_hz"])
-    shared, own = context["search_noise"]
-    dr = dynamic_range(synthesis, weights, full_scale, shared, own, context["search_cutoff_hz"],
-                       context["allowance_db"])
+    dr = None
+    if context["search_noise"] is not None:
+        shared, own = context["search_noise"]
+        dr = dynamic_range(synthesis, weights, full_scale, shared, own, context["search_cutoff_hz"],
+                           context["allowance_db"])
     return {"weights": list(weights), "synthesis": synthesis, "full_scale": full_scale, "supply_ua": supply,
             "smallest_pf": min(capacitors), "dr_db": dr, "peaks": peaks}
 
@@ -251,6 +279,8 @@ def search(prototype, context, passes=SEARCH_PASSES):
     if not acceptable(best, context):
         best["refused"] = True
     count = 1
+    if best["dr_db"] is None:
+        return best, count
     candidates = ratios()
     for _ in range(passes):
         for index in range(order - 1):
@@ -266,270 +296,483 @@ def search(prototype, context, passes=SEARCH_PASSES):
     return best, count
 
 
-# The budget
+# What the budget reads
 
-def cap_factors(limits):
-    """The MIM capacitance of each corner over its typical value."""
-    factors = {"wcs": 1.1, "bcs": 0.9}
-    return {corner["name"]: factors.get(corner.get("cap"), 1.0) for corner in limits.get("corner", [])}
+@dataclass
+class Evidence:
+    """Everything the lines read: the design, its sizing and the runs of the sized OTA, by corner.
+    A run that stopped leaves its reason in 'stopped' under (kind, corner) instead of a figure."""
+    design: dict
+    prototype: synth.Synthesis
+    record: dict
+    limits: dict
+    corners: list
+    noise: dict = field(default_factory=dict)
+    thd: dict = field(default_factory=dict)
+    margins: dict = field(default_factory=dict)
+    currents: dict = field(default_factory=dict)
+    operating: dict = field(default_factory=dict)
+    parameters: dict | None = None
+    leakage: object = None
+    swing: float | None = None
+    stopped: dict = field(default_factory=dict)
+
+    def reasons(self, kind):
+        """The corners at which runs of one kind stopped, with their reasons."""
+        return {corner: reason for (found, corner), reason in self.stopped.items() if found == kind}
 
 
-def spec_limit(limits, name, key):
-    """A limit of the specification's row, by the row's name."""
-    for row in limits.get("spec", []):
-        if row.get("name") == name:
-            value = row.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise BudgetError(f"the specification's row {name} has no number '{key}'")
-            return float(value)
-    raise BudgetError(f"the specification has no row {name}")
+@dataclass
+class Choice:
+    """The weights and full scale that every line shares."""
+    weights: list
+    synthesis: synth.Synthesis
+    modulation_limit: float
+    modulation_cases: dict
+    chosen: dict
+    unit: dict
+    trials: int
+    nominal_gm: float
+    unit_hz: float
+    needed_gm: object
+    stopped: dict
+    fit: object = None  # the capacitor fit, or the reason that it stopped
 
 
-def compute(design, prototype, sizing_record, noise_results, limits, headroom_margins, operating, parameters,
-            output_currents, leakage, swing):
-    """Every line of the budget, as the JSON object that fosic budget prints. operating holds the
-    sized OTA at every corner, parameters the kit's mismatch parameters, output_currents the
-    headroom runs' currents out of each output, and leakage the hottest run of an off reset
-    switch across the full-scale swing in V."""
-    ota = design["ota"]
-    budget = design["budget"]
-    declared = design["filter"]["full_scale_na"] * 1e-9
-    cutoffs = [value * 1e3 for value in design["filter"]["cutoffs_khz"]]
-    corners = sizing_record["corners"]
-    thd = [corners[name][f"thd_{end}_pct"] for name in corners for end in ("low", "top")]
-    if any(value is None for value in thd):
-        raise BudgetError("the sizing has no THD estimate at some corner, so no modulation limit")
+def choose(evidence):
+    """The modulation limit, and the feedback weights searched at the design file's case."""
+    design, record = evidence.design, evidence.record
+    ota, budget = design["ota"], design["budget"]
+    corners = record["corners"]
+    stopped = {}
+    if "stopped" in corners.get("tt", {"stopped": "no tt corner"}):
+        raise BudgetError(f"the sizing has no figures at tt ({corners.get('tt', {}).get('stopped', 'missing')}), "
+                          "so no unit Gm for the capacitors")
     nominal_gm = corners["tt"]["gm_nominal_us"] * 1e-6
-    fc = model.cut_off(prototype)
-    capacitance = cap_factors(limits)
-    missing = sorted(set(corners) - set(noise_results))
-    if missing:
-        raise BudgetError(f"no noise runs at {', '.join(missing)}")
+    capacitance = cap_factors(evidence.limits)
 
     def needed_gm(corner, cutoff):
         return nominal_gm * cutoff / 100e3 * capacitance.get(corner, 1.0)
 
+    # modulation limit from the transients of every corner and setting
+    cases = {}
+    for name in evidence.corners:
+        for setting in noise.SETTINGS:
+            found = evidence.thd.get(name, {}).get(setting)
+            if isinstance(found, thd.Limit):
+                cases[f"{name} {setting}"] = found.modulation
+            else:
+                stopped[f"THD at {name} {setting}"] = evidence.stopped.get(("thd", name), "no transient") \
+                    if found is None else found.reason
+    if not cases:
+        raise BudgetError("no corner or setting gives a modulation limit: "
+                          + "; ".join(f"{case}: {reason}" for case, reason in stopped.items()))
+    limit = min(cases.values())
+
     search_corner, search_cutoff = budget["search_corner"], budget["search_cutoff_khz"] * 1e3
-    shared, own, _ = density_at(noise_results[search_corner], needed_gm(search_corner, search_cutoff))
+    search_noise = None
+    if search_corner in evidence.noise:
+        shared, own, _ = unit_spectra(evidence.noise[search_corner], needed_gm(search_corner, search_cutoff))
+        search_noise = (shared, own)
+    else:
+        stopped[f"weight search at {search_corner}"] = evidence.stopped.get(("noise", search_corner),
+                                                                           "no noise run")
+    fc = model.cut_off(evidence.prototype)
     context = {
-        "design": design, "branch": ota["branch_ua"] * 1e-6,
-        "modulation_limit": modulation_limit(thd, ota["full_scale_modulation"]),
-        "follower_top_na": ota["follower_range_na"][1],
-        "unit_gm": nominal_gm, "unit_hz": 100e3 / fc,
-        "search_noise": (shared, own), "search_cutoff_hz": search_cutoff,
-        "allowance_db": budget["noise_allowance_db"],
-        "supply_limit_ua": budget["supply_ua"],
-        "parasitic_pf": budget["node_parasitic_pf"], "parasitic_share": budget["parasitic_share"],
+        "design": design, "branch": ota["branch_ua"] * 1e-6, "modulation_limit": limit,
+        "follower_top_na": ota["follower_range_na"][1], "unit_gm": nominal_gm, "unit_hz": 100e3 / fc,
+        "search_noise": search_noise, "search_cutoff_hz": search_cutoff, "allowance_db": budget["noise_allowance_db"],
+        "supply_limit_ua": budget["supply_ua"], "parasitic_pf": budget["node_parasitic_pf"],
+        "parasitic_share": budget["parasitic_share"],
     }
+    unit = evaluate(evidence.prototype, [Fraction(1)] * evidence.prototype.order, context)
+    chosen, trials = search(evidence.prototype, context)
+    return Choice(chosen["weights"], chosen["synthesis"], limit, cases, chosen, unit, trials, nominal_gm,
+                  context["unit_hz"], needed_gm, stopped)
 
-    # unit weights beside the chosen ones
-    unit = evaluate(prototype, [Fraction(1)] * prototype.order, context)
-    chosen, trials = search(prototype, context)
-    weights = chosen["weights"]
-    synthesis = chosen["synthesis"]
 
-    # full scale against the passband peaks, and the equalised weights' full scale
-    peaks = peak_modulation(synthesis, weights, declared, context["branch"])
-    unit_peaks = peak_modulation(prototype, [Fraction(1)] * prototype.order, 1.0, context["branch"])
-    equalised = context["modulation_limit"] / unit_peaks[-1]
-    frequency = OUT_OF_BAND * model.cut_off(synthesis)
-    nodes, _ = model.response(synthesis, [frequency], 1.0, boost=True)
-    out_of_band = [float(abs(nodes[0, index])) / (units(w)[1] if index < len(weights) - 1 else units(w)[0])
-                   * declared / context["branch"] for index, w in enumerate(weights)]
+# One function per line; each returns the line and the details that the report prints
 
-    # dynamic range at every corner and cut-off
-    dr = {}
-    outside = []
-    for name in corners:
+def supply_line(evidence, choice):
+    design = evidence.design
+    supply, parts = supply_ua(design, choice.weights, design["ota"]["follower_range_na"][1])
+    note = "allowances for the cells not built yet: " + ", ".join(f"{k} {v:g} uA" for k, v in
+                                                                  design["budget"]["allowances_ua"].items())
+    return line("supply", supply, design["budget"]["supply_ua"], "at most", "uA", note), \
+        {"idd_ua": supply, "idd_parts_ua": parts}
+
+
+def full_scale_line(evidence, choice):
+    declared = evidence.design["filter"]["full_scale_na"]
+    tightest = worst(choice.modulation_cases)
+    return line("full_scale", declared, choice.chosen["full_scale"] * 1e9, "at most", "nA",
+                f"declared against what the modulation limit {choice.modulation_limit:.3f} ({tightest}) allows",
+                choice.stopped), {}
+
+
+def feedback_weights_line(evidence, choice):
+    declared = evidence.design["filter"]["full_scale_na"] * 1e-9
+    branch = evidence.design["ota"]["branch_ua"] * 1e-6
+    unit_peaks = peak_modulation(evidence.prototype, [Fraction(1)] * evidence.prototype.order, 1.0, branch)
+    equalised = choice.modulation_limit / unit_peaks[-1]
+    return line("feedback_weights", 20 * math.log10(equalised / declared), 3.0, "at most", "dB",
+                "declared full scale below the equalised weights' one"), {}
+
+
+def dynamic_range_line(evidence, choice):
+    design = evidence.design
+    declared = design["filter"]["full_scale_na"] * 1e-9
+    cutoffs = [value * 1e3 for value in design["filter"]["cutoffs_khz"]]
+    stopped = evidence.reasons("noise")
+    dr, outside = {}, []
+    for name in evidence.corners:
+        if name not in evidence.noise:
+            continue
         dr[name] = {}
         for cutoff in cutoffs:
-            shared, own, inside = density_at(noise_results[name], needed_gm(name, cutoff))
-            if not inside:
-                outside.append(f"{name} at {cutoff * 1e-3:g} kHz")
-            dr[name][f"{cutoff * 1e-3:g}"] = dynamic_range(synthesis, weights, declared, shared, own, cutoff,
-                                                           budget["noise_allowance_db"])
-    worst_case = {(name, key): value for name, values in dr.items() for key, value in values.items()}
-    worst_name, worst_key = worst(worst_case)
+            try:
+                shared, own, inside = unit_spectra(evidence.noise[name], choice.needed_gm(name, cutoff))
+                if not inside:
+                    outside.append(f"{name} at {cutoff * 1e-3:g} kHz")
+                dr[name][f"{cutoff * 1e-3:g}"] = dynamic_range(choice.synthesis, choice.weights, declared, shared,
+                                                               own, cutoff, design["budget"]["noise_allowance_db"])
+            except STOPS as error:
+                stopped[f"{name} at {cutoff * 1e-3:g} kHz"] = str(error)
+    cases = {(name, key): value for name, values in dr.items() for key, value in values.items()}
+    if not cases:
+        return line("dynamic_range", None, design["budget"]["dynamic_range_db"], "at least", "dB", "", stopped), \
+            {"dr_db": dr}
+    name, key = worst(cases)
+    return line("dynamic_range", cases[name, key], design["budget"]["dynamic_range_db"], "at least", "dB",
+                f"worst at {name} and {key} kHz"
+                + (f"; noise taken at the nearer tuning end for {', '.join(outside)}" if outside else ""),
+                stopped), {"dr_db": dr}
 
-    # excess phase at the search case, from the OTA's poles at the two settings
-    pole_hz = between(noise_results[search_corner], needed_gm(search_corner, search_cutoff), "pole_hz")
-    pole_limit = EXCESS_POLE_FC * search_cutoff
-    unit_hz = search_cutoff / model.cut_off(synthesis)
-    excess_ripple = model.ripple_pct(synthesis, poles=pole_hz / unit_hz, boost=False)
 
-    # output conductance on node 1, and the capacitors' MIM area
-    loading = node_loading(weights, noise_results)
-    loaded_name, loaded_setting = max(loading, key=loading.get)
-    feedback_units = sum(units(weight)[0] for weight in weights)
-    capacitors = capacitors_pf(synthesis, weights, nominal_gm, context["unit_hz"])
-    mim_area = mim_area_um2(capacitors)
+def capacitor_fit(evidence, choice):
+    """The capacitors fitted at tt and 100 kHz with the OTA's simulated Gm on every OTA, kept at
+    every corner and cut-off."""
+    if FIT_CORNER not in evidence.noise:
+        raise BudgetError(f"no capacitor fit: {evidence.stopped.get(('noise', FIT_CORNER), 'no noise run')} "
+                          f"at {FIT_CORNER}")
+    shape = phase.at_gm(evidence.noise[FIT_CORNER], choice.needed_gm(FIT_CORNER, FIT_CUTOFF_HZ))
+    return phase.fit_capacitors(choice.synthesis, shape, FIT_CUTOFF_HZ / model.cut_off(choice.synthesis))
 
-    # headroom at the design file's vcm and vcp, and the pair that would give the most
+
+def excess_phase_line(evidence, choice):
+    cutoffs = [value * 1e3 for value in evidence.design["filter"]["cutoffs_khz"]]
+    stopped = evidence.reasons("noise")
+    fit = choice.fit
+    if isinstance(fit, str):
+        return line("excess_phase", None, EXCESS_RIPPLE_PCT, "at most", "%", "", {"capacitor fit": fit}), {}
+    ripples, peaked = {}, []
+    for name in evidence.corners:
+        if name not in evidence.noise:
+            continue
+        for cutoff in cutoffs:
+            case = f"{name} {cutoff * 1e-3:g}"
+            try:
+                shape = phase.at_gm(evidence.noise[name], choice.needed_gm(name, cutoff))
+                ripples[case], own = phase.case_ripple_pct(choice.synthesis, shape,
+                                                           cutoff / model.cut_off(choice.synthesis), fit.factors)
+            except (phase.PhaseError,) + STOPS as error:
+                stopped[case] = str(error)
+                continue
+            if not own:
+                peaked.append(case)
+    if not ripples:
+        return line("excess_phase", None, EXCESS_RIPPLE_PCT, "at most", "%", "", stopped), {}
+    case = largest(ripples)
+    note = (f"group-delay ripple with the simulated Gm on every OTA, worst at {case} kHz, after the capacitor fit at "
+            f"{FIT_CORNER} and {FIT_CUTOFF_HZ * 1e-3:g} kHz (from {fit.ripple_before:.2f}% to {fit.ripple_after:.2f}% "
+            "there)")
+    if peaked:
+        note += (f"; the response peaks before it falls 3 dB at {', '.join(peaked)} kHz, so their ripple is taken "
+                 "up to the ideal cut-off")
+    return line("excess_phase", ripples[case], EXCESS_RIPPLE_PCT, "at most", "%", note, stopped), \
+        {"excess_phase_ripple_pct": ripples, "excess_phase_peaked": peaked,
+         "capacitor_fit": {"factors": list(fit.factors), "evaluations": fit.evaluations,
+                           "ripple_before_pct": fit.ripple_before, "ripple_after_pct": fit.ripple_after,
+                           "converged": fit.converged}}
+
+
+def output_conductance_line(evidence, choice):
+    stopped = evidence.reasons("noise")
+    loading = node_loading(choice.weights, evidence.noise)
+    if not loading:
+        return line("output_conductance", None, OUTPUT_CONDUCTANCE_PCT, "at most", "%", "", stopped), {}
+    name, setting = largest(loading)
+    feedback_units = sum(units(weight)[0] for weight in choice.weights)
+    return line("output_conductance", 100 * loading[name, setting], OUTPUT_CONDUCTANCE_PCT, "at most", "%",
+                f"{feedback_units} feedback units on node 1 against OTA 1's Gm, worst at {name}, {setting} setting",
+                stopped), {"output_conductance_pct": 100 * loading[name, setting]}
+
+
+def headroom_line(evidence, choice):
+    design = evidence.design
     bias = design["bias"]
-    least = headroom.worst(headroom_margins, design, bias["vcm"], bias["vcp_below_vdd"])
-    tightest = min(least, key=lambda name: least[name][0])
-    best_vcm, best_vcp, best_margin = headroom.best(headroom_margins, design)
+    stopped = evidence.reasons("headroom")
+    if not evidence.margins:
+        return line("headroom", None, HEADROOM_V, "at least", "V", "", stopped), {"vcm_v": bias["vcm"]}
+    least = headroom.worst(evidence.margins, design, bias["vcm"], bias["vcp_below_vdd"])
+    tightest = worst({name: value for name, (value, _) in least.items()})
+    best_vcm, best_vcp, best_margin = headroom.best(evidence.margins, design)
+    return line("headroom", least[tightest][0], HEADROOM_V, "at least", "V",
+                f"{least[tightest][1]} at {tightest}, vcm {bias['vcm']:g} V, vcp {bias['vcp_below_vdd']:g} V below "
+                f"vdd; vcm {best_vcm:g} V and vcp {best_vcp:g} V below vdd would give {best_margin:.3f} V",
+                stopped), \
+        {"headroom_v": {name: value for name, (value, _) in least.items()}, "vcm_v": bias["vcm"],
+         "best_bias_v": {"vcm": best_vcm, "vcp_below_vdd": best_vcp, "headroom": best_margin}}
 
-    # tuning through the replica servo at every corner
-    missing = sorted(set(corners) - set(operating))
-    if missing:
-        raise BudgetError(f"no operating point of the OTA at {', '.join(missing)}")
-    try:
-        reaches = {name: tuning.reach(operating[name], design, parameters, nominal_gm, capacitance.get(name, 1.0))
-                   for name in corners}
-        span = (spec_limit(limits, "fc_low_khz", "max") * 1e3, spec_limit(limits, "fc_high_khz", "min") * 1e3)
-        tuning_items = tuning.margins(design, reaches, span)
-        tightest_item, tuning_margin = tuning.least(tuning_items)
-    except (tuning.TuningError, mismatch.MismatchError) as error:
-        raise BudgetError(f"tuning: {error}") from None
-    ends = {name: {"fc_low_khz": found["codes"][0]["low"], "fc_high_khz": found["codes"][-1]["high"],
-                   "fc_low_error_khz": found["codes"][0]["low_error"],
-                   "fc_high_error_khz": found["codes"][-1]["high_error"]} for name, found in reaches.items()}
-    ends = {name: {key: None if value is None else value * 1e-3 for key, value in values.items()}
-            for name, values in ends.items()}
 
-    # ripple under mismatch at the matching cases
-    ripple_limit = spec_limit(limits, "gd_ripple_mc_pct", "max")
-    slopes = tuning.sensitivities(synthesis, weights)
-    matched = {}
-    try:
-        for name, cutoff in MATCHING_CASES:
-            matched[f"{name} {cutoff * 1e-3:g}"] = tuning.matching(operating[name], design, parameters, synthesis,
-                                                                   weights, cutoff, nominal_gm,
-                                                                   capacitance.get(name, 1.0), slopes)
-    except (tuning.TuningError, mismatch.MismatchError) as error:
-        raise BudgetError(f"matching: {error}") from None
-    worst_match = largest({key: found["ripple_3sigma_pct"] for key, found in matched.items()})
+def capacitors_line(evidence, choice):
+    budget = evidence.design["budget"]
+    capacitors = capacitors_pf(choice.synthesis, choice.weights, choice.nominal_gm, choice.unit_hz)
+    stopped = {}
+    if isinstance(choice.fit, str):
+        stopped["capacitor fit"] = choice.fit
+    else:
+        capacitors = [value * factor for value, factor in zip(capacitors, choice.fit.factors)]
+    area = mim_area_um2(capacitors)
+    return line("capacitors", budget["node_parasitic_pf"] / min(capacitors), budget["parasitic_share"], "at most",
+                "", f"node parasitic allowance over the smallest C_k ({min(capacitors):.3g} pF, after the capacitor "
+                    f"fit); MIM area {area:.0f} um^2", stopped), {"capacitors_pf": capacitors, "mim_area_um2": area}
 
-    # common-mode range of each node's CMFB against the imbalance of the outputs on the node
-    try:
-        imbalance = common_mode.systematic(output_currents, design, bias["vcm"], bias["vcp_below_vdd"])
-        per_node = common_mode.node_units(weights)
-        needed = {}
-        for name in corners:
-            sigmas = tuning.device_sigmas(operating[name], parameters)
-            sigma = common_mode.random_sigma(sigmas.p_source, sigmas.mirror_unit, context["branch"])
-            needed[name] = [common_mode.required_range(count, imbalance[name], sigma) for count in per_node]
-    except (common_mode.CommonModeError, mismatch.MismatchError) as error:
-        raise BudgetError(f"common-mode range: {error}") from None
-    cmfb_range = budget["cmfb_range_na"] * 1e-9
-    widest_name, widest_node = largest({(name, node): value for name, values in needed.items()
-                                        for node, value in enumerate(values, start=1)})
 
-    # recovery threshold against the full scale, the stability edges and the switch leakage
-    found = recovery.edges(synthesis)
-    upper = {ota: edge for ota, edge in recovery.edges(synthesis, bound=UPPER_EDGE_BOUND).items() if edge}
+def tuning_line(evidence, choice):
+    design, limits = evidence.design, evidence.limits
+    capacitance = cap_factors(limits)
+    stopped = evidence.reasons("operating")
+    reaches = {}
+    for name in evidence.corners:
+        if name not in evidence.operating:
+            continue
+        try:
+            reaches[name] = tuning.reach(evidence.operating[name], design, evidence.parameters, choice.nominal_gm,
+                                         capacitance.get(name, 1.0))
+        except STOPS as error:
+            stopped[name] = str(error)
+    span = (spec_limit(limits, "fc_low_khz", "max") * 1e3, spec_limit(limits, "fc_high_khz", "min") * 1e3)
+    if not reaches:
+        return line("tuning", None, 0.0, "at least", "%", "", stopped), {"tuning": {}}
+    items = tuning.margins(design, reaches, span)
+    tightest, margin = tuning.least(items)
+
+    def khz(value):
+        return None if value is None else value * 1e-3
+
+    details = {}
+    for name, found in reaches.items():
+        codes = found["codes"]
+        details[name] = {
+            "ends_khz": {"fc_low_khz": khz(codes[0]["low"]), "fc_high_khz": khz(codes[-1]["high"]),
+                         "fc_low_error_khz": khz(codes[0]["low_error"]),
+                         "fc_high_error_khz": khz(codes[-1]["high_error"])},
+            "codes_khz": [{key: khz(value) for key, value in code.items()} for code in codes],
+            "followers_na": found["followers_na"],
+            "replica_error_pct": {key: 100 * value for key, value in found["errors"].items()},
+            "failing": sorted(item for item, value in items.items() if value < 0 and item.startswith(f"{name} "))}
+    return line("tuning", margin, 0.0, "at least", "%",
+                f"least margin of the bands, overlaps of {tuning.OVERLAP_PCT:g}% and follower range, with the "
+                f"replica's three-sigma errors: {tightest}; "
+                f"{sum(value < 0 for value in items.values())} of {len(items)} items fail", stopped), \
+        {"tuning": details}
+
+
+def matching_line(evidence, choice):
+    limit = spec_limit(evidence.limits, "gd_ripple_mc_pct", "max")
+    capacitance = cap_factors(evidence.limits)
+    slopes = tuning.sensitivities(choice.synthesis, choice.weights)
+    matched, stopped = {}, {}
+    for name, cutoff in MATCHING_CASES:
+        key = f"{name} {cutoff * 1e-3:g}"
+        if name not in evidence.operating:
+            stopped[key] = evidence.stopped.get(("operating", name), "no operating point")
+            continue
+        try:
+            matched[key] = tuning.matching(evidence.operating[name], evidence.design, evidence.parameters,
+                                           choice.synthesis, choice.weights, cutoff, choice.nominal_gm,
+                                           capacitance.get(name, 1.0), slopes)
+        except STOPS as error:
+            stopped[key] = str(error)
+    if not matched:
+        return line("matching", None, limit, "at most", "%", "", stopped), {"matching": {}}
+    case = largest({key: found["ripple_3sigma_pct"] for key, found in matched.items()})
+    found = matched[case]
+    return line("matching", found["ripple_3sigma_pct"], limit, "at most", "%",
+                f"three-sigma ripple estimate at {case} kHz, {found['copy_sigma_pct']:.2f}% per copy and "
+                f"{found['gm_sigma_pct']:.2f}% per Gm (one sigma); most from {found['largest']}", stopped), \
+        {"matching": matched}
+
+
+def common_mode_line(evidence, choice):
+    design = evidence.design
+    bias = design["bias"]
+    branch = design["ota"]["branch_ua"] * 1e-6
+    stopped = {**evidence.reasons("headroom"), **evidence.reasons("operating")}
+    per_node = common_mode.node_units(choice.weights)
+    present = {name: evidence.currents[name] for name in evidence.corners
+               if name in evidence.currents and name in evidence.operating}
+    if not present:
+        return line("common_mode_range", None, 2.0, "at least", "", "", stopped), {"common_mode_na": {}}
+    imbalance = common_mode.systematic(present, design, bias["vcm"], bias["vcp_below_vdd"])
+    needed = {}
+    for name in present:
+        try:
+            sigmas = tuning.device_sigmas(evidence.operating[name], evidence.parameters)
+        except STOPS as error:
+            stopped[name] = str(error)
+            continue
+        sigma = common_mode.random_sigma(sigmas.p_source, sigmas.mirror_unit, branch)
+        needed[name] = [common_mode.required_range(count, imbalance[name], sigma) for count in per_node]
+    if not needed:
+        return line("common_mode_range", None, 2.0, "at least", "", "", stopped), {"common_mode_na": {}}
+    name, node = largest({(name, node): value for name, values in needed.items()
+                          for node, value in enumerate(values, start=1)})
+    cmfb_range = design["budget"]["cmfb_range_na"] * 1e-9
+    return line("common_mode_range", cmfb_range / needed[name][node - 1], 2.0, "at least", "",
+                f"each CMFB's {design['budget']['cmfb_range_na']:g} nA a side over the summed imbalance of node "
+                f"{node} at {name}, {needed[name][node - 1] * 1e9:.3g} nA ({per_node[node - 1]} unit output pairs, "
+                f"{imbalance[name] * 1e9:+.3g} nA each at rest and three sigma of mismatch)", stopped), \
+        {"common_mode_na": {name: {"imbalance_per_pair": imbalance[name] * 1e9,
+                                   "required_per_node": [value * 1e9 for value in needed[name]]} for name in needed}}
+
+
+def recovery_line(evidence, choice):
+    design = evidence.design
+    declared = design["filter"]["full_scale_na"] * 1e-9
+    branch = design["ota"]["branch_ua"] * 1e-6
+    cutoffs = [value * 1e3 for value in design["filter"]["cutoffs_khz"]]
+    stopped = dict(evidence.reasons("operating"))
+    peaks = peak_modulation(choice.synthesis, choice.weights, declared, branch)
+    out_of_band = out_of_band_modulation(choice.synthesis, choice.weights, declared, branch)
+    detector = threshold.check(design)["threshold"]
+
+    # stability edges, below and above the nominal Gm
+    found = recovery.edges(choice.synthesis)
+    upper = {ota: edge for ota, edge in recovery.edges(choice.synthesis, bound=UPPER_EDGE_BOUND).items() if edge}
     falling = recovery.highest_edge(found)
     rising = min(upper.items(), key=lambda item: item[1].gm) if upper else None
-    floor, top = (value * 1e-9 for value in ota["follower_range_na"])
+
+    # the modulation at which the describing function reaches an edge, at both settings of every corner
+    floor, top = (value * 1e-9 for value in design["ota"]["follower_range_na"])
     settings = {"low": (0, floor), "top": (tuning.CODES - 1, top)}
-    try:
-        detector = threshold.check(design)["threshold"]
-        crossings = {}
-        for name in corners:
-            for setting, (code, follower) in settings.items():
+    crossings = {}
+    for name in evidence.corners:
+        if name not in evidence.operating:
+            continue
+        for setting, (code, follower) in settings.items():
+            try:
                 if falling:
                     crossings[f"{name} {setting}, OTA {falling[0]} falling to {falling[1].gm:.3f}"] = \
-                        threshold.edge_modulation(operating[name], code, follower, falling[1].gm)
+                        threshold.edge_modulation(evidence.operating[name], code, follower, falling[1].gm)
                 if rising:
-                    crossing = threshold.rising_edge_modulation(operating[name], code, follower, rising[1].gm)
+                    crossing = threshold.rising_edge_modulation(evidence.operating[name], code, follower,
+                                                                rising[1].gm)
                     if crossing is not None:
                         crossings[f"{name} {setting}, OTA {rising[0]} rising to {rising[1].gm:.3f}"] = crossing
-        lowest_gm = min(needed_gm(name, min(cutoffs)) for name in corners)
-        leakage_share = threshold.leakage_ratio(leakage.across, lowest_gm, swing)
-    except threshold.ThresholdError as error:
-        raise BudgetError(f"recovery threshold: {error}") from None
-    factors = {"full scale": detector / max(peaks), "full scale at 1.5 fc": detector / max(out_of_band),
-               "switch leakage": 1 / leakage_share}
+            except STOPS as error:
+                stopped[f"{name} {setting}"] = str(error)
+
+    # switch leakage against a node's signal current at the lowest Gm
+    factors = {"full scale": detector / max(peaks), "full scale at 1.5 fc": detector / max(out_of_band)}
+    leakage_share = None
+    if evidence.leakage is None:
+        stopped["switch leakage"] = evidence.stopped.get(("leakage", "hot"), "no leakage run")
+    else:
+        lowest_gm = min(choice.needed_gm(name, min(cutoffs)) for name in evidence.corners)
+        leakage_share = threshold.leakage_ratio(evidence.leakage.across, lowest_gm, evidence.swing)
+        factors["switch leakage"] = 1 / leakage_share if leakage_share > 0 else math.inf
+    first = None
     if crossings:
         first = worst(crossings)
         factors[f"edge at {first}"] = crossings[first] / detector
-    tightest_factor = worst(factors)
+    tightest = worst(factors)
+    note = (f"least factor, {tightest}: threshold {detector:g} over the full scale's peak modulation "
+            f"{max(peaks):.3f} up to fc and {max(out_of_band):.3f} at 1.5 fc; "
+            + (f"least edge modulation {crossings[first]:.3f} ({first}); " if first else "no edge reached; "))
+    if evidence.leakage is not None:
+        note += (f"leakage {abs(evidence.leakage.across) * 1e15:.3g} fA at {evidence.leakage.where}, "
+                 f"{leakage_share:.2g} of 0.1% of the node's signal current")
+    details = {"threshold": detector, "edge_modulation": crossings,
+               "upper_edge": [upper[ota].gm if ota in upper else None for ota in range(1, len(choice.weights) + 1)],
+               "leakage_fa": None if evidence.leakage is None else evidence.leakage.across * 1e15,
+               "leakage_at": None if evidence.leakage is None else evidence.leakage.where,
+               "leakage_share": leakage_share}
+    return line("recovery_threshold", factors[tightest], 1.0, "at least", "", note, stopped), {"recovery": details}
 
-    supply, parts = supply_ua(design, weights, ota["follower_range_na"][1])
-    lines = [
-        line("supply", supply, budget["supply_ua"], "at most", "uA",
-             "allowances for the cells not built yet: " + ", ".join(f"{k} {v:g} uA" for k, v in
-                                                                     design["budget"]["allowances_ua"].items())),
-        line("full_scale", declared * 1e9, chosen["full_scale"] * 1e9, "at most", "nA",
-             f"declared against what the modulation limit {context['modulation_limit']:.3f} allows"),
-        line("feedback_weights", 20 * math.log10(equalised / declared), 3.0, "at most", "dB",
-             "declared full scale below the equalised weights' one"),
-        line("dynamic_range", worst_case[worst_name, worst_key], budget["dynamic_range_db"], "at least", "dB",
-             f"worst at {worst_name} and {worst_key} kHz"
-             + (f"; noise taken at the nearer tuning end for {', '.join(outside)}" if outside else "")),
-        line("excess_phase", pole_hz * 1e-6, pole_limit * 1e-6, "at least", "MHz",
-             f"OTA schematic at {search_corner} and {search_cutoff * 1e-3:g} kHz, between the two settings; "
-             f"{excess_ripple:.2f}% ripple in the model with that pole"),
-        line("output_conductance", 100 * loading[loaded_name, loaded_setting], OUTPUT_CONDUCTANCE_PCT, "at most", "%",
-             f"{feedback_units} feedback units on node 1 against OTA 1's Gm, worst at {loaded_name}, "
-             f"{loaded_setting} setting"),
-        line("headroom", least[tightest][0], HEADROOM_V, "at least", "V",
-             f"{least[tightest][1]} at {tightest}, vcm {bias['vcm']:g} V, vcp {bias['vcp_below_vdd']:g} V below vdd; "
-             f"vcm {best_vcm:g} V and vcp {best_vcp:g} V below vdd would give {best_margin:.3f} V"),
-        line("capacitors", budget["node_parasitic_pf"] / min(capacitors), budget["parasitic_share"], "at most", "",
-             f"node parasitic allowance over the smallest C_k ({min(capacitors):.3g} pF); "
-             f"MIM area {mim_area:.0f} um^2"),
-        line("tuning", tuning_margin, 0.0, "at least", "%",
-             f"least margin of the bands, overlaps of {tuning.OVERLAP_PCT:g}% and follower range, with the "
-             f"replica's three-sigma errors: {tightest_item}; "
-             f"{sum(value < 0 for value in tuning_items.values())} of {len(tuning_items)} items fail"),
-        line("matching", matched[worst_match]["ripple_3sigma_pct"], ripple_limit, "at most", "%",
-             f"three-sigma ripple estimate at {worst_match} kHz, {matched[worst_match]['copy_sigma_pct']:.2f}% "
-             f"per copy and {matched[worst_match]['gm_sigma_pct']:.2f}% per Gm (one sigma); most from "
-             f"{matched[worst_match]['largest']}"),
-        line("common_mode_range", cmfb_range / needed[widest_name][widest_node - 1], 2.0, "at least", "",
-             f"each CMFB's {budget['cmfb_range_na']:g} nA a side over the summed imbalance of node {widest_node} at "
-             f"{widest_name}, {needed[widest_name][widest_node - 1] * 1e9:.3g} nA ({per_node[widest_node - 1]} unit output pairs, "
-             f"{imbalance[widest_name] * 1e9:+.3g} nA each at rest and three sigma of mismatch)"),
-        line("recovery_threshold", factors[tightest_factor], 1.0, "at least", "",
-             f"least factor, {tightest_factor}: threshold {detector:g} over the full scale's peak modulation "
-             f"{max(peaks):.3f} up to fc and {max(out_of_band):.3f} at 1.5 fc; "
-             + (f"least edge modulation {crossings[first]:.3f} ({first}); " if crossings else "no edge reached; ")
-             + f"leakage {abs(leakage.across) * 1e15:.3g} fA at {leakage.where}, {leakage_share:.2g} of 0.1% "
-               f"of the node's signal current"),
-    ]
-    return {
-        "feedback": [float(w) for w in weights],
-        "feedback_units": [list(units(w)) for w in weights],
-        "full_scale_na": declared * 1e9,
-        "full_scale_allowed_na": chosen["full_scale"] * 1e9,
-        "modulation_limit": context["modulation_limit"],
-        "peak_modulation": peaks,
-        "peak_modulation_oob": out_of_band,
-        "stability_edge": [edge.gm if edge else None for _, edge in sorted(found.items())],
-        "dr_db": dr,
-        "idd_ua": supply,
-        "idd_parts_ua": parts,
-        "capacitors_pf": capacitors,
-        "mim_area_um2": mim_area,
-        "excess_pole_mhz": pole_hz * 1e-6,
-        "excess_phase_ripple_pct": excess_ripple,
-        "output_conductance_pct": 100 * loading[loaded_name, loaded_setting],
-        "headroom_v": {name: value for name, (value, _) in least.items()},
-        "vcm_v": bias["vcm"],
-        "best_bias_v": {"vcm": best_vcm, "vcp_below_vdd": best_vcp, "headroom": best_margin},
-        "tuning": {name: {"ends_khz": ends[name],
-                          "codes_khz": [{key: None if value is None else value * 1e-3 for key, value in code.items()}
-                                        for code in found_reach["codes"]],
-                          "followers_na": found_reach["followers_na"],
-                          "replica_error_pct": {key: 100 * value for key, value in found_reach["errors"].items()},
-                          "failing": sorted(item for item, value in tuning_items.items()
-                                            if value < 0 and item.startswith(f"{name} "))}
-                   for name, found_reach in reaches.items()},
-        "matching": matched,
-        "recovery": {"threshold": detector, "edge_modulation": crossings,
-                     "upper_edge": [upper[ota].gm if ota in upper else None for ota in range(1, len(weights) + 1)],
-                     "leakage_fa": leakage.across * 1e15, "leakage_at": leakage.where,
-                     "leakage_share": leakage_share},
-        "common_mode_na": {name: {"imbalance_per_pair": imbalance[name] * 1e9,
-                                  "required_per_node": [value * 1e9 for value in needed[name]]} for name in needed},
-        "unit_weights": {"full_scale_allowed_na": unit["full_scale"] * 1e9, "dr_db": unit["dr_db"],
-                         "supply_ua": unit["supply_ua"], "smallest_pf": unit["smallest_pf"]},
-        "chosen_search_dr_db": chosen["dr_db"],
-        "search": {"corner": search_corner, "cutoff_khz": search_cutoff * 1e-3, "trials": trials},
-        "lines": lines,
-    }
+
+LINES = (("supply", "at most", "uA", supply_line), ("full_scale", "at most", "nA", full_scale_line),
+         ("feedback_weights", "at most", "dB", feedback_weights_line),
+         ("dynamic_range", "at least", "dB", dynamic_range_line),
+         ("excess_phase", "at most", "%", excess_phase_line),
+         ("output_conductance", "at most", "%", output_conductance_line),
+         ("headroom", "at least", "V", headroom_line), ("capacitors", "at most", "", capacitors_line),
+         ("tuning", "at least", "%", tuning_line), ("matching", "at most", "%", matching_line),
+         ("common_mode_range", "at least", "", common_mode_line),
+         ("recovery_threshold", "at least", "", recovery_line))
+
+
+def _thd_at(case, modulation):
+    """THD at a modulation between the steps of a case; None where no two steps span it."""
+    try:
+        return case.thd_at(modulation)
+    except thd.ThdError:
+        return None
+
+
+def choice_details(evidence, choice):
+    """The weights, the full scale and each OTA's swing and stability edge."""
+    declared = evidence.design["filter"]["full_scale_na"] * 1e-9
+    branch = evidence.design["ota"]["branch_ua"] * 1e-6
+    found = recovery.edges(choice.synthesis)
+    return {"feedback": [float(w) for w in choice.weights],
+            "feedback_units": [list(units(w)) for w in choice.weights],
+            "full_scale_na": declared * 1e9, "full_scale_allowed_na": choice.chosen["full_scale"] * 1e9,
+            "modulation_limit": choice.modulation_limit, "modulation_cases": choice.modulation_cases,
+            "peak_modulation": peak_modulation(choice.synthesis, choice.weights, declared, branch),
+            "peak_modulation_oob": out_of_band_modulation(choice.synthesis, choice.weights, declared, branch),
+            "stability_edge": [edge.gm if edge else None for _, edge in sorted(found.items())],
+            "unit_weights": {"full_scale_allowed_na": choice.unit["full_scale"] * 1e9, "dr_db": choice.unit["dr_db"],
+                             "supply_ua": choice.unit["supply_ua"], "smallest_pf": choice.unit["smallest_pf"]},
+            "chosen_search_dr_db": choice.chosen["dr_db"],
+            "search": {"corner": evidence.design["budget"]["search_corner"],
+                       "cutoff_khz": evidence.design["budget"]["search_cutoff_khz"], "trials": choice.trials}}
+
+
+def compute(evidence):
+    """Every line of the budget, as the JSON object that fosic budget prints. A line that cannot be
+    computed at all is written as failing with no value and the reason it stopped."""
+    choice = choose(evidence)
+    try:
+        choice.fit = capacitor_fit(evidence, choice)
+    except (BudgetError, phase.PhaseError) + STOPS as error:
+        choice.fit = str(error)
+    result = choice_details(evidence, choice)
+    result["stopped_runs"] = {f"{kind} at {corner}": reason for (kind, corner), reason in evidence.stopped.items()}
+    result["thd"] = {name: {setting: ({"modulation_limit": case.modulation, "thd_at_035_pct": _thd_at(case, 0.35),
+                                       "law": case.law, "tones": len(case.steps),
+                                       "quasi_static_at_035_pct": evidence.record["corners"].get(name, {})
+                                       .get(f"thd_{'low' if setting == 'low' else 'top'}_pct")}
+                                      if isinstance(case, thd.Limit) else {"stopped": case.reason})
+                            for setting, case in settings.items()} for name, settings in evidence.thd.items()}
+    result["noise_fits"] = {name: {setting: {"white_a2_hz": found.shared.white + found.own.white,
+                                             "corner_hz": found.corner_hz,
+                                             "residual_shared": found.shared.residual,
+                                             "residual_own": found.own.residual,
+                                             "white_over_thermal": found.white_over_thermal, "gm_us": found.gm * 1e6}
+                                   for setting, found in settings.items()}
+                            for name, settings in evidence.noise.items()}
+    result["lines"] = []
+    for name, sense, unit, function in LINES:
+        try:
+            found, details = function(evidence, choice)
+        except (BudgetError,) + STOPS as error:
+            found, details = {"name": name, "value": None, "limit": None, "sense": sense, "unit": unit,
+                              "pass": False, "note": f"stopped: {error}", "stopped": {"line": str(error)}}, {}
+        result["lines"].append(found)
+        result.update(details)
+    return result
 
 
 # Inputs
@@ -577,37 +820,71 @@ def check(design):
         raise BudgetError(str(error)) from None
 
 
-def noise_check_pct(synthesis, weights, shared, own, cutoff_hz, folder):
-    """The model's rms output noise against an ngspice noise run of the ideal netlist with the
-    same noise currents, in percent of the latter."""
-    fc = model.cut_off(synthesis)
+def noise_check(evidence, budget, folder):
+    """The noise sum at the search case against ngspice, and the spectra's rms over the fits'.
+
+    ngspice's ideal netlist takes each OTA's noise as a + b/f, so the check feeds the fits of the
+    spectra to both, the model's side sampled on the noise sweep as the spectra are; the second
+    figure is what the fits would have missed of the spectra."""
+    search = budget["search"]
+    corner, cutoff = search["corner"], search["cutoff_khz"] * 1e3
+    weights = as_fractions(budget["feedback"])
+    synthesis = resynthesise(evidence.prototype, weights)
+    gm = evidence.record["corners"]["tt"]["gm_nominal_us"] * 1e-6 * cutoff / 100e3 \
+        * cap_factors(evidence.limits).get(corner, 1.0)
+    unit_hz = cutoff / model.cut_off(synthesis)
+    shared, own, _ = density_at(evidence.noise[corner], gm)
     shared_pairs, own_pairs, counts = noise_sources(weights, shared, own)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(ideal.noise_netlist(synthesis, cutoff_hz / fc, NOISE_CHECK_GM, "the budget",
-                                                       shared_pairs, own_pairs, counts))
     try:
-        tables.run_ngspice(folder, tables.kit_folder(), limit=NOISE_CHECK_LIMIT)
-    except tables.TablesError as error:
+        check_pct = ideal.tabulated_noise_check_pct(synthesis, unit_hz, shared_pairs, own_pairs, counts, folder)
+    except ideal.CheckError as error:
         raise BudgetError(f"the noise check did not run: {error}") from None
-    simulated = ideal.read_noise_total(folder / ideal.NOISE_TOTAL)
-    summed = model.rms_noise(synthesis, cutoff_hz / fc, shared_pairs, own_pairs, counts, boost=True)
-    return 100 * (summed - simulated) / simulated
+    fitted = model.rms_noise(synthesis, unit_hz, shared_pairs, own_pairs, counts, boost=True)
+    spectra = noise_sources(weights, *unit_spectra(evidence.noise[corner], gm)[:2])
+    simulated = model.rms_noise(synthesis, unit_hz, spectra[0], spectra[1], spectra[2], boost=True)
+    return check_pct, 100 * (simulated / fitted - 1)
 
 
-# Runs and the report
+# Runs of the sized OTA
 
-def run(design_path, build, limits_path, jobs=2):
-    """The budget of a design from its sizing in build: OTA noise at every corner, the weight
-    search, every line, and the check of the noise sum in ngspice."""
-    import tomllib
-    from . import design as designs, noise, sizing, xschem
-    from .cli import kit_root
+# A setting whose simulated Gm falls below this share of the tables' does not work as an OTA
+WORKING_SHARE = 0.1
 
+
+def not_working(results, entry):
+    """Why a corner's OTA does not work, from its simulated Gm at each setting against the
+    sizing's Gm from the tables; None when both settings give at least a tenth of it."""
+    reasons = []
+    for setting, key in (("low", "gm_min_us"), ("top", "gm_max_us")):
+        expected = entry.get(key)
+        if expected is None:
+            continue
+        found = results[setting].gm
+        if not found >= WORKING_SHARE * expected * 1e-6:
+            reasons.append(f"its Gm at the {setting} setting is {found:.3g} S in ngspice against "
+                           f"{expected:.4g} uS from the tables")
+    return "; ".join(reasons) or None
+
+
+def stopped_gm(folder, entry):
+    """not_working() from the Gm that the noise runs of a corner wrote before they stopped; None
+    where a setting's Gm cannot be read."""
+    try:
+        results = {setting: SimpleNamespace(gm=noise.transconductance(Path(folder) / setting)[0])
+                   for setting in noise.SETTINGS}
+    except NoiseError:
+        return None
+    return not_working(results, entry)
+
+
+def gather(design_path, build, limits_path, jobs=2, progress=_quiet, parasitics_path=PARASITICS):
+    """The sizing and every ngspice run of the sized OTA that the lines read. A run that stops
+    leaves its reason at its corner; the budget goes on without it."""
     loaded = designs.load(design_path)
     check(loaded)
     prototype = synth.from_design(designs.load_prototype(design_path))
     build = Path(build)
+    source = Path(design_path).as_posix()
     sizing_path = build / loaded["name"] / sizing.FILE
     try:
         record = json.loads(sizing_path.read_text())
@@ -616,123 +893,254 @@ def run(design_path, build, limits_path, jobs=2):
     sized = designs.sized(loaded, sizing.read_devices(sizing_path))
     with open(limits_path, "rb") as handle:
         limits = tomllib.load(handle)
+    kit = kit_root(loaded["kit"])
+    corners = noise.read_corners(limits_path)
+    evidence = Evidence(sized, prototype, record, limits, [corner.name for corner in corners])
 
-    # the OTA's noise, on the netlist of its schematic
+    # the OTA's schematic netlist
     folder = build / loaded["name"] / "budget"
     if folder.exists():
         shutil.rmtree(folder)
-    xschem.write_ota(sized, folder / "xschem", source=Path(design_path).as_posix())
-    netlist = xschem.netlist(folder / "xschem" / f"{xschem.CELL}.sch", folder / "ota.spice", kit_root(loaded["kit"]))
-    corners = noise.read_corners(limits_path)
-    results = noise.ota_noise(sized, netlist, corners, folder / "noise", jobs=jobs, source=Path(design_path).as_posix())
+    # the OTA's schematic netlist, with the wiring capacitances of its extracted layout
+    progress("budget: schematic and netlist of the sized OTA, with the committed wiring capacitances")
+    xschem.write_ota(sized, folder / "xschem", source=source)
+    schematic = xschem.netlist(folder / "xschem" / f"{xschem.CELL}.sch", folder / "ota_schematic.spice", kit)
+    try:
+        netlist = parasitics.annotated(schematic, parasitics_path, folder / "ota.spice")
+    except parasitics.ParasiticsError as error:
+        raise BudgetError(f"the OTA's wiring capacitances: {error}") from None
+
+    # noise, Gm phase and output conductance
+    dead = {}
+    for corner in corners:
+        progress(f"budget: OTA noise and Gm at {corner.name}")
+        try:
+            results = noise.ota_noise(sized, netlist, [corner], folder / "noise", jobs=jobs, source=source)
+        except NoiseError as error:
+            # a run that stopped on its spectra may still show an OTA that does not work
+            evidence.stopped["noise", corner.name] = str(error)
+            reason = stopped_gm(folder / "noise" / corner.name, record["corners"].get(corner.name, {}))
+            if reason:
+                evidence.stopped["noise", corner.name] = f"the OTA does not work: {reason}"
+                dead[corner.name] = reason
+            continue
+        reason = not_working(results[corner.name], record["corners"].get(corner.name, {}))
+        if reason:
+            evidence.stopped["noise", corner.name] = f"the OTA does not work: {reason}"
+            dead[corner.name] = reason
+        else:
+            evidence.noise.update(results)
+
+    # operating points from the tables
+    try:
+        evidence.parameters = mismatch.read_parameters(kit)
+    except MismatchError as error:
+        raise BudgetError(str(error)) from None
+    tables_by_corner = sizing.read_corners(limits_path, build / "tables")
+    for name, corner in tables_by_corner.items():
+        try:
+            evidence.operating[name] = sizing.Operating(sized, sized["ota"], corner)
+        except STOPS as error:
+            evidence.stopped["operating", name] = str(error)
+
+    # THD against the modulation of the output pair, by transients
+    for corner in corners:
+        if corner.name in dead:
+            evidence.stopped["thd", corner.name] = f"the OTA does not work: {dead[corner.name]}"
+            continue
+        progress(f"budget: THD transients at {corner.name}")
+        try:
+            evidence.thd.update(thd.limits(sized, netlist, [corner], folder / "thd", jobs=jobs, source=source))
+        except thd.ThdError as error:
+            evidence.stopped["thd", corner.name] = str(error)
+    found = [case.modulation for settings in evidence.thd.values() for case in settings.values()
+             if isinstance(case, thd.Limit)]
 
     # headroom with every node swinging by the full scale that the modulation limit allows
-    thd = [entry[f"thd_{end}_pct"] for entry in record["corners"].values() for end in ("low", "top")]
-    if any(value is None for value in thd):
-        raise BudgetError("the sizing has no THD estimate at some corner, so no modulation limit")
-    limit = modulation_limit(thd, loaded["ota"]["full_scale_modulation"])
-    swings = {corner.name: limit * loaded["ota"]["branch_ua"] * 1e-6 / results[corner.name]["low"].gm
-              for corner in corners}
-    margins, currents = headroom.run(sized, netlist, corners, swings, folder / "headroom", jobs=jobs,
-                                     source=Path(design_path).as_posix())
+    limit = min(found) if found else loaded["ota"]["full_scale_modulation"]
+    branch = loaded["ota"]["branch_ua"] * 1e-6
+    swings = {}
+    for corner in corners:
+        if corner.name in evidence.noise:
+            swings[corner.name] = limit * branch / evidence.noise[corner.name]["low"].gm
+        elif record["corners"].get(corner.name, {}).get("gm_min_us"):
+            swings[corner.name] = limit * branch / (record["corners"][corner.name]["gm_min_us"] * 1e-6)
+    for corner in corners:
+        if corner.name not in swings:
+            evidence.stopped["headroom", corner.name] = "no Gm to set the full-scale swing from"
+            continue
+        progress(f"budget: headroom at {corner.name}")
+        try:
+            margins, currents = headroom.run(sized, netlist, [corner], swings, folder / "headroom", jobs=jobs,
+                                             source=source)
+            evidence.margins.update(margins)
+            evidence.currents.update(currents)
+        except HeadroomError as error:
+            evidence.stopped["headroom", corner.name] = str(error)
+    evidence.swing = max(swings.values()) if swings else None
 
-    try:
-        parameters = mismatch.read_parameters(kit_root(loaded["kit"]))
-        operating = tuning.operating_points(sized, sizing.read_corners(limits_path, build / "tables"))
-    except (mismatch.MismatchError, tuning.TuningError, sizing.SizingError) as error:
-        raise BudgetError(str(error)) from None
-    try:
-        leakage, _ = threshold.hot_leakage(sized, limits_path, max(swings.values()), folder / "leakage",
-                                           kit=kit_root(loaded["kit"]))
-    except threshold.ThresholdError as error:
-        raise BudgetError(f"recovery threshold: {error}") from None
-    budget = compute(sized, prototype, record, results, limits, margins, operating, parameters, currents,
-                     leakage, max(swings.values()))
-    search = budget["search"]
-    weights = [Fraction(value).limit_denominator(LARGEST_UNITS) for value in budget["feedback"]]
-    nominal = record["corners"]["tt"]["gm_nominal_us"] * 1e-6
-    gm = nominal * search["cutoff_khz"] / 100 * cap_factors(limits).get(search["corner"], 1.0)
-    shared, own, _ = density_at(results[search["corner"]], gm)
-    budget["noise_check_pct"] = noise_check_pct(resynthesise(prototype, weights), weights, shared, own,
-                                                search["cutoff_khz"] * 1e3, folder / "noise_check")
+    # leakage of the off reset switches at 125 C
+    progress("budget: reset switch leakage at 125 C")
+    if evidence.swing is None:
+        evidence.stopped["leakage", "hot"] = "no full-scale swing"
+    else:
+        try:
+            evidence.leakage, _ = threshold.hot_leakage(sized, limits_path, evidence.swing, folder / "leakage", kit=kit)
+        except ThresholdError as error:
+            evidence.stopped["leakage", "hot"] = str(error)
+    return evidence, folder
+
+
+def run(design_path, build, limits_path, jobs=2, progress=_quiet, parasitics_path=PARASITICS):
+    """The budget of a design from its sizing in build: the OTA's runs, the weight search, every
+    line, and the check of the noise sum in ngspice."""
+    evidence, folder = gather(design_path, build, limits_path, jobs, progress, parasitics_path)
+    progress("budget: weights and lines")
+    budget = compute(evidence)
+
+    # noise sum against ngspice at the search case
+    budget["noise_check_pct"] = budget["spectra_over_fits_pct"] = None
+    if budget["search"]["corner"] in evidence.noise:
+        progress("budget: noise sum against ngspice")
+        budget["noise_check_pct"], budget["spectra_over_fits_pct"] = noise_check(evidence, budget,
+                                                                                folder / "noise_check")
     return budget
+
+
+def write(budget, folder):
+    """The budget's report and its JSON, side by side."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / FILE).write_text(table(budget))
+    (folder / JSON_FILE).write_text(as_json(budget) + "\n")
+    return folder / FILE, folder / JSON_FILE
+
+
+def read(folder):
+    """The budget that fosic size wrote into a build's design folder."""
+    path = Path(folder) / JSON_FILE
+    try:
+        budget = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise BudgetError(f"{path}: no budget; run fosic size first") from None
+    except (OSError, ValueError) as error:
+        raise BudgetError(f"{path}: cannot read the budget ({error})") from None
+    if not isinstance(budget, dict) or not isinstance(budget.get("lines"), list):
+        raise BudgetError(f"{path}: the budget holds no list of lines")
+    return budget
+
+
+# The report
+
+def _figure(value, digits=4):
+    return "none" if value is None else f"{value:.{digits}g}"
 
 
 def table(budget):
     """The budget as a Markdown report."""
-    weights = ", ".join(f"{n}/{m}" for n, m in budget["feedback_units"])
-    unit = budget["unit_weights"]
-    lines = ["# Budget of the filter", "",
-             "Generated by fosic size; do not edit.", "",
+    lines = ["# Budget of the filter", "", "Generated by fosic size; do not edit.", "",
              "| line | value | limit | holds | note |", "|---|---|---|---|---|"]
     for item in budget["lines"]:
-        lines.append(f"| {item['name']} | {item['value']:.4g} {item['unit']} | {item['sense']} {item['limit']:.4g} "
-                     f"{item['unit']} | {'yes' if item['pass'] else 'no'} | {item['note']} |")
+        limit = "" if item["limit"] is None else f"{item['sense']} {item['limit']:.4g} {item['unit']}"
+        lines.append(f"| {item['name']} | {_figure(item['value'])} {item['unit']} | {limit} | "
+                     f"{'yes' if item['pass'] else 'no'} | {item['note']} |")
+    if budget.get("stopped_runs"):
+        lines += ["", "| run that stopped | reason |", "|---|---|"]
+        lines += [f"| {case} | {reason} |" for case, reason in budget["stopped_runs"].items()]
+
+    weights = ", ".join(f"{n}/{m}" for n, m in budget["feedback_units"])
+    unit = budget["unit_weights"]
+    check = budget.get("noise_check_pct")
     lines += ["", f"Feedback weights F1 to F7: {weights} (feedback units over forward units), from "
               f"{budget['search']['trials']} trials at {budget['search']['corner']} and "
               f"{budget['search']['cutoff_khz']:g} kHz.", "",
               "| weights | full scale allowed (nA) | DR at the search case (dB) | supply (uA) | smallest C (pF) |",
               "|---|---|---|---|---|",
-              f"| unit | {unit['full_scale_allowed_na']:.4g} | {unit['dr_db']:.4g} | {unit['supply_ua']:.4g} | "
+              f"| unit | {unit['full_scale_allowed_na']:.4g} | {_figure(unit['dr_db'])} | {unit['supply_ua']:.4g} | "
               f"{unit['smallest_pf']:.3g} |",
-              f"| chosen | {budget['full_scale_allowed_na']:.4g} | {budget['chosen_search_dr_db']:.4g} | "
-              f"{budget['idd_ua']:.4g} | {min(budget['capacitors_pf']):.3g} |", "",
+              f"| chosen | {budget['full_scale_allowed_na']:.4g} | {_figure(budget['chosen_search_dr_db'])} | "
+              f"{_figure(budget.get('idd_ua'))} | {_figure(min(budget['capacitors_pf']) if 'capacitors_pf' in budget else None, 3)} |",
+              "",
               f"Modulation limit {budget['modulation_limit']:.3f}; declared full scale {budget['full_scale_na']:.4g} nA; "
-              f"noise sum against ngspice {budget['noise_check_pct']:+.2f}%.", "",
-              "| OTA | peak modulation, DC to fc | at 1.5 fc | stability edge (Gm factor) | C (pF) |",
-              "|---|---|---|---|---|"]
-    for index, (peak, outside, edge, capacitor) in enumerate(zip(budget["peak_modulation"],
-                                                                 budget["peak_modulation_oob"],
-                                                                 budget["stability_edge"],
-                                                                 budget["capacitors_pf"]), start=1):
-        lines.append(f"| {index} | {peak:.3f} | {outside:.3f} | {'none' if edge is None else f'{edge:.4f}'} | "
-                     f"{capacitor:.3g} |")
-    cutoffs = list(next(iter(budget["dr_db"].values())))
-    lines += ["", "| corner | " + " | ".join(f"DR at {key} kHz (dB)" for key in cutoffs) + " |",
-              "|---|" + "---|" * len(cutoffs)]
-    for corner, values in budget["dr_db"].items():
-        lines.append(f"| {corner} | " + " | ".join(f"{values[key]:.1f}" for key in cutoffs) + " |")
+              + ("noise sum not checked against ngspice." if check is None else
+                 f"noise sum against ngspice {check:+.2f}%, simulated spectra over their white plus 1/f fits "
+                 f"{budget['spectra_over_fits_pct']:+.2f}%."), "",
+              "| OTA | peak modulation, DC to fc | at 1.5 fc | stability edge (Gm factor) |",
+              "|---|---|---|---|"]
+    for index, (peak, outside, edge) in enumerate(zip(budget["peak_modulation"], budget["peak_modulation_oob"],
+                                                      budget["stability_edge"]), start=1):
+        lines.append(f"| {index} | {peak:.3f} | {outside:.3f} | {'none' if edge is None else f'{edge:.4f}'} |")
+
+    if budget.get("thd"):
+        lines += ["", "| corner | setting | modulation at 0.7% THD | THD at 0.35 (%) | quasi-static estimate at 0.35 (%) |",
+                  "|---|---|---|---|---|"]
+        for corner, settings in budget["thd"].items():
+            for setting, case in settings.items():
+                if "stopped" in case:
+                    lines.append(f"| {corner} | {setting} | stopped: {case['stopped']} | | |")
+                else:
+                    lines.append(f"| {corner} | {setting} | {case['modulation_limit']:.3f} | "
+                                 f"{_figure(case['thd_at_035_pct'], 3)} | {_figure(case['quasi_static_at_035_pct'], 3)} |")
+
+    if budget.get("capacitors_pf"):
+        lines += ["", "| node | C (pF) |", "|---|---|"]
+        lines += [f"| {index} | {value:.3g} |" for index, value in enumerate(budget["capacitors_pf"], start=1)]
+
+    if budget.get("dr_db"):
+        cutoffs = sorted({key for values in budget["dr_db"].values() for key in values}, key=float)
+        lines += ["", "| corner | " + " | ".join(f"DR at {key} kHz (dB)" for key in cutoffs) + " |",
+                  "|---|" + "---|" * len(cutoffs)]
+        for corner, values in budget["dr_db"].items():
+            lines.append(f"| {corner} | " + " | ".join(_figure(values.get(key), 3) for key in cutoffs) + " |")
 
     def khz(value):
         return "none" if value is None else f"{value:.1f}"
 
-    lines += ["", "| corner | lowest fc (kHz) | with errors | highest fc (kHz) | with errors | follower at itune ends (nA) "
-              "| replica error, three sigma (%) |", "|---|---|---|---|---|---|---|"]
-    for corner, found in budget["tuning"].items():
-        ends, followers, errors = found["ends_khz"], found["followers_na"], found["replica_error_pct"]
-        lines.append(f"| {corner} | {khz(ends['fc_low_khz'])} | {khz(ends['fc_low_error_khz'])} | "
-                     f"{khz(ends['fc_high_khz'])} | {khz(ends['fc_high_error_khz'])} | "
-                     f"{khz(followers['low'])} to {khz(followers['high'])} | "
-                     f"{errors['low']:.1f} to {errors['high']:.1f} |")
-    lines += ["", "| corner | " + " | ".join(f"code {code} (kHz)" for code in range(tuning.CODES)) + " |",
-              "|---|" + "---|" * tuning.CODES]
-    for corner, found in budget["tuning"].items():
-        lines.append(f"| {corner} | " + " | ".join(f"{khz(code['low_error'])} to {khz(code['high_error'])}"
-                                                   for code in found["codes_khz"]) + " |")
-    lines += ["", "| matching case | code | follower (nA) | mirror unit (%) | copy (%) | Gm (%) | ripple (%) | "
-              "three-sigma ripple (%) |", "|---|---|---|---|---|---|---|---|"]
-    for case, found in budget["matching"].items():
-        lines.append(f"| {case} kHz | {found['code']} | {found['follower_na']:.3g} | "
-                     f"{found['mirror_unit_sigma_pct']:.2f} | {found['copy_sigma_pct']:.2f} | "
-                     f"{found['gm_sigma_pct']:.2f} | {found['ripple_pct']:.2f} | {found['ripple_3sigma_pct']:.1f} |")
-    lines += ["", "| corner | imbalance of one output pair at rest (nA) | "
-              + " | ".join(f"node {index} (nA)" for index in range(1, len(budget["feedback"]) + 1)) + " |",
-              "|---|---|" + "---|" * len(budget["feedback"])]
-    for corner, found in budget["common_mode_na"].items():
-        lines.append(f"| {corner} | {found['imbalance_per_pair']:+.3g} | "
-                     + " | ".join(f"{value:.3g}" for value in found["required_per_node"]) + " |")
-    found = budget["recovery"]
-    lines += ["", f"Detector threshold {found['threshold']:g}; off reset switch leakage {found['leakage_fa']:.3g} fA at "
-              f"{found['leakage_at']}, {found['leakage_share']:.2g} of its allowance.", "",
-              "| case | modulation at the edge |", "|---|---|"]
-    lines += [f"| {case} | {value:.3f} |" for case, value in found["edge_modulation"].items()]
-    lines += ["", "| supply part | uA |", "|---|---|"]
-    lines += [f"| {name} | {value:.4g} |" for name, value in budget["idd_parts_ua"].items()]
+    if budget.get("tuning"):
+        lines += ["", "| corner | lowest fc (kHz) | with errors | highest fc (kHz) | with errors | "
+                  "follower at itune ends (nA) | replica error, three sigma (%) |", "|---|---|---|---|---|---|---|"]
+        for corner, found in budget["tuning"].items():
+            ends, followers, errors = found["ends_khz"], found["followers_na"], found["replica_error_pct"]
+            lines.append(f"| {corner} | {khz(ends['fc_low_khz'])} | {khz(ends['fc_low_error_khz'])} | "
+                         f"{khz(ends['fc_high_khz'])} | {khz(ends['fc_high_error_khz'])} | "
+                         f"{khz(followers['low'])} to {khz(followers['high'])} | "
+                         f"{errors['low']:.1f} to {errors['high']:.1f} |")
+        lines += ["", "| corner | " + " | ".join(f"code {code} (kHz)" for code in range(tuning.CODES)) + " |",
+                  "|---|" + "---|" * tuning.CODES]
+        for corner, found in budget["tuning"].items():
+            lines.append(f"| {corner} | " + " | ".join(f"{khz(code['low_error'])} to {khz(code['high_error'])}"
+                                                       for code in found["codes_khz"]) + " |")
+    if budget.get("matching"):
+        lines += ["", "| matching case | code | follower (nA) | mirror unit (%) | copy (%) | Gm (%) | ripple (%) | "
+                  "three-sigma ripple (%) |", "|---|---|---|---|---|---|---|---|"]
+        for case, found in budget["matching"].items():
+            lines.append(f"| {case} kHz | {found['code']} | {found['follower_na']:.3g} | "
+                         f"{found['mirror_unit_sigma_pct']:.2f} | {found['copy_sigma_pct']:.2f} | "
+                         f"{found['gm_sigma_pct']:.2f} | {found['ripple_pct']:.2f} | {found['ripple_3sigma_pct']:.1f} |")
+    if budget.get("common_mode_na"):
+        order = len(budget["feedback"])
+        lines += ["", "| corner | imbalance of one output pair at rest (nA) | "
+                  + " | ".join(f"node {index} (nA)" for index in range(1, order + 1)) + " |",
+                  "|---|---|" + "---|" * order]
+        for corner, found in budget["common_mode_na"].items():
+            lines.append(f"| {corner} | {found['imbalance_per_pair']:+.3g} | "
+                         + " | ".join(f"{value:.3g}" for value in found["required_per_node"]) + " |")
+    found = budget.get("recovery")
+    if found:
+        leakage = ("no leakage run" if found["leakage_fa"] is None else
+                   f"off reset switch leakage {found['leakage_fa']:.3g} fA at {found['leakage_at']}, "
+                   f"{found['leakage_share']:.2g} of its allowance")
+        lines += ["", f"Detector threshold {found['threshold']:g}; {leakage}.", "",
+                  "| case | modulation at the edge |", "|---|---|"]
+        lines += [f"| {case} | {value:.3f} |" for case, value in found["edge_modulation"].items()]
+    if budget.get("idd_parts_ua"):
+        lines += ["", "| supply part | uA |", "|---|---|"]
+        lines += [f"| {name} | {value:.4g} |" for name, value in budget["idd_parts_ua"].items()]
     return "\n".join(lines) + "\n"
 
 
 def as_json(budget):
     keys = ("feedback", "feedback_units", "full_scale_na", "modulation_limit", "peak_modulation",
             "peak_modulation_oob", "stability_edge", "dr_db", "idd_ua", "noise_check_pct", "lines")
-    return json.dumps({key: budget[key] for key in keys} | {key: value for key, value in budget.items()
-                                                           if key not in keys})
+    return json.dumps({key: budget.get(key) for key in keys} | {key: value for key, value in budget.items()
+                                                               if key not in keys})

@@ -9,17 +9,7 @@ import tempfile
 from pathlib import Path
 
 from . import benches, budget, design, magic, noise, ota, sizing, synth, tables, xschem
-from .tools import ToolError
-
-
-def kit_root(kit):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ToolError("PDK_ROOT is not set")
-    path = Path(root) / kit
-    if not path.is_dir():
-        raise ToolError(f"the kit {kit} is not installed under {root}")
-    return path
+from .tools import ToolError, kit_root
 
 
 FAILED = ".failed-write"
@@ -135,15 +125,27 @@ def main(argv=None):
     sizer.add_argument("--config", default=None, help="signoff configuration with the OTA's rows "
                        "(default: signoff/NAME.toml)")
     sizer.add_argument("--build", default="build", help="build folder (default: build)")
-    budgeter = commands.add_parser("budget", help="the filter's budget from the OTA's sizing")
+    sizer.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (default: 2)")
+    sizer.add_argument("--parasitics", default=budget.PARASITICS,
+                       help=f"the OTA's committed wiring capacitances (default: {budget.PARASITICS})")
+    budgeter = commands.add_parser("budget", help="the filter's budget that fosic size wrote")
     budgeter.add_argument("design", help="design file, such as designs/flf7.toml")
     budgeter.add_argument("--json", action="store_true", help="print one JSON object")
-    budgeter.add_argument("--limits", default="signoff/flf7.limits.toml", help="the specification's corners")
     budgeter.add_argument("--build", default="build", help="build folder (default: build)")
-    budgeter.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (default: 2)")
     synthesiser = commands.add_parser("synth", help="time constants and weights of a design's prototype")
     synthesiser.add_argument("design", help="design file, such as designs/flf7.toml")
     synthesiser.add_argument("--json", action="store_true", help="print one JSON object")
+    extractor = commands.add_parser("parasitics", help="wiring capacitance of the OTA's internal nets from its "
+                                    "extracted layout")
+    extractor.add_argument("design", nargs="?", default="designs/flf7.toml",
+                           help="design file (default: designs/flf7.toml)")
+    mode = extractor.add_mutually_exclusive_group(required=True)
+    mode.add_argument("--write", action="store_true", help="write the parasitics file from a fresh extraction")
+    mode.add_argument("--check", action="store_true", help="hold the parasitics file to a fresh extraction")
+    extractor.add_argument("--build", default="build", help="build folder (default: build)")
+    extractor.add_argument("--config", default=None, help="signoff configuration (default: signoff/NAME.toml)")
+    extractor.add_argument("--file", default=None, help="parasitics file (default: ota_parasitics.toml beside "
+                           "the design file)")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "tables":
@@ -156,35 +158,79 @@ def main(argv=None):
             return 1
         return 0
 
-    failures = (design.DesignError, sizing.SizingError, tables.TablesError, budget.BudgetError, noise.NoiseError,
-                ToolError)
+    failures = (design.DesignError, budget.BudgetError, ToolError) + budget.STOPS
     if arguments.command == "size":
+        def progress(message):
+            print(message, flush=True)
+
         try:
             loaded = design.load(arguments.design)
             budget.check(loaded)
             config = arguments.config or f"signoff/{loaded['name']}.toml"
+            progress("size: devices and MR length from the gm/ID tables")
             corners = sizing.read_corners(arguments.limits, Path(arguments.build) / "tables")
             record = sizing.size(loaded, corners, sizing.read_targets(config))
             path = Path(arguments.build) / loaded["name"] / sizing.FILE
             sizing.write(record, path, Path(arguments.design).as_posix())
-            report = budget.run(arguments.design, arguments.build, arguments.limits)
-            budget_path = path.parent / budget.FILE
-            budget_path.write_text(budget.table(report))
+            print("\n".join(sizing.report_lines(record)), flush=True)
+            report = budget.run(arguments.design, arguments.build, arguments.limits, jobs=arguments.jobs,
+                                progress=progress, parasitics_path=arguments.parasitics)
+            budget_path, _ = budget.write(report, path.parent)
         except failures as error:
             print(f"fosic: {error}", file=sys.stderr)
             return 1
-        print("\n".join(sizing.report_lines(record)))
+        held = sum(item["pass"] for item in report["lines"])
         print(f"sizing: {os.path.relpath(path)}")
-        print(f"budget: {os.path.relpath(budget_path)}")
+        print(f"budget: {os.path.relpath(budget_path)}, {held} of {len(report['lines'])} lines hold")
         return 0
 
     if arguments.command == "budget":
         try:
-            report = budget.run(arguments.design, arguments.build, arguments.limits, jobs=arguments.jobs)
+            loaded = design.load(arguments.design)
+            report = budget.read(Path(arguments.build) / loaded["name"])
         except failures as error:
             print(f"fosic: {error}", file=sys.stderr)
             return 1
         print(budget.as_json(report) if arguments.json else budget.table(report), end="" if not arguments.json else "\n")
+        return 0
+
+    if arguments.command == "parasitics":
+        from . import parasitics
+
+        try:
+            name = design.load(arguments.design)["name"]
+            config = arguments.config or f"signoff/{name}.toml"
+            path = Path(arguments.file) if arguments.file else Path(arguments.design).parent / parasitics.FILE
+            committed = parasitics.load(path) if arguments.check else None
+            measured, sources = parasitics.run(config, arguments.build)
+        except (design.DesignError, parasitics.ParasiticsError) as error:
+            print(f"fosic: {error}", file=sys.stderr)
+            return 1
+        if arguments.write:
+            command = f"fosic parasitics --write {Path(arguments.design).as_posix()}"
+            path.write_text(parasitics.document(measured, command, sources["schematic"].as_posix(),
+                                                sources["layout"].as_posix(), config))
+            print(f"parasitics: {os.path.relpath(path)}, {len(measured.totals)} nets and "
+                  f"{len(measured.couplings)} couplings, {sum(measured.couplings.values()) * 1e-3:.3f} pF in all")
+            return 0
+
+        # totals per net, then every coupling
+        comparisons = {"net": parasitics.compare(committed.totals, measured.totals),
+                       "coupling": parasitics.compare_couplings(committed.couplings, measured.couplings)}
+        failed = {kind: len(comparison.failures) for kind, comparison in comparisons.items()}
+        for comparison in comparisons.values():
+            for line in comparison.failures:
+                print(line)
+        worst = "; ".join(f"worst {kind} {comparison.worst}, {comparison.worst_share:.2f} of its tolerance"
+                          if comparison.worst else f"no {kind} on both sides"
+                          for kind, comparison in comparisons.items())
+        if any(failed.values()):
+            print(f"fosic: {failed['net']} nets and {failed['coupling']} couplings of {path} fail against the "
+                  f"extraction; {worst}", file=sys.stderr)
+            return 1
+        print(f"parasitics: {comparisons['net'].compared} nets and {comparisons['coupling'].compared} couplings "
+              f"of {path} within {100 * parasitics.RELATIVE_TOLERANCE:g}% or {parasitics.ABSOLUTE_TOLERANCE_FF:g} fF "
+              f"of the extraction; {worst}")
         return 0
 
     if arguments.command == "synth":

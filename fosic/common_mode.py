@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from . import budget, headroom, noise
+from . import headroom, noise, weights
 
 
 class CommonModeError(Exception):
@@ -76,13 +76,13 @@ def required_range(units, systematic_a, sigma_a, sigmas=3.0):
     return abs(units * systematic_a) + sigmas * math.sqrt(units) * sigma_a
 
 
-def node_units(weights):
+def node_units(feedback):
     """The unit output pairs on each node, node 1 first. Node 1 takes every feedback unit and the
     input, counted as one unit pair; node k+1 takes the forward units of OTA k."""
-    if not weights:
+    if not feedback:
         raise CommonModeError("no feedback weights to count the units of")
     try:
-        found = [budget.units(weight) for weight in weights]
-    except budget.BudgetError as error:
+        found = [weights.units(weight) for weight in feedback]
+    except weights.WeightError as error:
         raise CommonModeError(str(error)) from None
-    return [sum(feedback for feedback, _ in found) + 1] + [forward for _, forward in found[:-1]]
+    return [sum(back for back, _ in found) + 1] + [forward for _, forward in found[:-1]]

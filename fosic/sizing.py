@@ -481,47 +481,78 @@ def size(design, corners, targets):
     trials = []
     for length in candidates:
         sizes["mr"] = {"w": mr["w"], "l": length}
-        top = Operating(design, sizes, corners[SLOW_CORNER]).gm(top_code, high) * 1e6
-        bottom = Operating(design, sizes, corners[FAST_CORNER]).gm(0, low) * 1e6
-        trials.append((length, [requirement("gm_max_us", SLOW_CORNER, f"code {top_code}, {high * 1e9:g} nA",
-                                            top, targets["gm_max_us"], "at least"),
-                                requirement("gm_min_us", FAST_CORNER, f"code 0, {low * 1e9:g} nA",
-                                            bottom, targets["gm_min_us"], "at most")]))
+        trials.append((length, [_end_requirement("gm_max_us", design, sizes, corners[SLOW_CORNER], top_code, high,
+                                                 targets["gm_max_us"], "at least"),
+                                _end_requirement("gm_min_us", design, sizes, corners[FAST_CORNER], 0, low,
+                                                 targets["gm_min_us"], "at most")]))
     length, requirements = best_trial(trials)
     sizes["mr"] = {"w": mr["w"], "l": length}
 
+    # a corner whose operating point leaves the tables is reported with its reason
     report = {}
     for name, corner in corners.items():
-        point = Operating(design, sizes, corner)
-        entry = {
-            "vdd_v": corner.vdd,
-            "gm_min_us": point.gm(0, low) * 1e6,
-            "gm_max_us": point.gm(top_code, high) * 1e6,
-            "gm_nominal_us": point.gm(ota["nominal_code"], ota["nominal_follower_na"] * 1e-9) * 1e6,
-            "follower_range_na": list(ota["follower_range_na"]),
-            "input_gm_us": point.input_gm * 1e6,
-        }
-        needed_top = point.follower_for_gm(top_code, targets["gm_max_us"] * 1e-6, *SEARCHED_FOLLOWER)
-        needed_low = point.follower_for_gm(0, targets["gm_min_us"] * 1e-6, *SEARCHED_FOLLOWER)
-        entry["follower_for_gm_max_na"] = needed_top * 1e9 if needed_top else None
-        entry["follower_for_gm_min_na"] = needed_low * 1e9 if needed_low else None
-        for end, (code, follower) in {"low": (0, low), "top": (top_code, high)}.items():
-            pole, _ = point.follower_pole_hz(code, follower)
-            entry[f"follower_pole_{end}_khz"] = pole * 1e-3
-            try:
-                thd, amplitude, slew = point.thd(code, follower, ota["full_scale_modulation"])
-            except (SizingError, TablesError) as error:
-                # a full scale that drives the pair off its tables has no estimate, and says why
-                entry[f"thd_{end}_pct"] = entry[f"input_{end}_mv"] = entry[f"follower_slew_{end}"] = None
-                entry[f"thd_{end}_why"] = str(error)
-                continue
-            entry[f"thd_{end}_pct"] = thd
-            entry[f"input_{end}_mv"] = amplitude * 1e3
-            entry[f"follower_slew_{end}"] = slew
-        report[name] = entry
+        try:
+            report[name] = corner_report(design, sizes, corner, targets)
+        except (SizingError, TablesError) as error:
+            report[name] = {"vdd_v": corner.vdd, "stopped": str(error)}
 
     return {"devices": {role: sizes[role] for role in OTA_ROLES}, "assumed_v": assumed,
             "requirements": requirements, "corners": report}
+
+
+def _end_requirement(name, design, sizes, corner, code, follower, target, sense):
+    """A tuning end's requirement; one whose operating point leaves the tables holds by a factor 0."""
+    setting = f"code {code}, {follower * 1e9:g} nA"
+    try:
+        value = Operating(design, sizes, corner).gm(code, follower) * 1e6
+    except (SizingError, TablesError) as error:
+        return {"name": name, "corner": corner.name, "setting": setting, "value": None, "limit": target,
+                "sense": sense, "holds": False, "margin": 0.0, "stopped": str(error)}
+    return requirement(name, corner.name, setting, value, target, sense)
+
+
+def corner_report(design, sizes, corner, targets):
+    """Gm at the tuning ends, the follower currents that the targets need and the THD estimate at
+    one corner. A figure whose operating point leaves the tables is None, with its reason in 'why'."""
+    ota = design["ota"]
+    low, high = (value * 1e-9 for value in ota["follower_range_na"])
+    top_code = 2 ** 2 - 1
+    point = Operating(design, sizes, corner)
+    entry = {"vdd_v": corner.vdd, "follower_range_na": list(ota["follower_range_na"]),
+             "input_gm_us": point.input_gm * 1e6}
+    why = {}
+
+    def attempt(key, function):
+        try:
+            entry[key] = function()
+        except (SizingError, TablesError) as error:
+            entry[key] = None
+            why[key] = str(error)
+
+    def follower(code, target):
+        found = point.follower_for_gm(code, target * 1e-6, *SEARCHED_FOLLOWER)
+        return found * 1e9 if found else None
+
+    attempt("gm_min_us", lambda: point.gm(0, low) * 1e6)
+    attempt("gm_max_us", lambda: point.gm(top_code, high) * 1e6)
+    attempt("gm_nominal_us", lambda: point.gm(ota["nominal_code"], ota["nominal_follower_na"] * 1e-9) * 1e6)
+    attempt("follower_for_gm_max_na", lambda: follower(top_code, targets["gm_max_us"]))
+    attempt("follower_for_gm_min_na", lambda: follower(0, targets["gm_min_us"]))
+    for end, (code, current) in {"low": (0, low), "top": (top_code, high)}.items():
+        attempt(f"follower_pole_{end}_khz", lambda: point.follower_pole_hz(code, current)[0] * 1e-3)
+        try:
+            thd, amplitude, slew = point.thd(code, current, ota["full_scale_modulation"])
+        except (SizingError, TablesError) as error:
+            # a full scale that drives the pair off its tables has no estimate, and says why
+            entry[f"thd_{end}_pct"] = entry[f"input_{end}_mv"] = entry[f"follower_slew_{end}"] = None
+            entry[f"thd_{end}_why"] = str(error)
+            continue
+        entry[f"thd_{end}_pct"] = thd
+        entry[f"input_{end}_mv"] = amplitude * 1e3
+        entry[f"follower_slew_{end}"] = slew
+    if why:
+        entry["why"] = why
+    return entry
 
 
 def write(record, path, source):
@@ -555,19 +586,31 @@ def report_lines(record):
         return f"{'none':>{width}}" if value is None else f"{value:>{width}.{digits}g}"
 
     for name, entry in record["corners"].items():
-        lines.append(f"{name:<8} {entry['gm_min_us']:>8.4g} {entry['gm_max_us']:>8.4g} {entry['gm_nominal_us']:>8.4g} "
+        if "stopped" in entry:
+            lines.append(f"{name:<8} stopped: {entry['stopped']}")
+            continue
+        lines.append(f"{name:<8} {cell(entry['gm_min_us'], 8, 4)} {cell(entry['gm_max_us'], 8, 4)} "
+                     f"{cell(entry['gm_nominal_us'], 8, 4)} "
                      f"{cell(entry['thd_low_pct'], 8, 3)} {cell(entry['thd_top_pct'], 8, 3)} "
-                     f"{entry['follower_pole_low_khz']:>9.4g} {cell(entry['follower_slew_low'], 9, 3)}")
+                     f"{cell(entry['follower_pole_low_khz'], 9, 4)} {cell(entry['follower_slew_low'], 9, 3)}")
+    for name, entry in record["corners"].items():
+        for key, reason in entry.get("why", {}).items():
+            lines.append(f"{name}: no {key}: {reason}")
     for name, entry in record["corners"].items():
         for end in ("low", "top"):
             if entry.get(f"thd_{end}_why"):
                 lines.append(f"{name}: no THD estimate at the {end} end: {entry[f'thd_{end}_why']}")
     lines.append(f"{'corner':<8} {'follower for Gm max at code 3':>30} {'follower for Gm min at code 0':>30}")
     for name, entry in record["corners"].items():
+        if "stopped" in entry:
+            continue
         cells = [f"{entry[key]:.4g} nA" if entry[key] else "out of reach"
                  for key in ("follower_for_gm_max_na", "follower_for_gm_min_na")]
         lines.append(f"{name:<8} {cells[0]:>30} {cells[1]:>30}")
     for item in record["requirements"]:
+        if item.get("stopped"):
+            lines.append(f"{item['name']} at {item['corner']} ({item['setting']}): stopped: {item['stopped']}")
+            continue
         state = "holds" if item["holds"] else "fails"
         lines.append(f"{item['name']} at {item['corner']} ({item['setting']}): {item['value']:.4g} uS, "
                      f"{item['sense']} {item['limit']:g}: {state} by a factor {item['margin']:.3f}")

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import mismatch, model, sizing
+from .weights import units
 from .design import CODE_BITS, MIN_LENGTH, MIN_WIDTH
 from .tables import TablesError
 
@@ -358,7 +359,6 @@ def sensitivities(synthesis, weights):
 
 def copy_sigmas(weights, copy, gm):
     """One-sigma gain error of every copy and OTA: a copy of u unit outputs averages u of them."""
-    from .budget import units
     order = len(weights)
     result = {}
     for k in range(1, order):

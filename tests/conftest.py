@@ -1,33 +1,109 @@
 """Fixtures that several test files share."""
 
+import json
 import os
+import re
 import shutil
 import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from fosic import design, sizing, tables
+from fosic import budget, design, sizing, tables
 
 ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+DESIGN = ROOT / "designs" / "flf7.toml"
+LIMITS = ROOT / "signoff" / "flf7.limits.toml"
 
 # The first hand sizes of the reference OTA, in the layout that fosic size writes
 SIZING = ROOT / "tests" / "cases" / "flf7_sizing.json"
+
+# Candidate OTAs whose budgets the tests write, each a change to the reference design file
+CANDIDATES = ("candidate_degeneration", "candidate_followers", "candidate_common_mode")
 
 
 @pytest.fixture(scope="session")
 def sized_flf7():
     """The reference design with the sizes of the case file, as fosic write draws it."""
-    return design.sized(design.load(ROOT / "designs" / "flf7.toml"), sizing.read_devices(SIZING))
+    return design.sized(design.load(DESIGN), sizing.read_devices(SIZING))
+
+
+def _built(path, what):
+    if not Path(path).exists():
+        pytest.fail(f"{path} is missing: the tests read {what} of the reference build, so run make first")
+    return Path(path)
 
 
 @pytest.fixture(scope="session")
-def reference_tables(tmp_path_factory):
-    """Every table of the specification's corners and widths, built once for the session."""
-    folder = tmp_path_factory.mktemp("tables")
-    corners = tables.read_corners(ROOT / "signoff" / "flf7.limits.toml")
-    paths = tables.build_tables(folder, corners, jobs=2)
+def reference_tables():
+    """Every table of the specification's corners and widths, from the reference build."""
+    folder = _built(BUILD / "tables" / "built", "the gm/ID tables").parent
+    corners = tables.read_corners(LIMITS)
+    paths = [tables.table_path(folder, device, corner, width)
+             for corner in corners for device in tables.DEVICES for width in tables.WIDTHS]
+    for path in paths:
+        _built(path, "the gm/ID tables")
     return folder, {corner.name: corner for corner in corners}, paths
+
+
+@pytest.fixture(scope="session")
+def reference_budget():
+    """The budget that make wrote for the reference design."""
+    return budget.read(_built(BUILD / "flf7" / budget.JSON_FILE, "the budget").parent)
+
+
+def changed_design(text, changes):
+    """A design file's text with the keys of a change table replaced in their own tables."""
+    def walk(table, path):
+        for key, value in table.items():
+            if isinstance(value, dict):
+                yield from walk(value, path + [key])
+            else:
+                yield ".".join(path), key, value
+
+    for section, key, value in walk(changes, []):
+        header = re.search(rf"^\[{re.escape(section)}\]\s*$", text, re.M)
+        if not header:
+            raise KeyError(f"the design file has no table [{section}]")
+        end = re.search(r"^\[", text[header.end():], re.M)
+        stop = header.end() + (end.start() if end else len(text[header.end():]))
+        body = text[header.end():stop]
+        found = re.search(rf"^{re.escape(key)}\s*=.*$", body, re.M)
+        if not found:
+            raise KeyError(f"[{section}] has no key {key}")
+        written = json.dumps(value)
+        body = body[:found.start()] + f"{key} = {written}" + body[found.end():]
+        text = text[:header.end()] + body + text[stop:]
+    tomllib.loads(text)
+    return text
+
+
+def _size_candidate(name, folder):
+    changes = tomllib.loads((ROOT / "tests" / "cases" / f"{name}.toml").read_text())
+    path = folder / f"{name}.toml"
+    path.write_text(changed_design(DESIGN.read_text(), changes))
+    build = folder / "build"
+    build.mkdir()
+    (build / "tables").symlink_to(BUILD / "tables")
+    run = subprocess.run([sys.executable, "-m", "fosic", "size", str(path), "--limits", str(LIMITS),
+                          "--config", str(ROOT / "signoff" / "flf7.toml"), "--build", str(build), "--jobs", "1"],
+                         cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (folder / "size.out").write_text(run.stdout + run.stderr)
+    return path, build, run
+
+
+@pytest.fixture(scope="session")
+def candidate_budgets(tmp_path_factory, reference_tables):
+    """fosic size on every candidate, each in its own folder, once per session: the design file,
+    the build folder and the finished command of each."""
+    folders = {name: tmp_path_factory.mktemp(name) for name in CANDIDATES}
+    with ThreadPoolExecutor(max_workers=len(CANDIDATES)) as pool:
+        runs = dict(zip(CANDIDATES, pool.map(lambda name: _size_candidate(name, folders[name]), CANDIDATES)))
+    return runs
 
 
 def run_plain_deck(deck, folder):

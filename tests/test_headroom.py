@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from fosic import headroom, noise, ota, tables, xschem
-from fosic.cli import kit_root
+from fosic.tools import kit_root
 from fosic.headroom import HeadroomError
 from fosic.measure import read_table
 

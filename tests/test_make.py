@@ -62,3 +62,15 @@ def test_ci_calls_make_check_as_the_readme_gives_it():
     assert "| `make check` |" in readme and "| `make` |" in readme
     calls = re.findall(r"^\s*make\b.*$", (ROOT / ".ci" / "run").read_text(), re.M)
     assert [call.split("|")[0].split("2>&1")[0].strip() for call in calls] == ["make check"]
+
+
+def test_check_builds_then_tests_then_signs_off(tmp_path):
+    lines = dry_run("check", tmp_path / "venv")
+
+    def first(text):
+        return next(number for number, line in enumerate(lines) if text in line)
+
+    # the tests read the build's tables and budget, and the parasitic check follows the extraction
+    assert first(" -m fosic size ") < first(" -m fosic write ") < first(" -m pytest") < first("signoff run ") \
+        < first(" -m fosic parasitics ")
+    assert sum(" -m fosic size " in line for line in lines) == 1

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from fosic import benches, design, noise, ota_bench, sizing, tables, xschem
-from fosic.cli import kit_root
+from fosic.tools import kit_root
 
 ROOT = Path(__file__).resolve().parents[1]
 HAND_GM_US = 2.127

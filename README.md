@@ -33,8 +33,8 @@ Two commands do all the set-up and checking, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | builds the gm/ID tables, sizes the OTA and builds every view of the reference design from `designs/flf7.toml` into `build/` |
-| `make check` | runs the tests (pytest), the build and `signoff run signoff/flf7.toml` |
+| `make` | builds the gm/ID tables, sizes the OTA, closes the filter's budget once and builds every view of the reference design from `designs/flf7.toml` into `build/` |
+| `make check` | runs the build, the tests (pytest, which read the build's tables and budget), `signoff run signoff/flf7.toml` and the check of the committed wiring capacitances |
 
 Both commands first make the project's own Python environment in `.venv` when it is
 missing, with the packages that `pyproject.toml` lists and nothing else, and run
@@ -48,14 +48,27 @@ object. The index 0 of beta stands for the input current fed forward, which a
 numerator of the denominator's degree needs.
 
 `make` first runs `fosic tables`, which sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice
-at every corner of the specification (about 6 minutes of CPU, with two runs at a time),
-then `fosic size designs/flf7.toml`, which turns the design file's choices into W and L,
-prints the OTA's Gm range, follower currents and THD estimate at every corner, runs the
-OTA's noise at every corner and closes the filter's budget (feedback weights, full scale,
-supply current, dynamic range, excess phase, output conductance, capacitors, headroom,
-tuning, matching, common-mode range and the recovery threshold), and then `fosic write designs/flf7.toml`, which draws
-the views from that sizing. `fosic budget designs/flf7.toml` prints the budget again,
-and with `--json` as one object.
+at every corner of the specification (about 6 minutes of CPU, with two runs at a time), then
+`fosic size designs/flf7.toml`, which turns the design file's choices into W and L, prints the
+OTA's Gm range, follower currents and quasi-static THD estimate at every corner, and closes the
+filter's budget on the sized OTA's schematic with the committed wiring capacitances of its
+layout. The budget runs the OTA in ngspice at every corner (noise spectra, Gm over frequency,
+THD transients, operating points and switch leakage), and its lines read those results as
+simulated: feedback weights, full scale, supply current, dynamic range, excess phase, output
+conductance, capacitors, headroom, tuning, matching, common-mode range and the recovery
+threshold. `fosic size` prints one line per corner and run while it works, and exits 0
+whenever it wrote a budget, whatever holds. A run that stops (a device off the tables, an
+ngspice run that does not converge) fails the lines that need it, with its reason, and the
+budget goes on. Then `fosic write designs/flf7.toml` draws the views from that sizing.
+`fosic budget designs/flf7.toml` prints the budget that the build holds again, and with
+`--json` as one object.
+
+`fosic parasitics --write` extracts the OTA's layout through signoff and writes the
+capacitance of every internal net, and of every pair of nets that meet in the wiring, into
+`designs/ota_parasitics.toml`, which is committed and generated. The budget's decks carry that
+network. `fosic parasitics --check`, the last step of `make check`, extracts again and fails
+when a net or a pair has moved by more than 10% or 10 fF, whichever is larger; the file must
+then be regenerated and committed.
 
 The build writes:
 
@@ -63,7 +76,8 @@ The build writes:
 |---|---|
 | `build/tables/*.npz` | gm/ID tables, one per device, corner and width |
 | `build/flf7/sizing.json` | the OTA's W and L for every role, and the sizing report of every corner |
-| `build/flf7/budget.md` | the filter's budget, each line with its value, limit and whether it holds |
+| `build/flf7/budget.md`, `budget.json` | the filter's budget, each line with its value, limit and whether it holds, and the figures behind it |
+| `build/flf7/budget/` | the budget's ngspice runs: noise, THD, headroom and leakage, one folder per corner and setting |
 | `build/flf7/xschem/ota.sch`, `ota.sym` | the OTA's schematic and symbol, with the kit's sg13g2_pr symbols |
 | `build/spice/ota.spice` | xschem's netlist of the OTA, `.subckt ota` |
 | `build/flf7/magic/ota.tcl` | the Magic script that draws the OTA |
@@ -104,7 +118,7 @@ of `signoff/pending`, and the design is not signed off.
 | folder | contents |
 |---|---|
 | `fosic/` | the Python package: design file reader, synthesis, normalised model, ideal netlist, measurement functions, OTA device list, xschem and Magic writers, bench decks and the OTA bench's script, command line |
-| `designs/` | design files |
+| `designs/` | design files, and the OTA's wiring capacitances that `fosic parasitics --write` generates |
 | `xschem/` | generated schematics and symbols, committed |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `benches/` | ngspice benches run by hand, and probes; the characterisation deck is generated from `fosic/templates/` |
