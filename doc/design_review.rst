@@ -616,3 +616,39 @@ are not built yet.
      - Project rows of the filter bench at 60 and 150 kHz. Not built yet
        (pending ``fosic:review:full_scale_tones``). The budget already sets
        the full scale from every OTA's peak modulation up to fc.
+
+Findings of the review of the resize plan
+-----------------------------------------
+
+The review of the plan as changed to resize the OTA by a search on lines that read
+ngspice reported findings 21 to 25. Finding 25 is covered by the budget's decks and
+the committed wiring of the OTA's layout (design note *Budget of the filter*, on git
+commit 1970aa8). Findings 21 to 24 belong to the tuning by code and the search,
+which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 20 30 22 25
+
+   * - No.
+     - Fault
+     - Failing case
+     - Fix in the plan
+     - Test or run, and its state
+   * - 25
+     - The search would judge excess phase on the schematic while signoff
+       judges the extracted cell.
+     - The first OTA's pole was 7.77 MHz on the schematic and 2.07 MHz
+       extracted (13.8 fc at 150 kHz), from the wiring of the input-drain
+       nets.
+     - The OTA's internal node capacitances from its extracted layout are
+       committed as a generated file with a check, and every candidate's
+       noise deck carries them.
+     - ``designs/ota_parasitics.toml`` holds every internal net's wiring and
+       every coupling of the extraction, and every deck of the budget carries
+       that network. ``fosic parasitics --check`` in ``make check`` fails when
+       a net or a pair moves by more than 10% or 10 fF. At ss_hot the annotated
+       schematic's pole is 26.7 MHz at the low setting and 2.06 MHz at the top,
+       against 27.8 MHz and 2.07 MHz extracted (``tests/test_parasitics.py``,
+       within 20%). With the wiring the budget's excess-phase line fails
+       (9.8% of ripple against 2%, pending ``fosic:budget:excess_phase``).

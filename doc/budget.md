@@ -1,22 +1,28 @@
 # Budget of the filter
 
-Before anything more is drawn, `fosic size` closes a budget of the whole filter on the sized OTA and writes it to `build/flf7/budget.md`; `fosic budget designs/flf7.toml` prints the same table, and with `--json` one object. The budget chooses the feedback weights, sets the full scale, counts the supply current and computes the dynamic range at every corner and cut-off. It then predicts, before layout, every other row of the specification that the filter bench will measure: the tuning range through the bias cell's servo, the ripple under mismatch, the excess phase, the output conductance, the capacitors, the headroom, the range that each CMFB must provide and the detector threshold of the overload recovery. Each line states its value, its limit and whether it holds, and `fosic budget --json` lists the lines by name in `lines`.
+Before anything more is drawn, `fosic size` closes a budget of the whole filter on the sized OTA and writes it to `build/flf7/budget.md` and `build/flf7/budget.json`; `fosic budget designs/flf7.toml` prints the budget that the build holds, and with `--json` one object. `make` computes it once per build, and the tests read that build's figures. The budget chooses the feedback weights, sets the full scale, counts the supply current and computes the dynamic range at every corner and cut-off. It then predicts, before layout, every other row of the specification that the filter bench will measure: the tuning range through the bias cell's servo, the ripple under mismatch, the excess phase, the output conductance, the capacitors, the headroom, the range that each CMFB must provide and the detector threshold of the overload recovery. Each line states its value, its limit and whether it holds, and `fosic budget --json` lists the lines by name in `lines`.
+
+Every line reads what ngspice gives for the sized OTA, so that any candidate sizing can be judged: the noise spectra as simulated, the Gm over frequency as simulated and the THD from transients. A run that cannot give its figure, such as a device whose operating point leaves the gm/ID tables or an OTA that does not work at a corner, stops only the cases that need it. The line then fails, keeps the figure of the cases that ran and names each stopped case with its reason under `stopped`, and the budget goes on. `fosic size` exits 0 whenever it wrote a budget, and prints one line per corner and run while it works.
 
 ## How each line is computed
 
-**OTA noise.** An ngspice noise run of the sized OTA's schematic at each of the five corners, at the lowest Gm setting (code 0 at the bottom of the follower range) and the highest (code 3 at the top), gives the output noise of the first copy and of the difference of the two copies. The difference holds twice each copy's own noise (mirrors and their degeneration), so the rest of the copy's noise is the part both copies share (input pair, MR, followers, tails). Each part is fitted with a white level and a 1/f term over 1 Hz to 1 MHz. Between the two settings the densities are taken in log-log against Gm.
+**The OTA's netlist.** Every deck of the budget runs the sized OTA's schematic netlist with the wiring capacitances of the extracted layout added, from `designs/ota_parasitics.toml`. That file holds every internal net's total and every capacitance between two nets of which one is internal, so the decks carry the extraction's own network, couplings between the two halves of a pair included. `fosic parasitics --write` generates it and `fosic parasitics --check` (in `make check`) fails when a net or a pair moves by more than 10% or 10 fF. On the reference OTA at ss_hot the excess pole of the annotated schematic is 26.7 MHz at the low setting and 2.06 MHz at the top, against 27.8 MHz and 2.07 MHz on the extracted cell and 2.2 MHz and 9.7 MHz on the bare schematic (`tests/test_parasitics.py`). A candidate sizing is run with the reference layout's wiring until its own layout is drawn.
 
-**Noise at the output.** The normalised model injects every OTA's noise where its copies deliver current: the shared part of OTA k coherently into every copy with that copy's gain and sign, each copy's own part alone, scaled by its number of unit devices. The output density is integrated from 1 Hz to the cut-off with the boost on. An ngspice noise run of the ideal netlist, with one noise current per OTA feeding all its copies, checks the sum for the chosen weights.
+**OTA noise.** An ngspice noise run of the OTA at each of the five corners, at the lowest Gm setting (code 0 at the bottom of the follower range) and the highest (code 3 at the top), gives the output noise of the first copy and of the difference of the two copies. The difference holds twice each copy's own noise (mirrors and their degeneration), so the rest of the copy's noise is the part both copies share (input pair, MR, followers, tails). The spectra themselves are kept, from 1 Hz to 1 MHz at 10 points a decade, and between the two settings each point is taken linearly in log Gm of log density. A white level and a 1/f term are still fitted by non-negative least squares and reported with their deviation, but nothing is computed from them except the check below. A corner whose simulated Gm falls below a tenth of the tables' at either setting is reported as an OTA that does not work there.
+
+**Noise at the output.** The normalised model injects every OTA's noise where its copies deliver current: the shared part of OTA k coherently into every copy with that copy's gain and sign, each copy's own part alone, scaled by its number of unit devices. The densities are the simulated spectra, interpolated linearly in log-log between the sweep's points, and the output density is integrated from 1 Hz to the cut-off with the boost on. An ngspice noise run of the ideal netlist checks the sum: its sources can only be a + b/f, so the check gives both sides the fits at the search case, the model's side sampled on the noise sweep as the spectra are. The budget also reports how far the spectra's rms noise lies from the fits'.
 
 **Feedback weights.** Each F_k is a ratio n/m of unit output devices, with n and m from 1 to 8: the feedback copy has n units and the forward copy m, so OTA k's node swings F_k times less, its capacitor grows with m and each unit costs supply. Starting from unit weights, two coordinate passes try every ratio on each of F_1 to F_6 and keep the one with the highest dynamic range at ss_hot and 150 kHz, within the supply limit and with the smallest capacitor above the node parasitics over 0.3. τ_k and β_k = F_k a_(n-k)/b_(n-k) are recomputed from the chosen ratios.
 
-**Full scale.** The modulation limit is where the OTA's THD reaches 0.7%, from the sizing's estimate at a modulation of 0.35 at both tuning ends and every corner, with THD rising as the square of the modulation. The allowed full scale keeps every OTA within that limit from DC to fc, and the declared full scale (the design file's `full_scale_na`) must not exceed it. The feedback-weights line compares it with the full scale that weights equalising every OTA's peak would allow.
+**Full scale.** The modulation limit is the modulation of the output pair (its peak over twice the branch current) at which the THD of harmonics 2 to 9 of a 10 kHz tone reaches 0.7%, from ngspice transients of the OTA at both settings of every corner. Each case runs a DC transfer for its first amplitudes, then tones in a bracketing search on the input amplitude, at most 12 of them, and takes the limit in log-log between the two steps around 0.7%. THD is measured as the characterisation bench measures it, with 250 steps a period over two periods, which reads within 0.6% of the bench's 2000 steps over three (`tests/test_thd.py`). The least limit over the cases sets the allowed full scale, which keeps every OTA within it from DC to fc, and the declared full scale (the design file's `full_scale_na`) must not exceed it. The sizing's quasi-static estimate at 0.35 is reported beside the transient's THD at 0.35. The feedback-weights line compares the declared full scale with the one that weights equalising every OTA's peak would allow.
 
 **Supply current.** Each OTA's four tails and two followers at the top of the follower range, two PMOS sources of the branch current for each output unit, the boost OTA, and allowances for the CMFB, bias and recovery cells and for `iref` and `itune`, which are not built yet.
 
 **Dynamic range.** The rms output of a full-scale tone at low frequency over the rms output noise from 1 Hz to the cut-off, less a noise allowance of 0.5 dB for the cells not built yet, at each corner and at 60, 100 and 150 kHz. The Gm at each cut-off is the nominal Gm scaled by the cut-off and by the corner's MIM capacitance (+10% at ss_hot, -10% at ff_cold).
 
-**Excess phase, output conductance and capacitors.** The noise runs also sweep the phase of Gm and read the conductance of one output. The excess pole is the single pole whose phase at 1.5 MHz has the size of the OTA's, as the characterisation bench takes it, at ss_hot and 150 kHz (between the two settings in log-log against Gm), against 40 fc; the model gives the group-delay ripple with one such pole on every OTA. The output conductance of every feedback unit on node 1 is compared with 1% of OTA 1's forward Gm, at the worst corner and setting. The capacitors C_k = tau_k m_k Gm/(2 pi f_unit) are compared with the node parasitic allowance of the design file (the parasitics must stay below 30% of the smallest C_k), and their MIM area counts a capacitor on each side of each node at the kit's 1.5 fF/um^2.
+**Excess phase and capacitors.** The noise runs also sweep the first copy's Gm from 1 kHz to 10 MHz. The model takes that Gm, normalised to its value at 1 kHz, on every OTA, interpolated by cubic splines in log frequency of its log magnitude and its phase, and between the two settings linearly in log Gm, in place of one equivalent pole. At tt and 100 kHz a bounded least-squares fit of the seven capacitors (factors from 0.5 to 2, at most 50 steps) brings the boost-off response back to the ideal one from fc/100 to fc. The factors are kept at every corner and cut-off, and the line is the largest group-delay ripple, boost off, at every corner and at 60, 100 and 150 kHz, against 2%, so that nominal ripple and mismatch share the specification's 5%. A case whose response peaks before it falls 3 dB has no cut-off of its own, and its ripple is taken up to the ideal cut-off. With one pole at 30 fc on every OTA the tabulated path gives 3.078%, as the model's pole does (`tests/test_phase.py`). The capacitors C_k = tau_k m_k Gm/(2 pi f_unit), times the fitted factors, are compared with the node parasitic allowance of the design file (the parasitics must stay below 30% of the smallest C_k), and their MIM area counts a capacitor on each side of each node at the kit's 1.5 fF/um^2.
+
+**Output conductance.** The noise runs read the conductance of one output. The output conductance of every feedback unit on node 1 is compared with 1% of OTA 1's forward Gm, at the worst corner and setting.
 
 **Headroom.** An ngspice operating point of the OTA's schematic at every corner, at both settings, gives VDS less the saturation voltage of every input device, tail, PMOS source, cascode, NMOS mirror unit and follower sink, at rest and with the input difference at the full-scale swing (the modulation limit times the branch current over the low setting's Gm) and each output half that swing above or below vcm. The least margin at the design file's vcm and vcp must be at least 0.2 V. The same runs try vcm from 1.2 V to 1.5 V and vcp from 1.9 V to 2.4 V below vdd, and the line names the pair whose tightest device has the most margin. Where one device limits every pair alike, the pairs are compared on the next tightest device, and so on, and the chosen pair goes into the design file's `[bias]` table, which the OTA bench also uses.
 
@@ -32,48 +38,60 @@ Before anything more is drawn, `fosic size` closes a budget of the whole filter 
 
 ## Results
 
-From `fosic size designs/flf7.toml` in a fresh build of git commit b1e9265, with the OTA as sized in the design note *gm/ID tables and the sizing of the unit OTA*. The lines of the first part and the excess phase, output conductance and capacitors are the same as on git commits 7b35636 and 2886f3c.
+From `fosic size designs/flf7.toml` in a build of git commit 1970aa8, with the OTA as sized in the design note *gm/ID tables and the sizing of the unit OTA* and the wiring of its layout from `designs/ota_parasitics.toml`. The declared full scale is now 18.5 nA, just below the 18.8 nA that the THD transients allow; at the earlier 28 nA the full-scale line fails.
 
 | line | value | limit | holds |
 |---|---|---|---|
 | supply | 54.0 uA | at most 54 uA | yes |
-| full_scale | 28 nA declared | at most 29.4 nA allowed | yes |
-| feedback_weights | 10.8 dB below the equalised full scale | at most 3 dB | no |
-| dynamic_range | 27.2 dB at ff_cold and 150 kHz | at least 45 dB | no |
-| excess_phase | 7.77 MHz at ss_hot and 150 kHz | at least 6 MHz | yes |
+| full_scale | 18.5 nA declared | at most 18.8 nA allowed | yes |
+| feedback_weights | 10.5 dB below the equalised full scale | at most 3 dB | no |
+| dynamic_range | 23.6 dB at ff_cold and 150 kHz | at least 45 dB | no |
+| excess_phase | 9.79% ripple at fs and 150 kHz | at most 2% | no |
 | output_conductance | 0.031% of Gm at ff_cold, low setting | at most 1% | yes |
-| headroom | -0.083 V (follower sink MFSP at ss_hot) | at least 0.2 V | no |
-| capacitors | parasitics 0.20 of the smallest C_k (1.01 pF) | at most 0.3 | yes |
+| headroom | -0.068 V (follower sink MFSP at ss_hot) | at least 0.2 V | no |
+| capacitors | parasitics 0.12 of the smallest C_k (1.69 pF) | at most 0.3 | yes |
 | tuning | -100% (ss_hot, follower out of reach at the top of `itune` with the replica's errors) | at least 0% | no |
 | matching | 42.3% three-sigma ripple at ff_cold and 60 kHz | at most 5% | no |
 | common_mode_range | 2.23 times the 67.4 nA that node 1 needs at ff_cold | at least 2 | yes |
 | recovery_threshold | 1.22 (OTA 4's upper edge at a modulation of 0.550 over the threshold of 0.45) | at least 1 | yes |
 
-The search keeps unit weights except F_1 = 2/5, which it needs only to lift the smallest capacitor (C_1, 0.51 pF with unit weights) above 0.67 pF. With unit weights the supply would be 49 uA and the dynamic range at the search case 28.6 dB, against 28.4 dB with the chosen weights. The plan's weights F = 1, 1, 1.5, 2.5, 2.5, 2, 1 take 28 output units in place of 14 and would need 63 uA.
+The THD transients set the full scale. At the low setting the 5 nA followers are too slow for the MR gates at 10 kHz, most of all at ss_hot, and the quasi-static estimate of the sizing reads that end low. The transient at ss_hot on the schematic with the layout's wiring gives 4.14% at a modulation of 0.35, against 4.23% from the characterisation bench on the extracted cell (design note *Unit OTA*) and 2.27% from the estimate.
+
+| corner | modulation at 0.7% THD, low setting | top setting | THD at 0.35, low setting | quasi-static estimate at 0.35 |
+|---|---|---|---|---|
+| tt | 0.277 | 0.412 | 1.30% | 1.24% |
+| ss_hot | 0.124 | 0.388 | 4.14% | 2.27% |
+| ff_cold | 0.273 | 0.432 | 1.41% | 1.30% |
+| sf | 0.318 | 0.409 | 0.91% | 0.86% |
+| fs | 0.237 | 0.414 | 1.85% | 1.56% |
+
+The search keeps unit weights except F_1 = 2/5, which it needs only to lift the smallest capacitor (C_1, 0.51 pF with unit weights) above 0.67 pF. With unit weights the supply would be 49 uA and the dynamic range at the search case 24.6 dB, against 24.4 dB with the chosen weights. The plan's weights F = 1, 1, 1.5, 2.5, 2.5, 2, 1 take 28 output units in place of 14 and would need 63 uA.
 
 | corner | DR at 60 kHz (dB) | at 100 kHz (dB) | at 150 kHz (dB) |
 |---|---|---|---|
-| tt | 30.0 | 28.6 | 27.4 |
-| ss_hot | 30.7 | 29.3 | 27.9 |
-| ff_cold | 29.5 | 28.3 | 27.2 |
-| sf | 30.0 | 28.7 | 27.5 |
-| fs | 29.9 | 28.6 | 27.3 |
+| tt | 26.4 | 25.0 | 23.8 |
+| ss_hot | 27.1 | 25.6 | 24.3 |
+| ff_cold | 25.9 | 24.7 | 23.6 |
+| sf | 26.4 | 25.1 | 23.9 |
+| fs | 26.3 | 24.9 | 23.7 |
+
+The dynamic range integrates the simulated spectra. Their rms noise at ss_hot and 150 kHz lies 1.2% above that of their white plus 1/f fits, and the noise sum agrees with the ngspice run of the ideal netlist to 0.01%.
 
 | OTA | peak modulation, DC to fc | at 1.5 fc | stability edge (Gm factor) |
 |---|---|---|---|
-| 1 | 0.006 | 0.042 | 0.7005 |
-| 2 | 0.043 | 0.209 | 0.8317 |
-| 3 | 0.101 | 0.325 | 0.8245 |
-| 4 | 0.169 | 0.360 | 0.7300 |
-| 5 | 0.185 | 0.264 | 0.4558 |
-| 6 | 0.126 | 0.120 | none above 0.05 |
-| 7 | 0.056 | 0.025 | none above 0.05 |
+| 1 | 0.004 | 0.027 | 0.7005 |
+| 2 | 0.029 | 0.138 | 0.8317 |
+| 3 | 0.067 | 0.214 | 0.8245 |
+| 4 | 0.111 | 0.238 | 0.7300 |
+| 5 | 0.122 | 0.174 | 0.4558 |
+| 6 | 0.083 | 0.079 | none above 0.05 |
+| 7 | 0.037 | 0.017 | none above 0.05 |
 
-The excess-phase line holds on the schematic, with 1.43% ripple in the model, but the characterisation bench on the extracted cell puts the pole at 2.07 MHz at ss_hot (design note *Unit OTA*), because the wiring of the input-drain nets is not in the schematic; the line will read the extracted cell once its noise deck runs on it. The capacitors take 26977 um^2 of MIM.
+The excess-phase line fails once the decks carry the layout's wiring. The MR gate nets carry 100 to 190 fF of it, so at the low setting the followers' pole falls near the passband and Gm leads: 20 degrees at 100 kHz at tt, with its magnitude up by 10%. At the top setting Gm lags 2.4 degrees there. The capacitor fit at tt and 100 kHz takes the ripple there from 14.8% to 6.2% and stops at its bound of twice C_1. With those capacitors the ripple is 1.1% to 9.8% over the corners and cut-offs, and at 150 kHz (and at ss_hot at 100 kHz) the response peaks before it falls 3 dB, so that the ripple is taken up to the ideal cut-off. On the bare schematic, without the wiring, the same line gave 0.45% to 1.14%. The capacitors, with the fitted factors, take 33671 um^2 of MIM.
 
 The headroom line fails at ss_hot (vdd = 3.0 V). At the top setting, 500 nA in the follower takes the MR gate node, and with it the follower sink's drain, too low: -0.083 V at vcm 1.5 V and -0.167 V at 1.2 V. At vcm 1.5 V the tails and the output cascodes are 30 mV out of saturation as well (the design review's finding 18). The PMOS output sources need vcp well below vdd: 0.007 V of margin with vcp 2.2 V below vdd and 0.15 V with 2.4 V, where the PMOS cascodes keep 0.09 V. The line chooses the pair whose tightest devices have the most margin, first the tightest, then the next, so vcm 1.5 V and vcp 2.4 V below vdd are now in the design file and the OTA bench. A lower top of the follower range or a follower sink with a lower saturation voltage would free the NMOS side, and lower saturation voltages of the tails (a higher gm/ID than 3.3 /V, at the price of their matching and noise) the PMOS side.
 
-The noise sum agrees with the ngspice run of the ideal netlist to 0.01%. The OTA's white noise is 2.9 to 3.2 times 4kT Gm at the top setting and 13 to 16 times at the low setting, where the copies' own noise does not fall with Gm, and its 1/f corner lies between 6 and 11 kHz.
+The OTA's white noise is 2.9 to 3.2 times 4kT Gm at the top setting and 13 to 16 times at the low setting, where the copies' own noise does not fall with Gm, and its 1/f corner lies between 6 and 11 kHz.
 
 At ff_cold the nominal Gm scaled to 60 kHz with the MIM capacitance 10% low is 0.899 uS, just below the lowest Gm of the sized OTA there (0.917 uS), so the 60 kHz end is not reached at that corner. The dynamic range takes the low setting's noise there.
 
@@ -93,14 +111,16 @@ The matching line takes the sized OTA's mirror units at their own operating poin
 
 The common-mode line holds. One unit output pair at rest is -0.18 nA to +0.55 nA out of balance, and its random part is 4.0 nA to 7.1 nA at one sigma, so node 1 with nine pairs needs 41 nA to 67 nA over the corners, and node 2 with OTA 1's five forward units 30 nA to 50 nA. A CMFB with 150 nA a side covers twice the worst.
 
-The recovery-threshold line set the detector's threshold. With the MR nearly off at the 5 nA follower floor, the pair's describing-function Gm rises with the signal (to about 1.3 at ss_hot) before the input device turns off, and the model gives OTAs 3 to 6 upper stability edges at 1.37, 1.18, 1.22 and 1.44 times their Gm. At ss_hot OTA 4 reaches its edge at a modulation of 0.550, so the plan's threshold of about 0.85 would let a clipping OTA hold the filter in a limit cycle without a reset (0.648 on git commit b1e9265). The lower edge with the highest factor (OTA 2 at 0.832) is reached only above a modulation of 0.889 at the top setting, and at the clip at the low setting. The full scale drives the OTAs to 0.185 up to fc and to 0.360 at 1.5 fc. The design file's threshold is therefore 0.45, which gives factors of 2.4, 1.25 and 1.22 on the full scale, the full scale at 1.5 fc and the edge. An off 0.5/2 um reset switch leaks 1.45 fA at ss_hot, 1e-5 of its allowance. A full scale raised towards the plan's modulation of 0.35 would leave no room between the two, so the expansion at the low setting is the item to move.
+The recovery-threshold line set the detector's threshold. With the MR nearly off at the 5 nA follower floor, the pair's describing-function Gm rises with the signal (to about 1.3 at ss_hot) before the input device turns off, and the model gives OTAs 3 to 6 upper stability edges at 1.37, 1.18, 1.22 and 1.44 times their Gm. At ss_hot OTA 4 reaches its edge at a modulation of 0.550, so the plan's threshold of about 0.85 would let a clipping OTA hold the filter in a limit cycle without a reset (0.648 on git commit b1e9265). The lower edge with the highest factor (OTA 2 at 0.832) is reached only above a modulation of 0.889 at the top setting, and at the clip at the low setting. With the declared 18.5 nA the full scale drives the OTAs to 0.122 up to fc and to 0.238 at 1.5 fc. The design file's threshold is therefore 0.45, which gives factors of 3.7, 1.89 and 1.22 on the full scale, the full scale at 1.5 fc and the edge. An off 0.5/2 um reset switch leaks 0.93 fA at ss_hot, 1e-5 of its allowance. A full scale raised towards the plan's modulation of 0.35 would leave no room between the two, so the expansion at the low setting is the item to move.
 
 ## What would move the lines that do not hold
 
-The dynamic range is 17.8 dB short, and no single change closes it.
+The dynamic range is 21.4 dB short, and no single change closes it.
 
-- The full scale is held to a modulation of 0.194 by the low-end THD estimate (2.27% at 0.35 at ss_hot). An OTA that met 0.7% at 0.35 at both ends would raise the full scale, and the dynamic range, by 5.1 dB.
-- Weights that equalise the peaks would allow 10.8 dB more full scale, but their forward and feedback units do not fit in the 54 uA supply. Supply freed elsewhere, for example by a lower follower current at the top of the range, would let the search move.
+- The full scale is held to a modulation of 0.124 by the THD transient at ss_hot at the low setting (4.14% at 0.35). An OTA that met 0.7% at 0.35 at both ends would raise the full scale, and the dynamic range, by 9.0 dB.
+- Weights that equalise the peaks would allow 10.5 dB more full scale, but their forward and feedback units do not fit in the 54 uA supply. Supply freed elsewhere, for example by a lower follower current at the top of the range, would let the search move.
 - Over half of the white noise is each copy's own, from the NMOS mirror units and their degeneration, which drop only 0.07 V. The plan's 0.4 V to 0.5 V would lower it several times.
 - The 1/f corner between 6 and 11 kHz puts much of the noise below the cut-off; larger mirror and source devices would lower it.
 - More branch current raises the full scale in proportion and the noise as its square root, about 3 dB for each doubling, against the supply.
+
+The excess phase comes from the followers at the low setting. A higher follower floor raises their pole with their current, and a layout with less wiring on the MR gate nets (now 100 to 190 fF against about 20 fF on the other gates) lowers its load; both also help the low-end THD that holds the full scale.

@@ -81,4 +81,4 @@ Against the characterisation bench on the extracted cell (`signoff run signoff/f
 
 ## What is still open
 
-The sized OTA meets the Gm range and the supply current at every corner, on the extracted cell. Two rows of the OTA remain unmet and are pending with their figures. The low-end THD is set by the followers at the 5 nA floor driving the MR gates at 10 kHz, and the estimate above does not see it, so a higher floor or a smaller MR gate load is the next step, weighed against the lowest Gm and the supply. The excess phase at the top end comes from the wiring of the input-drain nets (design note *Unit OTA*, What would move the unmet rows), which the sizing does not model. The drops of the degeneration devices are those of the first OTA (0.07 V for the NMOS units), below the 0.4 V to 0.5 V that the plan asks for matching; the matching and headroom budgets will set them.
+The sized OTA meets the Gm range and the supply current at every corner, on the extracted cell. Two rows of the OTA remain unmet and are pending with their figures. The low-end THD is set by the followers at the 5 nA floor driving the MR gates at 10 kHz, and the estimate above does not see it. The budget therefore takes its modulation limit from THD transients of the OTA with its layout's wiring, and keeps the estimate only as a reported figure (design note *Budget of the filter*). A higher floor or a smaller MR gate load is the next step, weighed against the lowest Gm and the supply. The excess phase at the top end comes from the wiring of the input-drain nets (design note *Unit OTA*, What would move the unmet rows), which the sizing does not model. The drops of the degeneration devices are those of the first OTA (0.07 V for the NMOS units), below the 0.4 V to 0.5 V that the plan asks for matching; the matching and headroom budgets will set them.
