@@ -396,11 +396,17 @@ def ota_noise(design, netlist_path, corners, folder, jobs=2, kit=None, source=No
         raise NoiseError(str(error)) from None
     folder = Path(folder)
 
-    # one run per corner and setting
-    tasks = [(corner, setting) for corner in corners for setting in SETTINGS]
+    return by_setting(lambda corner, setting: _run(design, netlist_path, corner, setting,
+                                                   folder / corner.name / setting, kit, source),
+                      corners, SETTINGS, jobs)
+
+
+def by_setting(run, corners, settings, jobs):
+    """run(corner, setting) for every corner and setting, at most 'jobs' at a time, as
+    {corner name: {setting: result}}."""
+    tasks = [(corner, setting) for corner in corners for setting in settings]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(_run, design, netlist_path, corner, setting, folder / corner.name / setting, kit,
-                               source) for corner, setting in tasks]
+        futures = [pool.submit(run, corner, setting) for corner, setting in tasks]
         try:
             results = [future.result() for future in futures]
         except BaseException:

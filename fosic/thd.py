@@ -3,7 +3,6 @@
 import math
 import numbers
 import shutil
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
@@ -386,18 +385,6 @@ def limits(design, netlist_path, corners, folder, jobs=2, source=None, kit=None,
     kit = _kit(kit)
     folder = Path(folder)
 
-    # one case per corner and setting
-    cases = [(corner, setting) for corner in corners for setting in settings]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(_case, design, netlist_path, corner, setting, folder / corner.name / setting, kit,
-                               source, limit, steps) for corner, setting in cases]
-        try:
-            results = [future.result() for future in futures]
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
-    figures = {}
-    for (corner, setting), result in zip(cases, results):
-        figures.setdefault(corner.name, {})[setting] = result
-    return figures
+    return noise.by_setting(lambda corner, setting: _case(design, netlist_path, corner, setting,
+                                                          folder / corner.name / setting, kit, source, limit, steps),
+                            corners, settings, jobs)

@@ -113,6 +113,23 @@ The common-mode line holds. One unit output pair at rest is -0.18 nA to +0.55 nA
 
 The recovery-threshold line set the detector's threshold. With the MR nearly off at the 5 nA follower floor, the pair's describing-function Gm rises with the signal (to about 1.3 at ss_hot) before the input device turns off, and the model gives OTAs 3 to 6 upper stability edges at 1.37, 1.18, 1.22 and 1.44 times their Gm. At ss_hot OTA 4 reaches its edge at a modulation of 0.550, so the plan's threshold of about 0.85 would let a clipping OTA hold the filter in a limit cycle without a reset (0.648 on git commit b1e9265). The lower edge with the highest factor (OTA 2 at 0.832) is reached only above a modulation of 0.889 at the top setting, and at the clip at the low setting. With the declared 18.5 nA the full scale drives the OTAs to 0.122 up to fc and to 0.238 at 1.5 fc. The design file's threshold is therefore 0.45, which gives factors of 3.7, 1.89 and 1.22 on the full scale, the full scale at 1.5 fc and the edge. An off 0.5/2 um reset switch leaks 0.93 fA at ss_hot, 1e-5 of its allowance. A full scale raised towards the plan's modulation of 0.35 would leave no room between the two, so the expansion at the low setting is the item to move.
 
+## Candidates that stopped the budget before
+
+Three changes of the design file, kept in `tests/cases/`, each stopped the earlier budget: a 0.45 V NMOS mirror degeneration (its noise was 39% off a white plus 1/f fit), a 0.3 V degeneration with followers from 20 to 200 nA (47% off), and vcm 1.3 V with the 0.45 V degeneration (a follower source below vss at ss_hot, off the tables). The tests of the budget size each of them and write its budget, and every line carries a figure. From the run of those tests on git commit 1970aa8:
+
+| line | 0.45 V degeneration | 0.3 V, followers 20 to 200 nA | vcm 1.3 V, 0.45 V |
+|---|---|---|---|
+| full_scale allowed (modulation limit) | 0.026, tt low | 0.279, sf top | 0.025, tt top |
+| dynamic_range | 27.6 dB | 26.7 dB | 27.4 dB |
+| excess_phase | 55.5% | 15.8% | 69.9% |
+| output_conductance | 3.5% | 0.37% | 2.1% |
+| headroom | -1.01 V | -0.79 V | -1.01 V |
+| matching | 20.0% | 22.7% | 25.6% |
+| common_mode_range | 0.11 | 0.47 | 0.11 |
+| recovery_threshold | 1.23 | 1.89 | 0.11 |
+
+None of them is a better OTA. The large mirror drops leave the input devices and the PMOS output sources out of saturation at 3.0 V, so at ss_hot (and at sf for the 0.45 V drop) the simulated Gm is a few pS against the tables' 0.5 to 1.6 uS. The budget names those corners as an OTA that does not work there, leaves their noise and THD out, and fails the lines that need them. The dynamic range of each is the figure at the corners that work, with the declared 18.5 nA, which none of them can carry.
+
 ## What would move the lines that do not hold
 
 The dynamic range is 21.4 dB short, and no single change closes it.
