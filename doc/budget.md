@@ -91,7 +91,7 @@ The excess-phase line fails once the decks carry the layout's wiring. The MR gat
 
 The headroom line fails at ss_hot (vdd = 3.0 V). At the top setting, 500 nA in the follower takes the MR gate node, and with it the follower sink's drain, too low: -0.083 V at vcm 1.5 V and -0.167 V at 1.2 V. At vcm 1.5 V the tails and the output cascodes are 30 mV out of saturation as well (the design review's finding 18). The PMOS output sources need vcp well below vdd: 0.007 V of margin with vcp 2.2 V below vdd and 0.15 V with 2.4 V, where the PMOS cascodes keep 0.09 V. The line chooses the pair whose tightest devices have the most margin, first the tightest, then the next, so vcm 1.5 V and vcp 2.4 V below vdd are now in the design file and the OTA bench. A lower top of the follower range or a follower sink with a lower saturation voltage would free the NMOS side, and lower saturation voltages of the tails (a higher gm/ID than 3.3 /V, at the price of their matching and noise) the PMOS side.
 
-The OTA's white noise is 2.9 to 3.2 times 4kT Gm at the top setting and 13 to 16 times at the low setting, where the copies' own noise does not fall with Gm, and its 1/f corner lies between 6 and 11 kHz.
+From the fits, which the budget reports but no longer integrates, the OTA's white noise is 2.7 to 3.1 times 4kT Gm at the top setting and 13 to 16 times at the low setting, where the copies' own noise does not fall with Gm, and its 1/f corner lies between 6 and 11 kHz. The fits leave 4% to 6% rms deviation from the shared spectrum at the low setting and 14% to 17% at the top.
 
 At ff_cold the nominal Gm scaled to 60 kHz with the MIM capacitance 10% low is 0.899 uS, just below the lowest Gm of the sized OTA there (0.917 uS), so the 60 kHz end is not reached at that corner. The dynamic range takes the low setting's noise there.
 
