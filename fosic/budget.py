@@ -12,13 +12,15 @@ from types import SimpleNamespace
 import numpy as np
 
 from . import (common_mode, design as designs, headroom, ideal, mismatch, model, noise, parasitics, phase, recovery,
-               sizing, synth, tables, thd, threshold, tuning, xschem)
+               runner, sizing, synth, tables, thd, threshold, tuning, xschem)
 from .common_mode import CommonModeError
 from .headroom import HeadroomError
 from .measure import MeasureError
 from .mismatch import MismatchError
 from .model import ModelError
+from .ngspice import RunError
 from .noise import NoiseError
+from .runner import RunnerError
 from .sizing import SizingError
 from .tables import TablesError
 from .threshold import ThresholdError
@@ -58,8 +60,8 @@ FIT_CUTOFF_HZ = 100e3
 MATCHING_CASES = (("tt", 100e3), ("ff_cold", 60e3))
 
 # What stops one line or one case of a line, but never the whole budget
-STOPS = (TablesError, SizingError, NoiseError, HeadroomError, TuningError, MismatchError, CommonModeError,
-         ThresholdError, ModelError, WeightError, MeasureError)
+STOPS = (RunError, RunnerError, TablesError, SizingError, NoiseError, HeadroomError, TuningError, MismatchError,
+         CommonModeError, ThresholdError, ModelError, WeightError, MeasureError)
 
 
 class BudgetError(Exception):
@@ -357,7 +359,7 @@ def choose(evidence):
     # modulation limit from the transients of every corner and setting
     cases = {}
     for name in evidence.corners:
-        for setting in noise.SETTINGS:
+        for setting in runner.SETTINGS:
             found = evidence.thd.get(name, {}).get(setting)
             if isinstance(found, thd.Limit):
                 cases[f"{name} {setting}"] = found.modulation
@@ -871,7 +873,7 @@ def stopped_gm(folder, entry):
     where a setting's Gm cannot be read."""
     try:
         results = {setting: SimpleNamespace(gm=noise.transconductance(Path(folder) / setting)[0])
-                   for setting in noise.SETTINGS}
+                   for setting in runner.SETTINGS}
     except NoiseError:
         return None
     return not_working(results, entry)
@@ -894,7 +896,7 @@ def gather(design_path, build, limits_path, jobs=2, progress=_quiet, parasitics_
     with open(limits_path, "rb") as handle:
         limits = tomllib.load(handle)
     kit = kit_root(loaded["kit"])
-    corners = noise.read_corners(limits_path)
+    corners = runner.read_corners(limits_path)
     evidence = Evidence(sized, prototype, record, limits, [corner.name for corner in corners])
 
     # the OTA's schematic netlist

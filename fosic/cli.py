@@ -119,6 +119,10 @@ def main(argv=None):
     tabulator.add_argument("--limits", default="signoff/flf7.limits.toml", help="the specification's corners")
     tabulator.add_argument("--build", default="build", help="build folder (default: build)")
     tabulator.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (default: 2)")
+    tabulator.add_argument("--device", action="append", choices=tables.DEVICES,
+                           help="only this device; may be given again (default: both)")
+    tabulator.add_argument("--corner", action="append", help="only the corner of this name; may be given again "
+                           "(default: every corner of the limits file)")
     sizer = commands.add_parser("size", help="size the unit OTA of a design from the gm/ID tables")
     sizer.add_argument("design", help="design file, such as designs/flf7.toml")
     sizer.add_argument("--limits", default="signoff/flf7.limits.toml", help="the specification's corners")
@@ -149,13 +153,23 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     if arguments.command == "tables":
+        def written(device, corner, width, path):
+            print(f"table: {device} at {corner.name}, W = {width:g} um: {os.path.relpath(path)}", flush=True)
+
         try:
             corners = tables.read_corners(arguments.limits)
-            for path in tables.build_tables(Path(arguments.build) / "tables", corners, jobs=arguments.jobs):
-                print(f"table: {os.path.relpath(path)}")
+            if arguments.corner:
+                unknown = sorted(set(arguments.corner) - {corner.name for corner in corners})
+                if unknown:
+                    raise tables.TablesError(f"{arguments.limits} has no corner {', '.join(unknown)}")
+                corners = [corner for corner in corners if corner.name in arguments.corner]
+            devices = tuple(dict.fromkeys(arguments.device)) if arguments.device else tables.DEVICES
+            paths = tables.build_tables(Path(arguments.build) / "tables", corners, jobs=arguments.jobs,
+                                        devices=devices, progress=written)
         except (tables.TablesError, ToolError) as error:
             print(f"fosic: {error}", file=sys.stderr)
             return 1
+        print(f"tables: {len(paths)} written in {os.path.relpath(Path(arguments.build) / 'tables')}")
         return 0
 
     failures = (design.DesignError, budget.BudgetError, ToolError) + budget.STOPS

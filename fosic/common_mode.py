@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from . import headroom, noise, weights
+from . import headroom, runner, weights
 
 
 class CommonModeError(Exception):
@@ -28,7 +28,7 @@ def systematic(currents_by_corner, design, vcm, vcp):
         raise CommonModeError(f"vcp = {vcp!r} V below vdd is not among the headroom run's {vcps}")
     if not currents_by_corner:
         raise CommonModeError("no corner to take the common-mode imbalance of")
-    shape = (len(noise.SETTINGS), len(vcms), len(vcps), len(headroom.SIGNS), len(headroom.OUTPUTS))
+    shape = (len(runner.SETTINGS), len(vcms), len(vcps), len(headroom.SIGNS), len(headroom.OUTPUTS))
     i, j, rest = vcms.index(vcm), vcps.index(vcp), headroom.SIGNS.index(0)
 
     worst = {}
@@ -40,7 +40,7 @@ def systematic(currents_by_corner, design, vcm, vcp):
             raise CommonModeError(f"{corner}: output currents that are not finite")
 
         # settings by pair, each pair's two outputs averaged
-        pairs = values[:, i, j, rest, :].reshape(len(noise.SETTINGS), len(headroom.OUTPUTS) // 2, 2).mean(axis=2)
+        pairs = values[:, i, j, rest, :].reshape(len(runner.SETTINGS), len(headroom.OUTPUTS) // 2, 2).mean(axis=2)
         index = np.unravel_index(np.argmax(np.abs(pairs)), pairs.shape)
         worst[corner] = float(pairs[index])
     return worst

@@ -255,17 +255,14 @@ def _unexpected(output, cell):
     return None
 
 
-def run_magic(script, folder, kit_root, cell, limit=600):
+def run_magic(script, folder, kit_root, cell):
     """Run a Magic script; fail on an exit code or on any line that is not known to be harmless."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     command = _magic_command(kit_root) + [str(Path(script).resolve())]
     environment = dict(os.environ, PDK_ROOT=str(Path(kit_root).parent), PDK="ihp-sg13g2")
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=limit,
-                                stdin=subprocess.DEVNULL, env=environment)
-    except subprocess.TimeoutExpired:
-        raise ToolError(f"magic did not finish {script} within {limit} s") from None
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                            env=environment)
     log = folder / "magic.out"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:

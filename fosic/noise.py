@@ -1,9 +1,7 @@
 """Output noise of the unit OTA per corner and setting, split into the copies' shared and own parts."""
 
 import math
-import re
 import shutil
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from importlib import resources
 from pathlib import Path
@@ -11,9 +9,10 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from . import benches, ota_bench, sizing, tables
+from . import benches, ngspice, ota_bench, runner
 from .measure import MeasureError, read_table
-from .tables import TablesError
+from .ngspice import RunError
+from .runner import SETTINGS, RunnerError
 
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
@@ -32,9 +31,6 @@ AC_START_HZ = 1e3
 AC_STOP_HZ = 1e7
 PHASE_AT_HZ = benches.OTA_PHASE_AT_HZ
 
-# Code and end of the follower range of each setting
-SETTINGS = {"low": (0, 0), "top": (3, 1)}
-
 # White plus flicker is fitted over the whole sweep, which holds the filter's noise band of 1 Hz
 # to its cut-off. The fit is a summary, and the budget integrates the spectra themselves. The
 # kit's PMOS flicker falls as 1/f^1.152, not 1/f, so a PMOS device alone with its corner at
@@ -47,20 +43,9 @@ COPY_TOLERANCE = 0.01
 
 FILES = {"copy1": "noise_copy1.txt", "copy2": "noise_copy2.txt", "difference": "noise_difference.txt"}
 
-# Guard on one run, in s
-RUN_LIMIT = 300
-
 
 class NoiseError(Exception):
     """A noise run, split or fit that cannot give its figure."""
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
 
 
 @dataclass(frozen=True)
@@ -123,30 +108,7 @@ class Result:
         return (self.shared.flicker + self.own.flicker) / white if white > 0 else math.inf
 
 
-def read_corners(limits_path):
-    """Name, process, supply and temperature of every [[corner]] of a limits file."""
-    try:
-        listed = tables.read_corners(limits_path)
-        supplies = sizing._supplies(limits_path)
-    except (TablesError, sizing.SizingError) as error:
-        raise NoiseError(str(error)) from None
-    return [Corner(corner.name, corner.process, supplies[corner.name], corner.temp) for corner in listed]
-
-
 # Deck
-
-def _circuit(design, source):
-    """The characterisation deck's circuit, without its title, note and script."""
-    text = benches.ota_char(design, source)
-    circuit, found, _ = text.partition("\n.control\n")
-    _, blank, circuit = circuit.partition("\n\n")
-    if not found or not blank:
-        raise NoiseError("the characterisation deck has no blank line after its title or no .control section")
-    for name in ("Vid", "Itune", "Vcs1", "Vcs0", "Vo1p", "Vo1n", "Vo2p", "Vo2n"):
-        if not re.search(rf"^{name}\s", circuit, re.M):
-            raise NoiseError(f"the characterisation deck's circuit has no source {name}")
-    return circuit
-
 
 def deck(design, setting, source=None):
     """The noise deck of the OTA at the 'low' or 'top' setting; ota.spice and the models come
@@ -156,9 +118,13 @@ def deck(design, setting, source=None):
     source = source or f"designs/{design['name']}.toml"
     code, end = SETTINGS[setting]
     follower = design["ota"]["follower_range_na"][end]
+    try:
+        circuit = runner.circuit(design, source)
+    except RunnerError as error:
+        raise NoiseError(str(error)) from None
     values = {
         "note": f"From {source}, {setting} setting: code {code}, {follower:g} nA in each follower; do not edit",
-        "circuit": _circuit(design, source),
+        "circuit": circuit,
         "follower": f"{follower * 1e-9:.6g}",
         "bit1": code >> 1,
         "bit0": code & 1,
@@ -172,11 +138,6 @@ def deck(design, setting, source=None):
     }
     template = resources.files("fosic").joinpath("templates/ota_noise.spice").read_text()
     return benches.fill(template, values)
-
-
-def header(corner, netlist_path):
-    return (f".lib cornerMOShv.lib mos_{corner.process}\n.temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n"
-            f".include {Path(netlist_path).resolve()}\n")
 
 
 # Figures of a run
@@ -368,10 +329,10 @@ def _run(design, netlist_path, corner, setting, folder, kit, source):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     title, body = deck(design, setting, source).split("\n", 1)
-    (folder / "run.sp").write_text(f"{title}\n{header(corner, netlist_path)}{body}")
+    (folder / ngspice.DECK).write_text(f"{title}\n{runner.header(corner, netlist_path)}{body}")
     try:
-        tables.run_ngspice(folder, kit, limit=RUN_LIMIT)
-    except TablesError as error:
+        ngspice.run(folder, kit)
+    except RunError as error:
         raise NoiseError(str(error)) from None
     return result(folder, corner.temp)
 
@@ -383,38 +344,22 @@ def ota_noise(design, netlist_path, corners, folder, jobs=2, kit=None, source=No
     Each run has its own folder, folder/CORNER/SETTING, and at most 'jobs' ngspice processes run
     at a time. The kit defaults to $PDK_ROOT/ihp-sg13g2.
     """
-    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
-        raise NoiseError(f"jobs must be a positive whole number, not {jobs!r}")
-    if not corners:
-        raise NoiseError("no corners to run")
+    try:
+        runner.check_cases(corners, SETTINGS, jobs)
+    except RunnerError as error:
+        raise NoiseError(str(error)) from None
     netlist_path = Path(netlist_path)
     if not netlist_path.is_file():
         raise NoiseError(f"no netlist at {netlist_path}")
     try:
-        kit = tables.kit_folder(kit)
-    except TablesError as error:
+        kit = ngspice.kit_folder(kit)
+    except RunError as error:
         raise NoiseError(str(error)) from None
     folder = Path(folder)
 
-    return by_setting(lambda corner, setting: _run(design, netlist_path, corner, setting,
-                                                   folder / corner.name / setting, kit, source),
-                      corners, SETTINGS, jobs)
-
-
-def by_setting(run, corners, settings, jobs):
-    """run(corner, setting) for every corner and setting, at most 'jobs' at a time, as
-    {corner name: {setting: result}}."""
-    tasks = [(corner, setting) for corner in corners for setting in settings]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(run, corner, setting) for corner, setting in tasks]
-        try:
-            results = [future.result() for future in futures]
-        except BaseException:
-            # runs not yet started are dropped; the running ones finish before the error is raised
-            for future in futures:
-                future.cancel()
-            raise
-    figures = {}
-    for (corner, setting), figure in zip(tasks, results):
-        figures.setdefault(corner.name, {})[setting] = figure
-    return figures
+    try:
+        return runner.by_setting(lambda corner, setting: _run(design, netlist_path, corner, setting,
+                                                              folder / corner.name / setting, kit, source),
+                                 corners, SETTINGS, jobs)
+    except RunnerError as error:
+        raise NoiseError(str(error)) from None

@@ -29,8 +29,6 @@ ABSOLUTE_TOLERANCE_FF = 10.0
 # Annotated capacitors, numbered; no element of the schematic starts so
 PREFIX = "Cwiring_"
 
-# Guard on signoff extract, which takes seconds, in s
-EXTRACT_LIMIT = 600
 
 TERMINALS = 4
 SCALES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15, "a": -18}
@@ -322,11 +320,7 @@ def extract(config, target, logs, cell=CELL, root="."):
     out_path = Path(root) / target / f"{cell}.spice"
     out_path.unlink(missing_ok=True)
     command = [program, "extract", str(config), cell, "--to", str(target), "--out", str(logs)]
-    try:
-        result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=EXTRACT_LIMIT,
-                                stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise ParasiticsError(f"signoff extract did not finish within {EXTRACT_LIMIT} s") from None
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if result.returncode != 0:
         log = (result.stdout + result.stderr).strip()
         raise ParasiticsError(f"signoff extract failed (exit {result.returncode}): {log[-500:]}")

@@ -4,15 +4,14 @@ import bisect
 import math
 import os
 import shutil
-import subprocess
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy import optimize
 
+from . import ngspice
 from .design import MIN_LENGTH
 from .measure import MeasureError, read_table
 
@@ -45,9 +44,6 @@ SOURCE_BULK = tuple(0.125 * step for step in range(17))
 
 # Passes that settle a width on its own table
 WIDTH_PASSES = 4
-
-# Guard on one run, in s
-RUN_LIMIT = 600
 
 
 class TablesError(Exception):
@@ -139,6 +135,7 @@ def deck(device, corner, width=W_REF):
              f"({corner.process}, {corner.temp:g} C)",
              f".lib cornerMOShv.lib mos_{corner.process}",
              f".temp {corner.temp:g}",
+             ngspice.options(),
              "vg g 0 0",
              "vd d 0 0",
              "vb b 0 0"]
@@ -164,37 +161,10 @@ def deck(device, corner, width=W_REF):
 # Runs
 
 def kit_folder(kit=None):
-    if kit is None:
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise TablesError("PDK_ROOT is not set, so the kit cannot be found")
-        kit = Path(root) / KIT
-    kit = Path(kit)
-    if not (kit / "libs.tech" / "ngspice" / ".spiceinit").is_file():
-        raise TablesError(f"{kit} holds no libs.tech/ngspice/.spiceinit, so it is not the {KIT} kit")
-    return kit
-
-
-def run_ngspice(folder, kit, limit=RUN_LIMIT):
-    """Run folder/run.sp in batch mode; fail on an exit status or on 'error' in the log."""
-    folder = Path(folder)
-    kit = Path(kit)
-    if shutil.which("ngspice") is None:
-        raise TablesError(f"{folder}: ngspice is not on PATH")
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit.parent), OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=limit, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise TablesError(f"{folder}: ngspice did not finish within {limit} s") from None
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise TablesError(f"{folder}: ngspice exited with status {result.returncode}; see run.log")
-    errors = [line.strip() for line in log.splitlines() if "error" in line.lower()]
-    if errors:
-        raise TablesError(f"{folder}: ngspice reported '{errors[0]}'; see run.log")
+        return ngspice.kit_folder(kit)
+    except ngspice.RunError as error:
+        raise TablesError(str(error)) from None
 
 
 def read_run(folder, device, width=W_REF):
@@ -284,8 +254,11 @@ def _build_one(folder, device, corner, kit, keep_runs, width=W_REF):
     run.mkdir(parents=True)
 
     # run
-    (run / "run.sp").write_text(deck(device, corner, width))
-    run_ngspice(run, kit)
+    (run / ngspice.DECK).write_text(deck(device, corner, width))
+    try:
+        ngspice.run(run, kit)
+    except ngspice.RunError as error:
+        raise TablesError(str(error)) from None
 
     # The table is written beside its target and moved over it only once it is whole, so that a
     # failed run leaves the earlier table as it was.
@@ -301,17 +274,20 @@ def _build_one(folder, device, corner, kit, keep_runs, width=W_REF):
     return target
 
 
-def build_tables(folder, corners, jobs=2, kit=None, keep_runs=False, widths=WIDTHS, devices=DEVICES):
-    """Sweep both devices at every corner and width and store a table of each in folder; returns
+def build_tables(folder, corners, jobs=2, kit=None, keep_runs=False, widths=WIDTHS, devices=DEVICES,
+                 progress=None):
+    """Sweep each device at every corner and width and store a table of each in folder; returns
     the paths.
 
     Each run has its own folder, folder/runs/DEVICE_CORNER_wWIDTH, and at most 'jobs' ngspice
     processes run at a time. The kit defaults to $PDK_ROOT/ihp-sg13g2. A run's sweep files,
     some 50 MB, are removed once its table is stored unless keep_runs is set; a failed run
-    keeps them.
+    keeps them. progress(device, corner, width, path) is called as each table is written.
     """
-    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
-        raise TablesError(f"jobs must be a positive whole number, not {jobs!r}")
+    try:
+        ngspice.check_jobs(jobs)
+    except ngspice.RunError as error:
+        raise TablesError(str(error)) from None
     if not corners:
         raise TablesError("no corners to build tables for")
     kit = kit_folder(kit)
@@ -320,16 +296,16 @@ def build_tables(folder, corners, jobs=2, kit=None, keep_runs=False, widths=WIDT
 
     # one run per device, corner and width
     tasks = [(device, corner, width) for corner in corners for device in devices for width in widths]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(_build_one, folder, device, corner, kit, keep_runs, width)
-                   for device, corner, width in tasks]
-        try:
-            return [future.result() for future in futures]
-        except BaseException:
-            # runs not yet started are dropped; the running ones finish before the error is raised
-            for future in futures:
-                future.cancel()
-            raise
+
+    def done(task, path):
+        if progress is not None:
+            progress(*task, path)
+
+    try:
+        return ngspice.each(lambda device, corner, width: _build_one(folder, device, corner, kit, keep_runs, width),
+                            tasks, jobs, done)
+    except ngspice.RunError as error:
+        raise TablesError(str(error)) from None
 
 
 # Interpolation

@@ -9,10 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, noise, ota_bench, tables
+from . import benches, ngspice, ota_bench, runner
 from .measure import MeasureError, read_table
-from .noise import NoiseError
-from .tables import TablesError
+from .ngspice import RunError
+from .runner import SETTINGS, RunnerError
 
 THD_LIMIT_PCT = 0.7
 
@@ -39,9 +39,6 @@ STEPS = 12
 # and a step already run within half a guard of one of them.
 GUARD = 0.03
 BRACKET_RATIO = 1.08
-
-# Guard on one run, in s
-RUN_LIMIT = 300
 
 
 class ThdError(Exception):
@@ -230,16 +227,16 @@ def deck(design, setting, amplitudes=(), transfer=False, source=None, tone_steps
     """The THD deck of the OTA at the 'low' or 'top' setting, with a tone at each amplitude in V
     and, with transfer, the DC transfer first; ota.spice and the models come from a header after
     the title line."""
-    if setting not in noise.SETTINGS:
-        raise ThdError(f"no setting {setting!r}; the settings are {', '.join(noise.SETTINGS)}")
+    if setting not in SETTINGS:
+        raise ThdError(f"no setting {setting!r}; the settings are {', '.join(SETTINGS)}")
     source = source or f"designs/{design['name']}.toml"
-    code, end = noise.SETTINGS[setting]
+    code, end = SETTINGS[setting]
     follower = design["ota"]["follower_range_na"][end]
     period = 1 / TONE_HZ
     start, stop, step = TRANSFER_SWEEP
     try:
-        circuit = noise._circuit(design, source)
-    except NoiseError as error:
+        circuit = runner.circuit(design, source)
+    except RunnerError as error:
         raise ThdError(str(error)) from None
     values = {
         "note": f"From {source}, {setting} setting: code {code}, {follower:g} nA in each follower; do not edit",
@@ -309,10 +306,10 @@ def tone(folder, amplitude, branch, tone_steps=TONE_STEPS, tone_periods=TONE_PER
 def _run(design, netlist_path, corner, setting, folder, kit, source, amplitudes=(), transfer=False, **lengths):
     folder.mkdir(parents=True)
     title, body = deck(design, setting, amplitudes, transfer, source, **lengths).split("\n", 1)
-    (folder / "run.sp").write_text(f"{title}\n{noise.header(corner, netlist_path)}{body}")
+    (folder / ngspice.DECK).write_text(f"{title}\n{runner.header(corner, netlist_path)}{body}")
     try:
-        tables.run_ngspice(folder, kit, limit=RUN_LIMIT)
-    except TablesError as error:
+        ngspice.run(folder, kit)
+    except RunError as error:
         raise ThdError(str(error)) from None
 
 
@@ -357,26 +354,23 @@ def _case(design, netlist_path, corner, setting, folder, kit, source, limit, ste
 
 def _kit(kit):
     try:
-        return tables.kit_folder(kit)
-    except TablesError as error:
+        return ngspice.kit_folder(kit)
+    except RunError as error:
         raise ThdError(str(error)) from None
 
 
 def limits(design, netlist_path, corners, folder, jobs=2, source=None, kit=None, limit=THD_LIMIT_PCT,
-           steps=STEPS, settings=tuple(noise.SETTINGS)):
+           steps=STEPS, settings=tuple(SETTINGS)):
     """The modulation limit of the OTA netlist at every corner and setting, as
     {corner name: {setting: Limit or Failure}}.
 
     Each case has its own folder, folder/CORNER/SETTING, with one subfolder a run, and at most
     'jobs' ngspice processes run at a time. The kit defaults to $PDK_ROOT/ihp-sg13g2.
     """
-    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
-        raise ThdError(f"jobs must be a positive whole number, not {jobs!r}")
-    if not corners:
-        raise ThdError("no corners to run")
-    unknown = [setting for setting in settings if setting not in noise.SETTINGS]
-    if unknown or not settings:
-        raise ThdError(f"the settings must be some of {', '.join(noise.SETTINGS)}, not {list(settings)}")
+    try:
+        runner.check_cases(corners, settings, jobs)
+    except RunnerError as error:
+        raise ThdError(str(error)) from None
     netlist_path = Path(netlist_path)
     if not netlist_path.is_file():
         raise ThdError(f"no netlist at {netlist_path}")
@@ -385,6 +379,10 @@ def limits(design, netlist_path, corners, folder, jobs=2, source=None, kit=None,
     kit = _kit(kit)
     folder = Path(folder)
 
-    return noise.by_setting(lambda corner, setting: _case(design, netlist_path, corner, setting,
-                                                          folder / corner.name / setting, kit, source, limit, steps),
-                            corners, settings, jobs)
+    try:
+        return runner.by_setting(lambda corner, setting: _case(design, netlist_path, corner, setting,
+                                                               folder / corner.name / setting, kit, source, limit,
+                                                               steps),
+                                 corners, settings, jobs)
+    except RunnerError as error:
+        raise ThdError(str(error)) from None

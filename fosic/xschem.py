@@ -185,11 +185,8 @@ def netlist(schematic, out_path, kit_root=None):
     command = [program, "-n", "-s", "-q", "-x", "-r", "--rcfile", str(rcfile),
                "--tcl", "set top_is_subckt 1; set undo_type memory",
                "-o", str(out_path.parent), "-N", out_path.name, str(schematic)]
-    try:
-        result = subprocess.run(command, cwd=schematic.parent, capture_output=True, text=True,
-                                timeout=120, stdin=subprocess.DEVNULL, env=environment)
-    except subprocess.TimeoutExpired:
-        raise ToolError(f"xschem did not finish netlisting {schematic} within 120 s") from None
+    result = subprocess.run(command, cwd=schematic.parent, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                            env=environment)
     log = (result.stdout + result.stderr).strip()
 
     # the first complaints are enough; a missing symbol leaves every net of its devices open

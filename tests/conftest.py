@@ -112,7 +112,7 @@ def run_plain_deck(deck, folder):
         pytest.fail("ngspice is not on PATH, so the deck cannot be run")
     (folder / "deck.sp").write_text(deck)
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                         capture_output=True, text=True, timeout=120)
+                         capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / "deck.log").write_text(log)
     assert run.returncode == 0, log[-2000:]

@@ -4,7 +4,7 @@ from fractions import Fraction
 import numpy as np
 import pytest
 
-from fosic import common_mode, headroom, noise
+from fosic import common_mode, headroom, noise, runner
 from fosic.common_mode import CommonModeError
 
 CHOSEN = [Fraction(2, 5)] + [Fraction(1)] * 6
@@ -13,7 +13,7 @@ CHOSEN = [Fraction(2, 5)] + [Fraction(1)] * 6
 def currents(design, entries):
     """Output currents of 1 nA everywhere but the given (setting, vcm, vcp, sign, output) entries."""
     vcms, vcps = headroom.candidates(design)
-    values = np.full((len(noise.SETTINGS), len(vcms), len(vcps), len(headroom.SIGNS), len(headroom.OUTPUTS)), 1e-9)
+    values = np.full((len(runner.SETTINGS), len(vcms), len(vcps), len(headroom.SIGNS), len(headroom.OUTPUTS)), 1e-9)
     for (setting, vcm, vcp, sign, output), value in entries.items():
         values[setting, vcms.index(vcm), vcps.index(vcp), headroom.SIGNS.index(sign),
                headroom.OUTPUTS.index(output)] = value

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fosic import headroom, noise, ota, tables, xschem
+from fosic import headroom, ngspice, noise, ota, runner, tables, xschem
 from fosic.tools import kit_root
 from fosic.headroom import HeadroomError
 from fosic.measure import read_table
@@ -19,7 +19,7 @@ def tt_run(tmp_path_factory, sized_flf7):
     xschem.write_ota(sized_flf7, folder / "xschem", source="designs/flf7.toml")
     netlist = xschem.netlist(folder / "xschem" / f"{xschem.CELL}.sch", folder / "ota.spice",
                              kit_root(sized_flf7["kit"]))
-    tt = [corner for corner in noise.read_corners(LIMITS) if corner.name == "tt"]
+    tt = [corner for corner in runner.read_corners(LIMITS) if corner.name == "tt"]
     return headroom.run(sized_flf7, netlist, tt, {"tt": 0.1}, folder / "runs", jobs=1), folder
 
 
@@ -61,7 +61,7 @@ def test_output_currents_against_the_drain_currents(tt_run, sized_flf7, tmp_path
     lines = [line + f"\nwrdata drains.txt {vectors}" if line.startswith(written) else line
              for line in deck.splitlines()]
     (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
-    tables.run_ngspice(tmp_path, tables.kit_folder())
+    ngspice.run(tmp_path, ngspice.kit_folder())
 
     vcms, vcps = headroom.candidates(sized_flf7)
     drains = read_table(tmp_path / "drains.txt", 1 + len(names))[:, 1:]

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def dry_run(target, venv):
     result = subprocess.run(["make", "-n", "-C", str(ROOT), target, f"VENV={venv}"],
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return result.stdout.splitlines()
 
@@ -45,7 +45,7 @@ def test_venv_gets_what_pyproject_lists(tmp_path):
     venv = tmp_path / "venv"
     listing = next(line for line in dry_run("venv", venv) if "requirements.txt" in line and "tomllib" in line)
     command = listing.rsplit(" > ", 1)[0].replace(f"{venv}/bin/python", sys.executable, 1)
-    result = subprocess.run(command, shell=True, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(command, shell=True, cwd=ROOT, capture_output=True, text=True)
     project = tomllib.loads((ROOT / "pyproject.toml").read_text())["project"]
     assert result.stdout.split() == project["dependencies"] + project["optional-dependencies"]["test"]
 

@@ -326,7 +326,7 @@ def test_deck_that_writes_no_noise_fails(tmp_path):
     (tmp_path / "deck.sp").write_text("".join(line for line in deck.splitlines(keepends=True)
                                               if not line.startswith("noise ")))
     subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                   capture_output=True, text=True, timeout=120)
+                   capture_output=True, text=True)
     with pytest.raises(MeasureError, match="is missing"):
         ideal.read_noise_spectrum(tmp_path / ideal.NOISE_SPECTRUM)
     with pytest.raises(MeasureError, match="is missing"):

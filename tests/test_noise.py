@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from scipy import optimize
 
-from fosic import benches, design, noise, sizing, tables, xschem
+from fosic import benches, design, ngspice, noise, runner, sizing, tables, xschem
 from fosic.cli import kit_root
 from fosic.measure import read_table
 from fosic.noise import Fit, NoiseError, Result
@@ -51,11 +51,11 @@ def netlist(tmp_path_factory, sized_flf7):
 def runs(tmp_path_factory, sized_flf7, netlist):
     """Every corner of the specification at both settings, and the folder that holds the runs."""
     folder = tmp_path_factory.mktemp("noise")
-    return folder, noise.ota_noise(sized_flf7, netlist, noise.read_corners(LIMITS), folder, jobs=2)
+    return folder, noise.ota_noise(sized_flf7, netlist, runner.read_corners(LIMITS), folder, jobs=2)
 
 
 def tt():
-    return next(corner for corner in noise.read_corners(LIMITS) if corner.name == "tt")
+    return next(corner for corner in runner.read_corners(LIMITS) if corner.name == "tt")
 
 
 def parts(folder):
@@ -66,15 +66,15 @@ def parts(folder):
 
 def test_every_corner_runs_at_both_settings(runs):
     _, figures = runs
-    assert list(figures) == [corner.name for corner in noise.read_corners(LIMITS)]
+    assert list(figures) == [corner.name for corner in runner.read_corners(LIMITS)]
     for corner, settings in figures.items():
-        assert list(settings) == list(noise.SETTINGS), corner
+        assert list(settings) == list(runner.SETTINGS), corner
         assert settings["low"].gm < settings["top"].gm, corner
 
 
 @pytest.mark.parametrize("frequency", [10.0, 100e3])
 @pytest.mark.parametrize("part", ["shared", "own"])
-@pytest.mark.parametrize("setting", list(noise.SETTINGS))
+@pytest.mark.parametrize("setting", list(runner.SETTINGS))
 def test_fit_against_the_spectrum_at_tt(runs, setting, part, frequency):
     folder, figures = runs
     sweep, spectra = parts(folder / "tt" / setting)
@@ -84,7 +84,7 @@ def test_fit_against_the_spectrum_at_tt(runs, setting, part, frequency):
     assert fitted.density(frequency) == pytest.approx(spectra[part][index], rel=FIT_TOLERANCE)
 
 
-@pytest.mark.parametrize("setting", list(noise.SETTINGS))
+@pytest.mark.parametrize("setting", list(runner.SETTINGS))
 def test_second_copy_alone_gives_the_first_copys_density(runs, setting):
     # the schematic is symmetric, so the copies agree to the last digit that wrdata writes
     folder, figures = runs
@@ -140,8 +140,8 @@ def operating_point(tmp_path_factory, sized_flf7, netlist):
     marker = "* Gm of each copy\n"
     assert marker in body
     probe = "op\nwrdata op.txt " + " ".join(vector for *_, vector in vectors) + "\n"
-    (folder / "run.sp").write_text(f"{title}\n{noise.header(tt(), netlist)}{body.replace(marker, probe + marker)}")
-    tables.run_ngspice(folder, tables.kit_folder())
+    (folder / "run.sp").write_text(f"{title}\n{runner.header(tt(), netlist)}{body.replace(marker, probe + marker)}")
+    ngspice.run(folder, ngspice.kit_folder())
 
     # wrdata pairs each value with the op's scale
     values = read_table(folder / "op.txt", 2 * len(vectors))[0, 1::2]
@@ -222,19 +222,6 @@ def test_deck_sets_the_code_and_the_follower_current(sized_flf7, setting, follow
 def test_unknown_setting_fails(sized_flf7):
     with pytest.raises(NoiseError, match="no setting 'middle'"):
         noise.deck(sized_flf7, "middle", SOURCE)
-
-
-def test_corners_carry_the_supply_of_the_limits():
-    corners = {corner.name: corner for corner in noise.read_corners(LIMITS)}
-    assert corners["ss_hot"] == noise.Corner("ss_hot", "ss", 3.0, 125.0)
-    assert corners["ff_cold"].vdd == 3.6 and corners["tt"].vdd == 3.3
-
-
-def test_corner_without_a_supply_fails(tmp_path):
-    limits = tmp_path / "limits.toml"
-    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n')
-    with pytest.raises(NoiseError, match="has no vdd"):
-        noise.read_corners(limits)
 
 
 # The fit
@@ -641,14 +628,14 @@ def candidate(tmp_path_factory):
 
 
 def corner_named(name):
-    return next(corner for corner in noise.read_corners(LIMITS) if corner.name == name)
+    return next(corner for corner in runner.read_corners(LIMITS) if corner.name == name)
 
 
 def test_candidate_reports_its_fit_at_tt(candidate):
     # the shared part leaves 39% at the low setting and 38% at the top one
     sized, netlist, folder = candidate
     figures = noise.ota_noise(sized, netlist, [corner_named("tt")], folder / "runs", jobs=2)["tt"]
-    assert max(figures[setting].shared.residual for setting in noise.SETTINGS) > FORMER_FIT_LIMIT
+    assert max(figures[setting].shared.residual for setting in runner.SETTINGS) > FORMER_FIT_LIMIT
     for setting, figure in figures.items():
         frequency, copy1, _, difference = noise.spectra(folder / "runs" / "tt" / setting)
         shared, own = noise.split(copy1, difference)

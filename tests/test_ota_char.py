@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from fosic import benches, design, noise, ota_bench, sizing, tables, xschem
+from fosic import benches, design, ngspice, noise, ota_bench, runner, sizing, tables, xschem
 from fosic.tools import kit_root
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,7 +35,7 @@ def run_deck(loaded, folder):
 
     title, body = benches.ota_char(loaded, "designs/flf7.toml").split("\n", 1)
     (folder / "run.sp").write_text(f"{title}\n{HEADER}{body}")
-    tables.run_ngspice(folder, kit)
+    ngspice.run(folder, kit)
     # a measurement that ngspice could not make is reported as failed, not as an error
     failed = [line for line in (folder / "run.log").read_text().splitlines() if "failed" in line.lower()]
     assert failed == [], failed
@@ -97,7 +97,7 @@ def test_excess_pole_of_the_noise_deck_against_the_bench(hand_run, tmp_path):
     # the budget takes the OTA's excess pole from the noise deck's AC sweep; at tt and the top
     # setting it must read the bench's phase
     loaded, figures, folder = hand_run
-    tt = [corner for corner in noise.read_corners(ROOT / "signoff" / "flf7.limits.toml") if corner.name == "tt"]
+    tt = [corner for corner in runner.read_corners(ROOT / "signoff" / "flf7.limits.toml") if corner.name == "tt"]
     result = noise.ota_noise(loaded, folder / "ota.spice", tt, tmp_path, jobs=1)["tt"]["top"]
     assert result.pole_hz * 1e-6 == pytest.approx(figures["pole_top_mhz"], rel=0.01)
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from fosic import cli, design, noise, parasitics, sizing, tables
+from fosic import cli, design, ngspice, noise, parasitics, runner, sizing, tables
 from fosic.parasitics import ParasiticsError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -403,10 +403,10 @@ def _current_ff(folder, extracted, drive, sense=None):
             other = second if first == drive else first
             lines.append(f"C{index} drive {'sense' if other == sense else 0} {value:.9g}f")
     probe = "vsense" if sense else "vdrive"
-    deck = "\n".join(["* capacitors of the extracted net", "Vdrive drive 0 dc 0 ac 1", "Vsense sense 0 dc 0", *lines,
+    deck = "\n".join(["* capacitors of the extracted net", ngspice.options(), "Vdrive drive 0 dc 0 ac 1", "Vsense sense 0 dc 0", *lines,
                       ".control", "ac lin 1 1meg 1meg", f"wrdata current.txt i({probe})", ".endc", ".end", ""])
     (folder / "run.sp").write_text(deck)
-    tables.run_ngspice(folder, tables.kit_folder())
+    ngspice.run(folder, ngspice.kit_folder())
     frequency, real, imaginary = map(float, (folder / "current.txt").read_text().split())
     return abs(complex(real, imaginary)) / (2 * math.pi * frequency) * 1e15
 
@@ -480,7 +480,7 @@ def poles(extraction, tmp_path_factory):
     folder = tmp_path_factory.mktemp("poles")
     schematic = built(BUILD / "spice" / "ota.spice")
     annotated = parasitics.annotated(schematic, COMMITTED, folder / "annotated.spice")
-    corner = [corner for corner in noise.read_corners(LIMITS) if corner.name == "ss_hot"]
+    corner = [corner for corner in runner.read_corners(LIMITS) if corner.name == "ss_hot"]
     figures = {name: noise.ota_noise(loaded, netlist, corner, folder / name, jobs=2)["ss_hot"]
                for name, netlist in (("schematic", schematic), ("annotated", annotated), ("extracted", extraction))}
 
@@ -492,13 +492,13 @@ def poles(extraction, tmp_path_factory):
     return figures
 
 
-@pytest.mark.parametrize("setting", list(noise.SETTINGS))
+@pytest.mark.parametrize("setting", list(runner.SETTINGS))
 def test_excess_pole_of_the_annotated_schematic_against_the_extraction(poles, setting):
     annotated, extracted = poles["annotated"][setting].pole_hz, poles["extracted"][setting].pole_hz
     assert annotated == pytest.approx(extracted, rel=POLE_TOLERANCE)
 
 
-@pytest.mark.parametrize("setting", list(noise.SETTINGS))
+@pytest.mark.parametrize("setting", list(runner.SETTINGS))
 def test_the_schematic_alone_misses_the_extracted_pole(poles, setting):
     # without the wiring the comparison above would have nothing to find
     alone, extracted = poles["schematic"][setting].pole_hz, poles["extracted"][setting].pole_hz

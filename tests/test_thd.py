@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fosic import benches, design, noise, ota_bench, sizing, tables, thd
+from fosic import benches, design, ngspice, noise, ota_bench, runner, sizing, tables, thd
 from fosic.thd import Step, ThdError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -317,7 +317,7 @@ def fake(monkeypatch):
 
 
 def corner_named(name):
-    return next(corner for corner in noise.read_corners(LIMITS) if corner.name == name)
+    return next(corner for corner in runner.read_corners(LIMITS) if corner.name == name)
 
 
 def test_case_of_written_tables_gives_the_law(fake, tmp_path, sized_flf7):
@@ -325,7 +325,7 @@ def test_case_of_written_tables_gives_the_law(fake, tmp_path, sized_flf7):
     netlist = tmp_path / "ota.spice"
     netlist.write_text(".subckt ota\n.ends\n")
     result = thd.limits(sized_flf7, netlist, [corner_named("tt")], tmp_path / "runs", jobs=2)
-    assert list(result) == ["tt"] and list(result["tt"]) == list(noise.SETTINGS)
+    assert list(result) == ["tt"] and list(result["tt"]) == list(runner.SETTINGS)
     for case in result["tt"].values():
         # the peak of cos + h3 cos 3 is 1 + h3, so the modulation comes out that much high
         assert case.modulation == pytest.approx(math.sqrt(0.7 / 8.0), rel=0.01)
@@ -478,7 +478,7 @@ def test_thd_at_the_bench_modulation_against_the_bench_on_the_extracted_cell(tmp
     # extraction, kept out of build/
     extracted = tmp_path / "extracted"
     run = subprocess.run(["signoff", "extract", "signoff/flf7.toml", "ota", "--to", str(extracted),
-                          "--out", str(tmp_path / "signoff")], cwd=ROOT, capture_output=True, text=True, timeout=600)
+                          "--out", str(tmp_path / "signoff")], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     netlist = extracted / "ota.spice"
     corner = corner_named("ss_hot")
@@ -487,13 +487,13 @@ def test_thd_at_the_bench_modulation_against_the_bench_on_the_extracted_cell(tmp
     bench = tmp_path / "bench"
     bench.mkdir()
     title, body = deck.read_text().split("\n", 1)
-    (bench / "run.sp").write_text(f"{title}\n{noise.header(corner, netlist)}{body}")
+    (bench / "run.sp").write_text(f"{title}\n{runner.header(corner, netlist)}{body}")
     failures = []
 
     def run_bench():
         try:
-            tables.run_ngspice(bench, tables.kit_folder(), limit=600)
-        except tables.TablesError as error:
+            ngspice.run(bench, ngspice.kit_folder())
+        except ngspice.RunError as error:
             failures.append(error)
 
     thread = threading.Thread(target=run_bench)

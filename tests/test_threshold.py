@@ -170,7 +170,7 @@ def test_leakage_output_missing_or_garbled_fails(tmp_path):
 def test_failed_leakage_run_fails(tmp_path):
     with pytest.raises(ThresholdError, match="nokit"):
         threshold.run(SWITCH, "tt", "tt", 27, 1.5, 0.5, tmp_path / "nokit", kit="nokit")
-    with pytest.raises(ThresholdError, match="exited with status"):
+    with pytest.raises(ThresholdError, match="ngspice reported '.*mos_xx not found'"):
         threshold.run(SWITCH, "bad", "xx", 27, 1.5, 0.5, tmp_path / "bad")
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fosic import design, mismatch, model, sizing, synth, tables, tuning
+from fosic import design, mismatch, model, ngspice, sizing, synth, tables, tuning
 from fosic.mismatch import Parameters
 from fosic.tuning import Sigmas, TuningError
 
@@ -332,7 +332,7 @@ def sized(sized_flf7):
 
 @pytest.fixture(scope="module")
 def parameters():
-    return mismatch.read_parameters(tables.kit_folder())
+    return mismatch.read_parameters(ngspice.kit_folder())
 
 
 @pytest.fixture(scope="module")

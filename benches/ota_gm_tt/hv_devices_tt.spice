@@ -2,6 +2,9 @@
 
 .lib cornerMOShv.lib mos_tt
 
+* iteration limits, as every deck of Fosic sets them
+.options itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1
+
 * input device, 10/1, well at its source, drain 1.33 V below it
 Vs1 s1 0 2.136
 Vd1 d1 0 0.806

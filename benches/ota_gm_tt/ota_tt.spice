@@ -1,6 +1,9 @@
 * Unit OTA at tt, 27 C, vdd 3.3 V: models, bias, code 1 and the instance, for the OTA decks
 
 .lib cornerMOShv.lib mos_tt
+
+* iteration limits, as every deck of Fosic sets them
+.options itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1
 .include ota.spice
 
 * Bias set by sweeps at tt: vbp for 0.5 uA in each tail, vtune for 5 nA in each follower sink

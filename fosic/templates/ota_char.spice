@@ -1,6 +1,9 @@
 * Unit OTA characterisation: Gm over the codes and the follower range, supply current, THD at full scale, excess phase
 * {{note}}
 
+* iteration limits of every analysis
+{{options}}
+
 * supply; the OTA's own current is read in Vmeas
 Vdd vdd 0 {vdd}
 Vmeas vdd vdd_ota 0

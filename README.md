@@ -60,8 +60,17 @@ threshold. `fosic size` prints one line per corner and run while it works, and e
 whenever it wrote a budget, whatever holds. A run that stops (a device off the tables, an
 ngspice run that does not converge) fails the lines that need it, with its reason, and the
 budget goes on. Then `fosic write designs/flf7.toml` draws the views from that sizing.
+`fosic tables` prints a line for each table as it is written and the count at the end, and
+`--device` and `--corner` build only some of them.
 `fosic budget designs/flf7.toml` prints the budget that the build holds again, and with
 `--json` as one object.
+
+No run that Fosic starts has a time-out in seconds, so a slow machine cannot turn a sound run
+into a failure. Every deck that Fosic writes sets ngspice's iteration limits on an `.options`
+line, a deck without them is refused before ngspice starts, and a run that ngspice ends
+without its result fails its case with ngspice's own line. Magic, xschem and the extraction
+run to their own end. The budget note, *Budget of the filter*, gives the limits and why they
+hold (How each line is computed, Runs).
 
 `fosic parasitics --write` extracts the OTA's layout through signoff and writes the
 capacitance of every internal net, and of every pair of nets that meet in the wiring, into
@@ -117,7 +126,7 @@ of `signoff/pending`, and the design is not signed off.
 
 | folder | contents |
 |---|---|
-| `fosic/` | the Python package: design file reader, synthesis, normalised model, ideal netlist, measurement functions, OTA device list, xschem and Magic writers, bench decks and the OTA bench's script, command line |
+| `fosic/` | the Python package: design file reader, synthesis, normalised model, ideal netlist, measurement functions, OTA device list, xschem and Magic writers, bench decks and the OTA bench's script, ngspice runs and the runner over corners and settings, command line |
 | `designs/` | design files, and the OTA's wiring capacitances that `fosic parasitics --write` generates |
 | `xschem/` | generated schematics and symbols, committed |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

@@ -14,7 +14,7 @@ Each table holds, for one device at one corner (process and temperature) and one
 | \|VDS\| | 0 to 0.5 V in 25 mV, 0.6 to 1.2 V in 0.1 V, 1.5 to 3.6 V in 0.3 V |
 | \|VSB\| | 0 to 2 V in 0.125 V |
 
-The lengths reach 256 um because a triode degeneration device with its gate at the rail needs about 200 um at 0.5 um width for a 0.4 V drop at 250 nA. The voltages reach 3.6 V, the supply at ff_cold. Each device, corner and width is one ngspice run in its own folder under `build/tables/runs/`, with one thread, a nested DC sweep per |VSB| step and the device's operating-point values saved by name. Its output is read with numpy, and a run fails on an ngspice error, on a missing file, on a table with the wrong number of rows or columns, or on grid columns out of order, so a sweep cut short never becomes a table. On this machine the 30 runs take about 6 minutes of CPU, so about 3 minutes on two cores.
+The lengths reach 256 um because a triode degeneration device with its gate at the rail needs about 200 um at 0.5 um width for a 0.4 V drop at 250 nA. The voltages reach 3.6 V, the supply at ff_cold. Each device, corner and width is one ngspice run in its own folder under `build/tables/runs/`, with one thread, a nested DC sweep per |VSB| step and the device's operating-point values saved by name. Its output is read with numpy, and a run fails on an ngspice error, on a missing file, on a table with the wrong number of rows or columns, or on grid columns out of order, so a sweep cut short never becomes a table. On this machine the 30 runs take about 6 minutes of CPU, so about 3 minutes on two cores. `fosic tables` prints a line as each table is written (device, corner and width) and the count at the end, and `--device` and `--corner` build only some of the tables.
 
 Between grid points a table interpolates in log L, and linearly in the voltages, with the current and cgg in their logarithm and gm, gds and gmb as their ratio to the current. A point off the grid is refused. The kit's current per um of W moves with W: at L = 16 um in weak inversion a 0.5 um device carries 17% less per um than a 1 um device, and a 10 um device 25% more. So a device of any width takes the blend, in log W, of the two tables around it, and above 10 um the 10 um table. With a single 1 um table the sizing read the lowest Gm well below what the bench then measured, because the 0.5 um MR halves conduct more per um than the 1 um device; the blend in W closes that gap (see Results).
 
