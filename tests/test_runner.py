@@ -50,6 +50,7 @@ def test_the_circuit_is_the_characterisation_deck_without_title_or_script(sized_
     assert ".control" not in circuit and not circuit.startswith("* Unit OTA characterisation")
     assert circuit in benches.ota_char(sized_flf7, SOURCE)
     ngspice.check_limits(circuit, "the circuit")
+    assert "\n.options noopiter\n" in circuit
 
 
 def test_a_circuit_without_one_of_its_sources_fails(sized_flf7, monkeypatch):

@@ -4,6 +4,9 @@
 
 * iteration limits, as every deck of Fosic sets them
 .options itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1
+
+* Newton alone never reaches the OTA's operating point from zero, so every op starts with gmin stepping
+.options noopiter
 .include ota.spice
 
 * Bias set by sweeps at tt: vbp for 0.5 uA in each tail, vtune for 5 nA in each follower sink

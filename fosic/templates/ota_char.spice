@@ -4,6 +4,10 @@
 * iteration limits of every analysis
 {{options}}
 
+* Newton alone never reaches the OTA's operating point from zero (3000 iterations tried at tt),
+* so every operating point starts with gmin stepping
+.options noopiter
+
 * supply; the OTA's own current is read in Vmeas
 Vdd vdd 0 {vdd}
 Vmeas vdd vdd_ota 0
