@@ -6,7 +6,7 @@ Every line reads what ngspice gives for the sized OTA, so that any candidate siz
 
 ## How each line is computed
 
-**Runs.** Every run is one ngspice process with one thread in a folder of its own, and no run has a time-out in seconds. Each deck sets ngspice's iteration limits: 100 Newton iterations for an operating point (itl1), 50 for each DC sweep point and each gmin or source step (itl2), 10 for each time point before its step is cut (itl4), and ngspice's adaptive gmin and source stepping (a count of 1 for each). These are ngspice's defaults written out, so the figures are those of the earlier builds. The OTA's operating point needs gmin stepping at every corner and setting, because Newton alone does not reach it from zero (not in 3000 iterations at tt), and the adaptive stepping solves it in 160 to 605 iterations in all. So the OTA's decks skip the plain Newton attempt (`noopiter`): the budget's twelve lines stay the same to seven digits and the budget took 292 s instead of 330 s on two cores (runs of the change that set the limits). The fixed ladders that counts above 1 select (gminsteps of 5, 10 or 20 with srcsteps of 20 or 50) left it unsolved at 9 or all of the 10 corners and settings, so they are not used. With every limit halved (itl1 50, itl2 25, itl4 5) the budget gave the same twelve lines to seven digits, and the tables with the limits written out are bit-identical to those without (runs of the change that set the limits, on git commit 10dd5a5). A run that ngspice ends without its result fails its case with ngspice's line, such as `Timestep too small` for a transient that runs away (`tests/cases/runaway_transient.spice`) or an operating point that no stepping solves (`tests/cases/unsolvable_op.spice`). ngspice 45 has no limit on a transient's number of time points (it reports `itl5` as unsupported), so a transient ends at its stop time or at ngspice's smallest step. The noise, THD and headroom runs are spread over corners and settings by one runner (`fosic/runner.py`), at most `--jobs` at a time.
+**Runs.** Every run is one ngspice process with one thread in a folder of its own, and no run has a time-out in seconds. Each deck sets ngspice's iteration limits: 100 Newton iterations for an operating point (itl1), 50 for each DC sweep point and each gmin or source step (itl2), 10 for each time point before its step is cut (itl4), and ngspice's adaptive gmin and source stepping (a count of 1 for each). These are ngspice's defaults written out, so the figures are those of the earlier builds. The OTA's operating point needs gmin stepping at every corner and setting, because Newton alone does not reach it from zero (not in 3000 iterations at tt), and the adaptive stepping solves it in 160 to 605 iterations in all. So the OTA's decks skip the plain Newton attempt (`noopiter`): the budget's twelve lines stay the same to seven digits and the budget took 292 s instead of 330 s on two cores (runs made for git commit e01b177). The fixed ladders that counts above 1 select (gminsteps of 5, 10 or 20 with srcsteps of 20 or 50) left it unsolved at 9 or all of the 10 corners and settings, so they are not used. With every limit halved (itl1 50, itl2 25, itl4 5) the budget gave the same twelve lines to seven digits, and the tables with the limits written out are bit-identical to those without (runs made for git commit 7727de1, on the sizing of git commit 10dd5a5). A run that ngspice ends without its result fails its case with ngspice's line, such as `Timestep too small` for a transient that runs away (`tests/cases/runaway_transient.spice`) or an operating point that no stepping solves (`tests/cases/unsolvable_op.spice`). ngspice 45 has no limit on a transient's number of time points (it reports `itl5` as unsupported), so a transient ends at its stop time or at ngspice's smallest step. The noise, THD and headroom runs are spread over corners and settings by one runner (`fosic/runner.py`), at most `--jobs` at a time.
 
 **The OTA's netlist.** Every deck of the budget runs the sized OTA's schematic netlist with the wiring capacitances of the extracted layout added, from `designs/ota_parasitics.toml`. That file holds every internal net's total and every capacitance between two nets of which one is internal, so the decks carry the extraction's own network, couplings between the two halves of a pair included. `fosic parasitics --write` generates it and `fosic parasitics --check` (in `make check`) fails when a net or a pair moves by more than 10% or 10 fF. On the reference OTA at ss_hot the excess pole of the annotated schematic is 26.7 MHz at the low setting and 2.06 MHz at the top, against 27.8 MHz and 2.07 MHz on the extracted cell and 2.2 MHz and 9.7 MHz on the bare schematic (`tests/test_parasitics.py`). A candidate sizing is run with the reference layout's wiring until its own layout is drawn.
 
