@@ -25,6 +25,9 @@ SIZING = ROOT / "tests" / "cases" / "flf7_sizing.json"
 # Candidate OTAs whose budgets the tests write, each a change to the reference design file
 CANDIDATES = ("candidate_degeneration", "candidate_followers", "candidate_common_mode")
 
+# fosic size runs on candidates at a time, each with one ngspice run at a time, beside the other tests
+CANDIDATE_WORKERS = 2
+
 
 @pytest.fixture(scope="session")
 def sized_flf7():
@@ -96,14 +99,37 @@ def _size_candidate(name, folder):
     return path, build, run
 
 
-@pytest.fixture(scope="session")
-def candidate_budgets(tmp_path_factory, reference_tables):
-    """fosic size on every candidate, each in its own folder, once per session: the design file,
-    the build folder and the finished command of each."""
+def _reads_candidates(item):
+    return "candidate_budgets" in getattr(item, "fixturenames", ())
+
+
+def pytest_collection_modifyitems(session, config, items):
+    """The candidates' budgets run in the background from the first test on, so the tests that
+    read them go last."""
+    items[:] = [item for item in items if not _reads_candidates(item)] + \
+        [item for item in items if _reads_candidates(item)]
+
+
+@pytest.fixture(scope="session", autouse=True)
+def candidate_runs(request, tmp_path_factory):
+    """fosic size on every candidate, each in its own folder, started with the session's first
+    test where a collected test reads them, two at a time: the future of each."""
+    if not any(_reads_candidates(item) for item in request.session.items) or \
+            not (BUILD / "tables" / "built").exists():
+        yield {}
+        return
     folders = {name: tmp_path_factory.mktemp(name) for name in CANDIDATES}
-    with ThreadPoolExecutor(max_workers=len(CANDIDATES)) as pool:
-        runs = dict(zip(CANDIDATES, pool.map(lambda name: _size_candidate(name, folders[name]), CANDIDATES)))
-    return runs
+    pool = ThreadPoolExecutor(max_workers=CANDIDATE_WORKERS)
+    yield {name: pool.submit(_size_candidate, name, folders[name]) for name in CANDIDATES}
+    pool.shutdown(wait=True, cancel_futures=True)
+
+
+@pytest.fixture(scope="session")
+def candidate_budgets(reference_tables, candidate_runs):
+    """The design file, the build folder and the finished fosic size of every candidate."""
+    if set(candidate_runs) != set(CANDIDATES):
+        pytest.fail("the candidates' budgets were not started: make builds the reference tables first")
+    return {name: candidate_runs[name].result() for name in CANDIDATES}
 
 
 def run_plain_deck(deck, folder):

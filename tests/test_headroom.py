@@ -56,21 +56,74 @@ def test_output_currents_against_the_drain_currents(tt_run, sized_flf7, tmp_path
         names += [f"MPM{output.upper()}"] + [f"MOM{output.upper()}{side.upper()}" for side in sides]
     vectors = " ".join(f"@n.x1.x{name.lower()}.n{models[name]}[ids]" for name in names)
     deck = (folder / "runs" / "tt" / "low" / "run.sp").read_text()
-    written = f"wrdata {headroom.FILE} "
-    assert deck.count(written) == 1
-    lines = [line + f"\nwrdata drains.txt {vectors}" if line.startswith(written) else line
+    written, saved = f"wrdata {headroom.FILE} ", "save vdd "
+    assert deck.count(written) == 1 and deck.count(saved) == 1
+    lines = [line + f"\nwrdata drains.txt {vectors}" if line.startswith(written)
+             else f"{line} {vectors}" if line.startswith(saved) else line
              for line in deck.splitlines()]
     (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
     ngspice.run(tmp_path, ngspice.kit_folder())
 
+    # the deck's rows run over vcm, sign and then the vcp sweep
     vcms, vcps = headroom.candidates(sized_flf7)
     drains = read_table(tmp_path / "drains.txt", 1 + len(names))[:, 1:]
-    drains = np.abs(drains).reshape(len(vcms), len(vcps), len(headroom.SIGNS), len(headroom.OUTPUTS), 3)
+    drains = np.abs(drains).reshape(len(vcms), len(headroom.SIGNS), len(vcps), len(headroom.OUTPUTS), 3)
+    by_hand = drains[vcms.index(1.5), headroom.SIGNS.index(0), vcps.index(2.2)]
+    by_hand = by_hand[:, 0] - by_hand[:, 1] - by_hand[:, 2]
     point = (vcms.index(1.5), vcps.index(2.2), headroom.SIGNS.index(0))
-    by_hand = drains[point][:, 0] - drains[point][:, 1] - drains[point][:, 2]
     read = headroom.output_currents(folder / "runs" / "tt" / "low", sized_flf7)[point]
     assert np.all(np.abs(by_hand) > 1e-11)
     assert read == pytest.approx(by_hand, rel=0.01, abs=1e-12)
+
+
+def test_swept_point_against_a_fresh_operating_point(tt_run, sized_flf7, tmp_path):
+    # vcp 2.2 V below vdd is the sweep's fourth point, reached from 1.9 V; a copy of the deck
+    # solves it afresh, with the swing's positive sign at vcm 1.5 V
+    (margins, _), folder = tt_run
+    deck = (folder / "runs" / "tt" / "low" / "run.sp").read_text()
+    lines = []
+    for line in deck.splitlines():
+        if line.startswith("foreach vcm "):
+            line = "foreach vcm 1.5"
+        elif line.startswith("foreach sign "):
+            line = "foreach sign 1"
+        elif line.startswith("dc vcp "):
+            line = "alter @vcp[dc] = 2.2\nop"
+        elif line.startswith(f"wrdata {headroom.FILE} "):
+            line = line.replace(headroom.FILE, "fresh.txt", 1)
+        lines.append(line)
+    (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
+    ngspice.run(tmp_path, ngspice.kit_folder())
+
+    count = len(headroom.devices(sized_flf7))
+    fresh = read_table(tmp_path / "fresh.txt", 1 + 2 * count + len(headroom.OUTPUTS))
+    assert len(fresh) == 1
+    values = fresh[0, 1:1 + 2 * count].reshape(count, 2)
+    vcms, vcps = headroom.candidates(sized_flf7)
+    swept = margins["tt"][0, vcms.index(1.5), vcps.index(2.2), headroom.SIGNS.index(1)]
+    assert vcps.index(2.2) == 3
+    assert swept == pytest.approx(np.abs(values[:, 0]) - np.abs(values[:, 1]), abs=2e-3)
+
+
+@pytest.mark.parametrize("vcp, expected", [
+    (2.4, [1.9, 2.0, 2.1, 2.2, 2.3, 2.4]),
+    (2.25, [1.95, 2.05, 2.15, 2.25, 2.35]),
+    (1.9, [1.9, 2.0, 2.1, 2.2, 2.3, 2.4]),
+    (2.6, [1.9, 2.0, 2.1, 2.2, 2.3, 2.4, 2.5, 2.6]),
+    (1.75, [1.75, 1.85, 1.95, 2.05, 2.15, 2.25, 2.35]),
+])
+def test_vcp_sweep_steps_from_the_design_value(vcp, expected):
+    assert headroom.vcp_values(vcp) == pytest.approx(expected, abs=1e-9)
+
+
+def test_rows_out_of_the_sweep_order_fail(tt_run, sized_flf7, tmp_path):
+    _, folder = tt_run
+    lines = (folder / "runs" / "tt" / "low" / headroom.FILE).read_text().splitlines(keepends=True)
+    # the first two points of the first sweep swapped
+    lines[0], lines[1] = lines[1], lines[0]
+    (tmp_path / headroom.FILE).write_text("".join(lines))
+    with pytest.raises(HeadroomError, match="vcp values other than"):
+        headroom.margins(tmp_path, sized_flf7)
 
 
 @pytest.mark.parametrize("reader", [headroom.margins, headroom.output_currents])
