@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from . import measure, tables
 from .design import MIN_WIDTH, OTA_ROLES
@@ -28,6 +29,11 @@ MR_CANDIDATES = 25
 # Fixed-point passes for the bias voltages that depend on each other, and bisection steps
 BIAS_PASSES = 6
 BISECTION_STEPS = 40
+
+# The pair's MR current at one instant: Brent's root search to this part of the branch current,
+# as fine as the bisection steps above, in at most this many steps
+PAIR_TOLERANCE = 1e-12
+PAIR_STEPS = 100
 
 # Tone of the THD estimate, samples a period and the passes that set its amplitude
 TONE_HZ = 10e3
@@ -308,7 +314,7 @@ class Operating:
         return forward(end_a - gate, self.vdd - end_a) - forward(end_b - gate, self.vdd - end_b)
 
     def _pair_current(self, signal, gates, code, clip=False, forward=None):
-        """The MR current i at one instant, from s_a to s_b, by bisection over -branch to +branch.
+        """The MR current i at one instant, from s_a to s_b, by a root search over -branch to +branch.
 
         With clip, a signal that would drive i past that range turns one input device off, and i is
         the whole branch current. The MR's forward current comes from the fit unless given."""
@@ -328,13 +334,12 @@ class Operating:
             return self.branch if above else -self.branch
         if above or below:
             raise SizingError(f"at {self.corner.name} the pair leaves its linear range at {signal:g} V")
-        for _ in range(BISECTION_STEPS):
-            middle = (low + high) / 2
-            if mismatch(middle) > 0:
-                low = middle
-            else:
-                high = middle
-        return (low + high) / 2
+        current, result = optimize.brentq(mismatch, low, high, xtol=PAIR_TOLERANCE * self.branch,
+                                          maxiter=PAIR_STEPS, full_output=True, disp=False)
+        if not result.converged:
+            raise SizingError(f"at {self.corner.name} the pair's current at {signal:g} V is not found in "
+                              f"{PAIR_STEPS} steps")
+        return float(current)
 
     def _vsg_curve(self, current):
         if not hasattr(self, "_vsg_fit"):

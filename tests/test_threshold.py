@@ -69,6 +69,35 @@ def test_describing_leaves_thd_alone(corners, sized_flf7):
     assert point.thd(*TOP, 0.35) == before
 
 
+def test_pair_current_against_a_plain_bisection(slow):
+    # the instant at a quarter period of a sine that drives a modulation of 0.35 at the top setting
+    signal = amplitude(slow, TOP, 0.35)
+    gain = slow.follower_gain(TOP[1])
+    rest = slow.vcm - slow.follower_vgs(TOP[1])
+    gates = (rest + signal / 4 * gain, rest - signal / 4 * gain)
+    found = slow._pair_current(signal / 2, gates, TOP[0], forward=slow._table_forward)
+
+    inp, inn = slow.vcm + signal / 4, slow.vcm - signal / 4
+    low, high = -0.999 * slow.branch, 0.999 * slow.branch
+    for _ in range(60):
+        middle = (low + high) / 2
+        source_a = inp + slow._vsg_curve(slow.branch - middle)
+        source_b = inn + slow._vsg_curve(slow.branch + middle)
+        flow = sum(slow._half_current(source_a, source_b, gate, slow._table_forward) for gate in gates)
+        if (1 + TOP[0]) * flow - middle > 0:
+            low = middle
+        else:
+            high = middle
+    assert found > 0.05 * slow.branch
+    assert found == pytest.approx((low + high) / 2, rel=1e-9)
+
+
+def test_pair_current_not_found_in_its_steps_fails(slow, monkeypatch):
+    monkeypatch.setattr(sizing, "PAIR_STEPS", 2)
+    with pytest.raises(SizingError, match="not found in 2 steps"):
+        slow.describing(*TOP, amplitude(slow, TOP, 0.35))
+
+
 @pytest.mark.parametrize("value", [0.0, -0.1, math.inf, math.nan])
 def test_describing_refuses_an_amplitude(slow, value):
     with pytest.raises(SizingError, match="positive, finite amplitude"):
