@@ -16,9 +16,8 @@ PORTS = (
 SIDES = ("a1", "a2", "b1", "b2")
 GATE_OF_SIDE = {"1": "inp", "2": "inn"}
 
-# MR halves: the follower node that gates them, and the pair source that ties them off
+# MR halves: the follower node that gates them
 HALVES = {"p": "vgp", "n": "vgn"}
-OFF_TIE = {"p": "1", "n": "2"}
 
 # Each output sinks half from each pair, from the sides whose gate is named
 OUTPUT_SIDES = {"o1p": ("a1", "b1"), "o1n": ("a2", "b2"), "o2p": ("a1", "b1"), "o2n": ("a2", "b2")}
@@ -68,13 +67,12 @@ def devices(design):
             for segment, gate in enumerate(gates):
                 add(f"MR{index}S{segment}{half.upper()}", "mr", f"s{pair}2", gate, f"s{pair}1", "vdd")
 
-            # an off half has its gate tied to the pair source on its own side
-            tie = f"s{pair}{OFF_TIE[half]}"
+            # an off half has its gate pulled to vdd, so that no gate net hangs on a pair source
             for bit in (0, 1):
                 group = f"g{pair}{bit + 1}{half}"
                 tag = f"{pair.upper()}{bit}{half.upper()}"
                 add(f"MSN{tag}", "switch_n", group, f"cs[{bit}]", follower, "vss")
-                add(f"MSP{tag}", "switch_p", group, f"cs[{bit}]", tie, "vdd")
+                add(f"MSP{tag}", "switch_p", group, f"cs[{bit}]", "vdd", "vdd")
 
     # a follower and its own sink for each input
     for half, follower in HALVES.items():

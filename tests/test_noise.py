@@ -58,6 +58,23 @@ def tt():
     return next(corner for corner in runner.read_corners(LIMITS) if corner.name == "tt")
 
 
+# The low setting's Gm at 100 kHz against 1 kHz, on the reference build's budget deck at tt
+# (code 0, 5 nA, with the extracted wiring), as the design note Unit OTA gives it under
+# Off segments gated to vdd: a lead of 5.71 degrees; 19.4 with the off gates on the pair sources
+LOW_LEAD_DEG = 5.71
+
+
+def test_low_setting_lead_at_tt_against_the_ota_note():
+    folder = ROOT / "build" / "flf7" / "budget" / "noise" / "tt" / "low"
+    if not folder.is_dir():
+        pytest.fail(f"{folder} is missing: make builds the reference design first")
+    frequency, response = noise.gm_sweep(folder)
+    at = int(np.argmin(np.abs(frequency - 100e3)))
+    assert frequency[0] == pytest.approx(1e3) and frequency[at] == pytest.approx(100e3)
+    lead = math.degrees(np.angle(response[at] / response[0]))
+    assert lead == pytest.approx(LOW_LEAD_DEG, abs=1.0)
+
+
 def parts(folder):
     frequency, copy1, _, difference = noise.spectra(folder)
     shared, own = noise.split(copy1, difference)

@@ -75,7 +75,7 @@ def conducting(device_list, node, code):
 def test_code_sets_the_segments(device_list, code):
     followers = {device.source for device in by_role(device_list, "follower")}
     on = {"a": [], "b": []}
-    ties = {"a": [], "b": []}
+    off = {"a": [], "b": []}
     segments = by_role(device_list, "mr")
     assert len(segments) == 2 * 2 * design.SEGMENTS
     for device in segments:
@@ -89,14 +89,22 @@ def test_code_sets_the_segments(device_list, code):
         if gate in followers:
             on[device.source[1]].append(gate)
         else:
-            # off: the gate is tied to one end of the MR itself
-            assert gate in channel(device), (device.name, code)
-            ties[device.source[1]].append(gate)
+            # off: the gate is pulled to vdd, above both ends of the MR
+            assert gate == "vdd", (device.name, code)
+            off[device.source[1]].append(gate)
     for pair in "ab":
         assert len(on[pair]) == 2 * (1 + code)
         assert on[pair].count("vgp") == on[pair].count("vgn")
-        # off gates load both sources of the pair alike
-        assert ties[pair].count(f"s{pair}1") == ties[pair].count(f"s{pair}2")
+        assert len(off[pair]) == 2 * (design.SEGMENTS - 1 - code)
+
+
+def test_no_switch_joins_a_gate_net_to_a_pair_source(device_list):
+    # at code 0 every switched MR gate net hangs on its PMOS switch; neither switch may lead to
+    # a pair source, whose capacitance would then carry the gate net's
+    sources = {device.source for device in by_role(device_list, "input")}
+    switches = by_role(device_list, "switch_n") + by_role(device_list, "switch_p")
+    assert len(switches) == 2 * 2 * 2 * 2
+    assert all(not channel(device) & sources for device in switches)
 
 
 def test_followers_track_each_input(device_list):
