@@ -11,8 +11,8 @@ from types import SimpleNamespace
 
 import numpy as np
 
-from . import (common_mode, design as designs, headroom, ideal, mismatch, model, noise, parasitics, phase, recovery,
-               runner, sizing, synth, tables, thd, threshold, tuning, xschem)
+from . import (common_mode, design as designs, headroom, ideal, magic, mismatch, model, noise, ota, parasitics, phase,
+               recovery, runner, sizing, synth, tables, thd, threshold, tuning, xschem)
 from .common_mode import CommonModeError
 from .headroom import HeadroomError
 from .measure import MeasureError
@@ -32,7 +32,6 @@ FILE = "budget.md"
 JSON_FILE = "budget.json"
 
 # The OTA's internal wiring capacitances from its extracted layout, which every budget deck carries
-PARASITICS = "designs/ota_parasitics.toml"
 
 # Coordinate passes of the weight search, each trying every ratio on every free weight
 SEARCH_PASSES = 2
@@ -879,7 +878,25 @@ def stopped_gm(folder, entry):
     return not_working(results, entry)
 
 
-def gather(design_path, build, limits_path, jobs=2, progress=_quiet, parasitics_path=PARASITICS):
+def own_wiring(sized, kit, folder, config_path, schematic, source):
+    """The sized OTA's layout drawn in folder/layout, extracted through signoff into
+    folder/extracted, and the schematic netlist with that layout's wiring written to
+    folder/ota.spice; its path and the wiring."""
+    folder = Path(folder)
+    views = folder / "layout"
+    (views / "spice").mkdir(parents=True, exist_ok=True)
+    shutil.copy(schematic, views / "spice" / f"{xschem.CELL}.spice")
+    magic.draw(ota.devices(sized), ota.PORTS, views / "magic", views / "gds" / f"{xschem.CELL}.gds", kit,
+               xschem.CELL, source)
+    extracted = parasitics.extract(config_path, folder / "extracted", folder / "signoff", build=views)
+    wiring = parasitics.measure(schematic, extracted)
+    netlist = folder / "ota.spice"
+    label = f"{extracted.parent.name}/{extracted.name}, the extraction of this sizing's own layout"
+    netlist.write_text(parasitics.annotate(Path(schematic).read_text(), wiring, source=label))
+    return netlist, wiring
+
+
+def gather(design_path, build, limits_path, config_path, jobs=2, progress=_quiet):
     """The sizing and every ngspice run of the sized OTA that the lines read. A run that stops
     leaves its reason at its corner; the budget goes on without it."""
     loaded = designs.load(design_path)
@@ -903,18 +920,22 @@ def gather(design_path, build, limits_path, jobs=2, progress=_quiet, parasitics_
     folder = build / loaded["name"] / "budget"
     if folder.exists():
         shutil.rmtree(folder)
-    # the OTA's schematic netlist, with the wiring capacitances of its extracted layout
-    progress("budget: schematic and netlist of the sized OTA, with the committed wiring capacitances")
+    # the OTA's schematic netlist, with the wiring capacitances of its own extracted layout
+    progress("budget: schematic, layout and extracted wiring of the sized OTA")
     xschem.write_ota(sized, folder / "xschem", source=source)
     schematic = xschem.netlist(folder / "xschem" / f"{xschem.CELL}.sch", folder / "ota_schematic.spice", kit)
+    unwired = None
     try:
-        netlist = parasitics.annotated(schematic, parasitics_path, folder / "ota.spice")
-    except parasitics.ParasiticsError as error:
-        raise BudgetError(f"the OTA's wiring capacitances: {error}") from None
+        netlist, _ = own_wiring(sized, kit, folder, config_path, schematic, source)
+    except (ToolError, parasitics.ParasiticsError, OSError) as error:
+        netlist, unwired = None, f"no wiring of the OTA's own layout: {error}"
 
     # noise, Gm phase and output conductance
     dead = {}
     for corner in corners:
+        if unwired:
+            evidence.stopped["noise", corner.name] = unwired
+            continue
         progress(f"budget: OTA noise and Gm at {corner.name}")
         try:
             results = noise.ota_noise(sized, netlist, [corner], folder / "noise", jobs=jobs, source=source)
@@ -947,6 +968,9 @@ def gather(design_path, build, limits_path, jobs=2, progress=_quiet, parasitics_
 
     # THD against the modulation of the output pair, by transients
     for corner in corners:
+        if unwired:
+            evidence.stopped["thd", corner.name] = unwired
+            continue
         if corner.name in dead:
             evidence.stopped["thd", corner.name] = f"the OTA does not work: {dead[corner.name]}"
             continue
@@ -972,8 +996,9 @@ def gather(design_path, build, limits_path, jobs=2, progress=_quiet, parasitics_
             evidence.stopped["headroom", corner.name] = "no Gm to set the full-scale swing from"
             continue
         progress(f"budget: headroom at {corner.name}")
+        # operating points, for which the wiring's capacitors are open
         try:
-            margins, currents = headroom.run(sized, netlist, [corner], swings, folder / "headroom", jobs=jobs,
+            margins, currents = headroom.run(sized, schematic, [corner], swings, folder / "headroom", jobs=jobs,
                                              source=source)
             evidence.margins.update(margins)
             evidence.currents.update(currents)
@@ -993,10 +1018,10 @@ def gather(design_path, build, limits_path, jobs=2, progress=_quiet, parasitics_
     return evidence, folder
 
 
-def run(design_path, build, limits_path, jobs=2, progress=_quiet, parasitics_path=PARASITICS):
-    """The budget of a design from its sizing in build: the OTA's runs, the weight search, every
-    line, and the check of the noise sum in ngspice."""
-    evidence, folder = gather(design_path, build, limits_path, jobs, progress, parasitics_path)
+def run(design_path, build, limits_path, config_path, jobs=2, progress=_quiet):
+    """The budget of a design from its sizing in build: the OTA's runs on its own extracted
+    layout, the weight search, every line, and the check of the noise sum in ngspice."""
+    evidence, folder = gather(design_path, build, limits_path, config_path, jobs, progress)
     progress("budget: weights and lines")
     budget = compute(evidence)
 

@@ -36,16 +36,7 @@ def _build_views(loaded, kit, folder, label):
     (views["benches"] / "ota_char.json").write_text(benches.ota_settings(loaded, label))
 
     # layout; the script names the GDS relative to its own folder, so it stays valid after the move
-    device_list = ota.devices(loaded)
-    work = views["layout script"]
-    variants = magic.probe(device_list, work / "probe", kit)
-    layout = magic.place_and_route(device_list, variants, ota.PORTS)
-    views["layout"].parent.mkdir(parents=True, exist_ok=True)
-    script = work / f"{xschem.CELL}.tcl"
-    script.write_text(magic.script(xschem.CELL, layout, os.path.relpath(views["layout"], work), label))
-    magic.run_magic(script, work, kit, xschem.CELL)
-    if not views["layout"].is_file():
-        raise ToolError(f"magic wrote no GDS for {xschem.CELL}; see {work / 'magic.out'}")
+    magic.draw(ota.devices(loaded), ota.PORTS, views["layout script"], views["layout"], kit, xschem.CELL, label)
 
 
 def write(design_path, build, sizing_path=None):
@@ -130,8 +121,6 @@ def main(argv=None):
                        "(default: signoff/NAME.toml)")
     sizer.add_argument("--build", default="build", help="build folder (default: build)")
     sizer.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (default: 2)")
-    sizer.add_argument("--parasitics", default=budget.PARASITICS,
-                       help=f"the OTA's committed wiring capacitances (default: {budget.PARASITICS})")
     budgeter = commands.add_parser("budget", help="the filter's budget that fosic size wrote")
     budgeter.add_argument("design", help="design file, such as designs/flf7.toml")
     budgeter.add_argument("--json", action="store_true", help="print one JSON object")
@@ -187,8 +176,8 @@ def main(argv=None):
             path = Path(arguments.build) / loaded["name"] / sizing.FILE
             sizing.write(record, path, Path(arguments.design).as_posix())
             print("\n".join(sizing.report_lines(record)), flush=True)
-            report = budget.run(arguments.design, arguments.build, arguments.limits, jobs=arguments.jobs,
-                                progress=progress, parasitics_path=arguments.parasitics)
+            report = budget.run(arguments.design, arguments.build, arguments.limits, config, jobs=arguments.jobs,
+                                progress=progress)
             budget_path, _ = budget.write(report, path.parent)
         except failures as error:
             print(f"fosic: {error}", file=sys.stderr)

@@ -497,6 +497,21 @@ def _via(x, y):
     return Rect(x - VIA_TILE // 2, y - VIA_TILE // 2, x + VIA_TILE // 2, y + VIA_TILE // 2)
 
 
+def draw(device_list, ports, work, gds_path, kit_root, cell, source):
+    """Probe the devices, place and route them and write the cell's GDS through Magic, with the
+    script and its log in work; the GDS path."""
+    work, gds_path = Path(work), Path(gds_path)
+    variants = probe(device_list, work / "probe", kit_root)
+    layout = place_and_route(device_list, variants, ports)
+    gds_path.parent.mkdir(parents=True, exist_ok=True)
+    script_path = work / f"{cell}.tcl"
+    script_path.write_text(script(cell, layout, os.path.relpath(gds_path, work), source))
+    run_magic(script_path, work, kit_root, cell)
+    if not gds_path.is_file():
+        raise ToolError(f"magic wrote no GDS for {cell}; see {work / 'magic.out'}")
+    return gds_path
+
+
 # The script
 
 def _box(rect):

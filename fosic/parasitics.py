@@ -288,21 +288,30 @@ def measure(schematic_path, extracted_path, cell=CELL):
 
 # Extraction
 
-def _library_path(config, key, cell):
+def _library_path(config, key, cell, variables=None):
+    """A path of the configuration's [library], with the cell's name and its [vars] at their
+    defaults or at the values given."""
     try:
         with open(config, "rb") as handle:
-            library = tomllib.load(handle).get("library", {})
+            content = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ParasiticsError(f"cannot read {config}: {error}") from None
+    library, variables = content.get("library", {}), {**content.get("vars", {}), **(variables or {})}
     if not isinstance(library.get(key), str):
         raise ParasiticsError(f"{config} gives no {key} in [library]")
-    return Path(library[key].replace("{cell}", cell))
+    path = library[key].replace("{cell}", cell)
+    for name in sorted(variables, key=len, reverse=True):
+        path = path.replace(f"${name}", str(variables[name]))
+    if "$" in path:
+        raise ParasiticsError(f"{config}: the {key} {library[key]!r} names a variable that [vars] does not give")
+    return Path(path)
 
 
 def sources(config, build, cell=CELL, root="."):
     """The schematic netlist and the layout that a signoff configuration names, relative to the
     project's root; both must lie in build."""
-    paths = {key: Path(root) / _library_path(config, key, cell) for key in ("schematic", "layout")}
+    paths = {key: Path(root) / _library_path(config, key, cell, {"build": str(build)})
+             for key in ("schematic", "layout")}
     for key, path in paths.items():
         if not path.resolve().is_relative_to((Path(root) / build).resolve()):
             raise ParasiticsError(f"{config} takes the {key} from {path}, which is not in {build}")
@@ -311,15 +320,18 @@ def sources(config, build, cell=CELL, root="."):
     return paths
 
 
-def extract(config, target, logs, cell=CELL, root="."):
+def extract(config, target, logs, cell=CELL, root=".", build=None):
     """target/CELL.spice, the netlist that signoff extract takes from the layout, run from the
-    project's root; its logs go to logs."""
+    project's root; its logs go to logs. With build, the layout and schematic are those of that
+    folder (the configuration's build variable) instead of the project's build."""
     program = shutil.which("signoff")
     if program is None:
         raise ParasiticsError("signoff is not on PATH, so the layout cannot be extracted")
     out_path = Path(root) / target / f"{cell}.spice"
     out_path.unlink(missing_ok=True)
     command = [program, "extract", str(config), cell, "--to", str(target), "--out", str(logs)]
+    if build is not None:
+        command += ["-D", f"build={Path(build).resolve()}"]
     result = subprocess.run(command, cwd=root, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if result.returncode != 0:
         log = (result.stdout + result.stderr).strip()
@@ -333,7 +345,7 @@ def run(config, build, cell=CELL):
     """Extract the layout into build/extracted and measure every internal net; the Parasitics and
     the schematic and layout that they come from."""
     paths = sources(config, build, cell)
-    extracted = extract(config, Path(build) / "extracted", Path(build) / "signoff" / "parasitics", cell)
+    extracted = extract(config, Path(build) / "extracted", Path(build) / "signoff" / "parasitics", cell, build=build)
     return measure(paths["schematic"], extracted, cell), paths
 
 

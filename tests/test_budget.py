@@ -8,7 +8,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from fosic import budget, cli, design, model, synth, weights
+from fosic import budget, cli, design, model, parasitics, runner, sizing, synth, weights, xschem
+from fosic.tools import kit_root
 from fosic.budget import BudgetError
 from fosic.tables import TablesError
 from fosic.noise import Fit, Result
@@ -394,3 +395,84 @@ def test_a_stopped_noise_run_without_its_gm_says_nothing(tmp_path, text):
     if text:
         (tmp_path / "top" / "gm.txt").write_text(text)
     assert budget.stopped_gm(tmp_path, {"gm_min_us": 0.7, "gm_max_us": 4.0}) is None
+
+
+# Each sizing's own layout and wiring
+
+CONFIG = ROOT / "signoff" / "flf7.toml"
+BUILD = ROOT / "build"
+
+
+def reference_sized():
+    path = BUILD / "flf7" / "sizing.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: make builds the reference design first")
+    return design.sized(design.load(DESIGN), sizing.read_devices(path))
+
+
+def schematic_of(sized, folder):
+    xschem.write_ota(sized, folder / "xschem", source="designs/flf7.toml")
+    return xschem.netlist(folder / "xschem" / f"{xschem.CELL}.sch", folder / "ota_schematic.spice",
+                          kit_root(sized["kit"]))
+
+
+def mr_gate_wiring(wiring):
+    return {net: value for net, value in wiring.totals.items() if net in ("vgp", "vgn") or net[0] == "g"}
+
+
+def test_two_mr_lengths_give_their_own_mr_gate_wiring(sized_flf7, tmp_path):
+    # the first hand sizes have 0.5/16 um MR halves, the reference's sizing longer ones
+    found = {}
+    for name, sized in (("hand", sized_flf7), ("reference", reference_sized())):
+        folder = tmp_path / name
+        netlist, wiring = budget.own_wiring(sized, kit_root(sized["kit"]), folder, CONFIG,
+                                            schematic_of(sized, folder), "designs/flf7.toml")
+        found[name] = (mr_gate_wiring(wiring), sized["ota"]["mr"]["l"])
+        text = netlist.read_text()
+        assert text.count("Cwiring_") == len(wiring.couplings) and "own layout" in text
+    (hand, hand_l), (reference, reference_l) = found["hand"], found["reference"]
+    assert hand_l < reference_l
+    assert set(hand) == set(reference) and len(hand) == 2 + 8
+    # a longer MR half is a taller device, and its gate net runs further
+    assert sum(reference.values()) > 1.05 * sum(hand.values())
+
+
+@pytest.mark.parametrize("damage, message", [("missing", "no netlist at"), ("garbled", "has no .ends")])
+def test_missing_or_garbled_extraction_fails_the_wiring(sized_flf7, tmp_path, monkeypatch, damage, message):
+    def extract(config, target, logs, cell="ota", root=".", build=None):
+        path = Path(target) / f"{cell}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        if damage == "garbled":
+            # cut off after its first device
+            path.write_text(".subckt ota inp inn o1p o1n o2p o2n vtune cs[1] cs[0] vbp vcp vcn vdd vss\n"
+                            "XMINA1 da1 inp sa1 sa1 sg13_hv_pmos w=10.65u l=1u\n")
+        return path
+
+    monkeypatch.setattr(parasitics, "extract", extract)
+    with pytest.raises(parasitics.ParasiticsError, match=message):
+        budget.own_wiring(sized_flf7, kit_root(sized_flf7["kit"]), tmp_path, CONFIG,
+                          schematic_of(sized_flf7, tmp_path), "designs/flf7.toml")
+
+
+def test_garbled_extraction_stops_the_runs_that_need_the_wiring(tmp_path, monkeypatch):
+    # the reference's sizing in a build of its own, with an extraction that no netlist reader takes
+    build = tmp_path / "build"
+    (build / "flf7").mkdir(parents=True)
+    (build / "tables").symlink_to(BUILD / "tables")
+    (build / "flf7" / "sizing.json").write_text((BUILD / "flf7" / "sizing.json").read_text())
+
+    def extract(config, target, logs, cell="ota", root=".", build=None):
+        path = Path(target) / f"{cell}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("* nothing of the cell\n")
+        return path
+
+    monkeypatch.setattr(parasitics, "extract", extract)
+    evidence, _ = budget.gather(DESIGN, build, LIMITS, CONFIG, jobs=2)
+    corners = [corner.name for corner in runner.read_corners(LIMITS)]
+    for kind in ("noise", "thd"):
+        for name in corners:
+            assert evidence.stopped[kind, name].startswith("no wiring of the OTA's own layout"), (kind, name)
+    assert not evidence.noise and not evidence.thd
+    # the operating points need no wiring, and run on the schematic
+    assert set(evidence.margins) == set(corners)

@@ -377,6 +377,27 @@ def test_check_command_fails_on_a_missing_or_garbled_file(tmp_path, capsys, text
 
 # The reference build
 
+# Paths of the signoff configuration
+
+def configuration(tmp_path, layout):
+    path = tmp_path / "flf7.toml"
+    path.write_text(f'[vars]\nbuild = "build"\n\n[library]\nlayout = "{layout}"\n'
+                    'schematic = "$build/spice/{cell}.spice"\n')
+    return path
+
+
+def test_library_paths_take_the_build_variable(tmp_path):
+    config = configuration(tmp_path, "$build/gds/{cell}.gds")
+    assert parasitics._library_path(config, "layout", "ota") == Path("build/gds/ota.gds")
+    assert parasitics._library_path(config, "layout", "ota", {"build": "/tmp/other"}) == Path("/tmp/other/gds/ota.gds")
+
+
+def test_a_library_path_with_a_variable_that_vars_lacks_fails(tmp_path):
+    config = configuration(tmp_path, "$place/gds/{cell}.gds")
+    with pytest.raises(ParasiticsError, match="names a variable"):
+        parasitics._library_path(config, "layout", "ota")
+
+
 @pytest.fixture(scope="module")
 def extraction(tmp_path_factory):
     """A fresh extraction of the reference layout, in a folder of its own."""

@@ -51,8 +51,8 @@ numerator of the denominator's degree needs.
 at every corner of the specification (about 6 minutes of CPU, with two runs at a time), then
 `fosic size designs/flf7.toml`, which turns the design file's choices into W and L, prints the
 OTA's Gm range, follower currents and quasi-static THD estimate at every corner, and closes the
-filter's budget on the sized OTA's schematic with the committed wiring capacitances of its
-layout. The budget runs the OTA in ngspice at every corner (noise spectra, Gm over frequency,
+filter's budget on the sized OTA's schematic with the wiring capacitances of its own layout,
+which it draws and extracts through `signoff extract` for every sizing it judges. The budget runs the OTA in ngspice at every corner (noise spectra, Gm over frequency,
 THD transients, operating points and switch leakage), and its lines read those results as
 simulated: feedback weights, full scale, supply current, dynamic range, excess phase, output
 conductance, capacitors, headroom, tuning, matching, common-mode range and the recovery
@@ -74,8 +74,8 @@ hold (How each line is computed, Runs).
 
 `fosic parasitics --write` extracts the OTA's layout through signoff and writes the
 capacitance of every internal net, and of every pair of nets that meet in the wiring, into
-`designs/ota_parasitics.toml`, which is committed and generated. The budget's decks carry that
-network. `fosic parasitics --check`, the last step of `make check`, extracts again and fails
+`designs/ota_parasitics.toml`, which is committed and generated: the record of the design
+file's OTA, whose figures the notes quote. `fosic parasitics --check`, the last step of `make check`, extracts again and fails
 when a net or a pair has moved by more than 10% or 10 fF, whichever is larger; the file must
 then be regenerated and committed.
 
