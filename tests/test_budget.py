@@ -432,17 +432,18 @@ def mr_gate_wiring(wiring):
 
 
 def test_two_mr_lengths_give_their_own_mr_gate_wiring(sized_flf7, tmp_path):
-    # the first hand sizes have 0.5/16 um MR halves, the reference's sizing longer ones
-    found = {}
-    for name, sized in (("hand", sized_flf7), ("reference", reference_sized())):
-        folder = tmp_path / name
-        netlist, wiring = budget.own_wiring(sized, kit_root(sized["kit"]), folder, CONFIG,
-                                            schematic_of(sized, folder), "designs/flf7.toml")
-        found[name] = (mr_gate_wiring(wiring), sized["ota"]["mr"]["l"])
-        text = netlist.read_text()
-        assert text.count("Cwiring_") == len(wiring.couplings) and "own layout" in text
-    (hand, hand_l), (reference, reference_l) = found["hand"], found["reference"]
-    assert hand_l < reference_l
+    # the first hand sizes have 0.5/16 um MR halves, drawn and extracted here; the reference's
+    # sizing has longer ones, and its deck is the one that make's budget ran
+    netlist, wiring = budget.own_wiring(sized_flf7, kit_root(sized_flf7["kit"]), tmp_path, CONFIG,
+                                        schematic_of(sized_flf7, tmp_path), "designs/flf7.toml")
+    text = netlist.read_text()
+    assert text.count("Cwiring_") == len(wiring.couplings) and "own layout" in text
+    hand = mr_gate_wiring(wiring)
+
+    folder = BUILD / "flf7" / "budget"
+    reference = mr_gate_wiring(parasitics.measure(folder / "ota_schematic.spice", folder / "extracted" / "ota.spice"))
+    assert "own layout" in (folder / "ota.spice").read_text()
+    assert sized_flf7["ota"]["mr"]["l"] < reference_sized()["ota"]["mr"]["l"]
     assert set(hand) == set(reference) and len(hand) == 2 + 8
     # a longer MR half is a taller device, and its gate net runs further
     assert sum(reference.values()) > 1.05 * sum(hand.values())
@@ -478,12 +479,20 @@ def test_garbled_extraction_stops_the_runs_that_need_the_wiring(tmp_path, monkey
         path.write_text("* nothing of the cell\n")
         return path
 
+    # the operating points need no wiring: each corner's run is recorded, not made
+    netlists = []
+
+    def operating_points(design, netlist, corners, swings, folder, jobs=2, kit=None, source=""):
+        netlists.append(Path(netlist))
+        return {}, {}
+
     monkeypatch.setattr(parasitics, "extract", extract)
+    monkeypatch.setattr(budget.headroom, "run", operating_points)
     evidence, _ = budget.gather(DESIGN, build, LIMITS, CONFIG, jobs=2)
     corners = [corner.name for corner in runner.read_corners(LIMITS)]
     for kind in ("noise", "thd"):
         for name in corners:
             assert evidence.stopped[kind, name].startswith("no wiring of the OTA's own layout"), (kind, name)
+            assert "has no .subckt ota" in evidence.stopped[kind, name]
     assert not evidence.noise and not evidence.thd
-    # the operating points need no wiring, and run on the schematic
-    assert set(evidence.margins) == set(corners)
+    assert netlists == [build / "flf7" / "budget" / "ota_schematic.spice"] * len(corners)
