@@ -645,10 +645,63 @@ which are not built yet.
        committed as a generated file with a check, and every candidate's
        noise deck carries them.
      - ``designs/ota_parasitics.toml`` holds every internal net's wiring and
-       every coupling of the extraction, and every deck of the budget carries
-       that network. ``fosic parasitics --check`` in ``make check`` fails when
+       every coupling of the extraction. Since git commit 9e95f8e ``fosic
+       size`` draws and extracts the layout of every sizing that it judges,
+       and every deck of its budget carries that layout's own network
+       (``tests/test_budget.py``: two MR lengths give two MR gate wirings, and
+       a missing or garbled extraction stops the runs with its reason). ``fosic parasitics --check`` in ``make check`` fails when
        a net or a pair moves by more than 10% or 10 fF. At ss_hot the annotated
        schematic's pole is 26.7 MHz at the low setting and 2.06 MHz at the top,
        against 27.8 MHz and 2.07 MHz extracted (``tests/test_parasitics.py``,
        within 20%). With the wiring the budget's excess-phase line fails
        (9.8% of ripple against 2%, pending ``fosic:budget:excess_phase``).
+
+Findings of the review of the layout and phase plan
+---------------------------------------------------
+
+The review of the plan for the layout and the low setting's phase reported findings
+26 to 30. Finding 26 was rerun in ngspice on the budget's own deck before it was
+adopted. Its first fix, the off gates at vdd, is built; the short pair-source nets
+and finding 29 wait for the layout grouped by function, and findings 27, 28 and 30
+belong to the tuning by code and the search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 20 30 22 25
+
+   * - No.
+     - Fault
+     - Failing case
+     - Fix in the plan
+     - Test or run, and its state
+   * - 26
+     - The low setting's lead comes from the pair sources, not from the
+       followers.
+     - At rest the MR carries no current, so its gate does not enter Gm. At
+       tt, code 0 and 5 nA the off segments' gate nets, tied to the pair
+       sources, hung 100 to 174 fF of wiring each on them: on the budget's
+       noise deck with the extracted wiring Gm led by 19.4 degrees at 100 kHz
+       and rose 9.9% (build of git commit 1337ed4).
+     - The off segments' gates go to vdd; the pair-source nets are held short
+       in the layout so that the sources' zero stays above about 33 fc; the
+       follower floor comes from the THD row alone.
+     - Built: the PMOS switch pulls an off gate to vdd (git commit 798bb79).
+       ``tests/test_ota.py`` fails any switch that joins a gate net to a pair
+       source, and ``tests/test_noise.py`` holds the reference build's lead
+       at tt to 5.71 degrees within 1 degree (design note *Unit OTA*, Off
+       segments gated to vdd, with every corner before and after). The
+       budget's excess-phase line fell from 9.79% to 5.32% and still fails
+       (pending ``fosic:budget:excess_phase``). The pair-source nets still
+       carry 117 to 174 fF; the layout grouped by function is not built yet.
+   * - 29
+     - 30 fF on the input-drain nets leaves the mirror pole at or below 6 MHz
+       at ss_hot.
+     - The bare schematic gives 9.7 MHz and the extracted cell 2.07 MHz, so
+       the node's own capacitance is near 50 fF; with 30 fF of wiring the pole
+       is about 6.0 MHz, or 5.3 MHz if a third of it couples to the
+       opposite-phase drain.
+     - At most 15 fF on each input-drain net in the differential mode; the
+       6 MHz pole at ss_hot a hard constraint of the search.
+     - Not built yet: the input-drain nets carry 111 to 134 fF
+       (``designs/ota_parasitics.toml``), and ``ota_pole_mhz`` stays pending
+       with its figure on the extracted cell.

@@ -8,7 +8,7 @@ Every line reads what ngspice gives for the sized OTA, so that any candidate siz
 
 **Runs.** Every run is one ngspice process with one thread in a folder of its own, and no run has a time-out in seconds. Each deck sets ngspice's iteration limits: 100 Newton iterations for an operating point (itl1), 50 for each DC sweep point and each gmin or source step (itl2), 10 for each time point before its step is cut (itl4), and ngspice's adaptive gmin and source stepping (a count of 1 for each). These are ngspice's defaults written out, so the figures are those of the earlier builds. The OTA's operating point needs gmin stepping at every corner and setting, because Newton alone does not reach it from zero (not in 3000 iterations at tt), and the adaptive stepping solves it in 160 to 605 iterations in all. So the OTA's decks skip the plain Newton attempt (`noopiter`): the budget's twelve lines stay the same to seven digits and the budget took 292 s instead of 330 s on two cores (runs made for git commit e01b177). The fixed ladders that counts above 1 select (gminsteps of 5, 10 or 20 with srcsteps of 20 or 50) left it unsolved at 9 or all of the 10 corners and settings, so they are not used. With every limit halved (itl1 50, itl2 25, itl4 5) the budget gave the same twelve lines to seven digits, and the tables with the limits written out are bit-identical to those without (runs made for git commit 7727de1, on the sizing of git commit 10dd5a5). A run that ngspice ends without its result fails its case with ngspice's line, such as `Timestep too small` for a transient that runs away (`tests/cases/runaway_transient.spice`) or an operating point that no stepping solves (`tests/cases/unsolvable_op.spice`). ngspice 45 has no limit on a transient's number of time points (it reports `itl5` as unsupported), so a transient ends at its stop time or at ngspice's smallest step. The noise, THD and headroom runs are spread over corners and settings by one runner (`fosic/runner.py`), at most `--jobs` at a time.
 
-**The OTA's netlist.** Every deck of the budget runs the sized OTA's schematic netlist with the wiring capacitances of the extracted layout added, from `designs/ota_parasitics.toml`. That file holds every internal net's total and every capacitance between two nets of which one is internal, so the decks carry the extraction's own network, couplings between the two halves of a pair included. `fosic parasitics --write` generates it and `fosic parasitics --check` (in `make check`) fails when a net or a pair moves by more than 10% or 10 fF. On the reference OTA at ss_hot the excess pole of the annotated schematic is 26.7 MHz at the low setting and 2.06 MHz at the top, against 27.8 MHz and 2.07 MHz on the extracted cell and 2.2 MHz and 9.7 MHz on the bare schematic (`tests/test_parasitics.py`). A candidate sizing is run with the reference layout's wiring until its own layout is drawn.
+**The OTA's netlist.** Every deck of the budget runs the sized OTA's schematic netlist with the wiring capacitances of its own extracted layout added. For each sizing that it judges, `fosic size` draws the OTA's layout with the same writer as `fosic write` (under `build/flf7/budget/layout/`), extracts it with `signoff extract`, pointing the configuration's build variable at that folder, and annotates the netlist with every internal net's total and every capacitance between two nets of which one is internal, so the decks carry the extraction's own network, couplings between the two halves of a pair included. Where the layout cannot be drawn or its extraction cannot be read, the noise and THD runs stop at every corner with that reason and the lines that need them fail; the operating points of the headroom line need no wiring (its capacitors are open) and run on the bare schematic. `designs/ota_parasitics.toml` is the committed record of the design file's OTA: `fosic parasitics --write` generates it and `fosic parasitics --check` (in `make check`) fails when a net or a pair of a fresh extraction moves by more than 10% or 10 fF. The reference budget's own extraction agrees with it to 0.005 fF on every net (runs made for git commit 9e95f8e). On the reference OTA at ss_hot the excess pole of the annotated schematic is 26.7 MHz at the low setting and 2.06 MHz at the top, against 27.8 MHz and 2.07 MHz on the extracted cell and 2.2 MHz and 9.7 MHz on the bare schematic (`tests/test_parasitics.py`). Each candidate sizing is run with the wiring of its own layout: the first hand sizes, with 0.5/16 um MR halves, carry less wiring on the MR gate nets than the reference with its longer ones (`tests/test_budget.py`).
 
 **OTA noise.** An ngspice noise run of the OTA at each of the five corners, at the lowest Gm setting (code 0 at the bottom of the follower range) and the highest (code 3 at the top), gives the output noise of the first copy and of the difference of the two copies. The difference holds twice each copy's own noise (mirrors and their degeneration), so the rest of the copy's noise is the part both copies share (input pair, MR, followers, tails). The spectra themselves are kept, from 1 Hz to 1 MHz at 10 points a decade, and between the two settings each point is taken linearly in log Gm of log density. A white level and a 1/f term are still fitted by non-negative least squares and reported with their deviation, but nothing is computed from them except the check below. A corner whose simulated Gm falls below a tenth of the tables' at either setting is reported as an OTA that does not work there.
 
@@ -40,7 +40,7 @@ Every line reads what ngspice gives for the sized OTA, so that any candidate siz
 
 ## Results
 
-From `fosic size designs/flf7.toml` in a build of git commit 1970aa8, with the OTA as sized in the design note *gm/ID tables and the sizing of the unit OTA* and the wiring of its layout from `designs/ota_parasitics.toml`. The declared full scale is now 18.5 nA, just below the 18.8 nA that the THD transients allow; at the earlier 28 nA the full-scale line fails.
+From `fosic size designs/flf7.toml` in a build of git commit 1970aa8, with the OTA as sized in the design note *gm/ID tables and the sizing of the unit OTA* and the wiring of its layout from `designs/ota_parasitics.toml`, and for the excess-phase and capacitors lines in a build of git commit 798bb79, where the off MR segments' gates moved to vdd and the wiring was extracted again; the other lines read the same there to the digits shown. The declared full scale is now 18.5 nA, just below the 18.8 nA that the THD transients allow; at the earlier 28 nA the full-scale line fails.
 
 | line | value | limit | holds |
 |---|---|---|---|
@@ -48,10 +48,10 @@ From `fosic size designs/flf7.toml` in a build of git commit 1970aa8, with the O
 | full_scale | 18.5 nA declared | at most 18.8 nA allowed | yes |
 | feedback_weights | 10.5 dB below the equalised full scale | at most 3 dB | no |
 | dynamic_range | 23.6 dB at ff_cold and 150 kHz | at least 45 dB | no |
-| excess_phase | 9.79% ripple at fs and 150 kHz | at most 2% | no |
+| excess_phase | 5.32% ripple at ss_hot and 150 kHz (9.79% at fs and 150 kHz before git commit 798bb79) | at most 2% | no |
 | output_conductance | 0.031% of Gm at ff_cold, low setting | at most 1% | yes |
 | headroom | -0.068 V (follower sink MFSP at ss_hot) | at least 0.2 V | no |
-| capacitors | parasitics 0.12 of the smallest C_k (1.69 pF) | at most 0.3 | yes |
+| capacitors | parasitics 0.15 of the smallest C_k (1.31 pF) | at most 0.3 | yes |
 | tuning | -100% (ss_hot, follower out of reach at the top of `itune` with the replica's errors) | at least 0% | no |
 | matching | 42.3% three-sigma ripple at ff_cold and 60 kHz | at most 5% | no |
 | common_mode_range | 2.23 times the 67.4 nA that node 1 needs at ff_cold | at least 2 | yes |
@@ -89,7 +89,7 @@ The dynamic range integrates the simulated spectra. Their rms noise at ss_hot an
 | 6 | 0.083 | 0.079 | none above 0.05 |
 | 7 | 0.037 | 0.017 | none above 0.05 |
 
-The excess-phase line fails once the decks carry the layout's wiring. The MR gate nets carry 100 to 190 fF of it, so at the low setting the followers' pole falls near the passband and Gm leads: 20 degrees at 100 kHz at tt, with its magnitude up by 10%. At the top setting Gm lags 2.4 degrees there. The capacitor fit at tt and 100 kHz takes the ripple there from 14.8% to 6.2% and stops at its bound of twice C_1. With those capacitors the ripple is 1.1% to 9.8% over the corners and cut-offs, and at 150 kHz (and at ss_hot at 100 kHz) the response peaks before it falls 3 dB, so that the ripple is taken up to the ideal cut-off. On the bare schematic, without the wiring, the same line gave 0.45% to 1.14%. The capacitors, with the fitted factors, take 33671 um^2 of MIM.
+The excess-phase line fails once the decks carry the layout's wiring. At rest the MR carries no current, so its gate does not enter Gm, and at the low setting Gm leads through the capacitance on the pair sources across the MR's resistance (the design review's finding 26). Up to git commit 1337ed4 the off segments' gates were tied to the pair sources, so their gate nets, with 100 to 190 fF of wiring each, hung on them: Gm led by 19.4 degrees at 100 kHz at tt with its magnitude up by 9.9%, the capacitor fit at tt and 100 kHz stopped at its bound of twice C_1 (14.8% to 6.2% there), and the ripple was 1.1% to 9.8% over the corners and cut-offs. With the off gates at vdd (git commit 798bb79) the lead is 5.7 degrees and +1.3% (design note *Unit OTA*, Off segments gated to vdd), and at the top setting Gm lags 2.4 degrees at 100 kHz, as before. The capacitor fit takes the ripple at tt and 100 kHz from 4.13% to 0.45% with C_1 raised by 1.39, and the ripple is 0.44% to 2.18% over the corners and cut-offs but at ss_hot and 150 kHz, where the response peaks before it falls 3 dB, so that the ripple is taken up to the ideal cut-off: 5.32%. On the bare schematic, without the wiring, the same line gave 0.45% to 1.14% (git commit 1970aa8). The capacitors, with the fitted factors, take 28809 um^2 of MIM (33671 um^2 before).
 
 The headroom line fails at ss_hot (vdd = 3.0 V). At the top setting, 500 nA in the follower takes the MR gate node, and with it the follower sink's drain, too low: -0.083 V at vcm 1.5 V and -0.167 V at 1.2 V. At vcm 1.5 V the tails and the output cascodes are 30 mV out of saturation as well (the design review's finding 18). The PMOS output sources need vcp well below vdd: 0.007 V of margin with vcp 2.2 V below vdd and 0.15 V with 2.4 V, where the PMOS cascodes keep 0.09 V. The line chooses the pair whose tightest devices have the most margin, first the tightest, then the next, so vcm 1.5 V and vcp 2.4 V below vdd are now in the design file and the OTA bench. A lower top of the follower range or a follower sink with a lower saturation voltage would free the NMOS side, and lower saturation voltages of the tails (a higher gm/ID than 3.3 /V, at the price of their matching and noise) the PMOS side.
 
@@ -130,7 +130,7 @@ Three changes of the design file, kept in `tests/cases/`, each stopped the earli
 | common_mode_range | 0.11 | 0.47 | 0.11 |
 | recovery_threshold | 1.23 | 1.89 | 0.11 |
 
-None of them is a better OTA. The large mirror drops leave the input devices and the PMOS output sources out of saturation at 3.0 V, so at ss_hot (and at sf for the 0.45 V drop) the simulated Gm is a few pS against the tables' 0.5 to 1.6 uS. The budget names those corners as an OTA that does not work there, leaves their noise and THD out, and fails the lines that need them. The dynamic range of each is the figure at the corners that work, with the declared 18.5 nA, which none of them can carry.
+Since each sizing is judged on its own layout (git commit 9e95f8e), the two candidates with the 0.45 V degeneration, whose NMOS degeneration devices are 0.5/232 um against the reference's 0.5/38.7 um, give a Gm at tt under which the group delay falls below zero in the band (to -0.76 s and -0.36 s), so their excess-phase line has no ripple to give; the tests list them as misses of every line carrying a figure. The candidate with followers from 20 to 200 nA gives 105% there. None of them is a better OTA. The large mirror drops leave the input devices and the PMOS output sources out of saturation at 3.0 V, so at ss_hot (and at sf for the 0.45 V drop) the simulated Gm is a few pS against the tables' 0.5 to 1.6 uS. The budget names those corners as an OTA that does not work there, leaves their noise and THD out, and fails the lines that need them. The dynamic range of each is the figure at the corners that work, with the declared 18.5 nA, which none of them can carry.
 
 ## What would move the lines that do not hold
 
@@ -142,4 +142,4 @@ The dynamic range is 21.4 dB short, and no single change closes it.
 - The 1/f corner between 6 and 11 kHz puts much of the noise below the cut-off; larger mirror and source devices would lower it.
 - More branch current raises the full scale in proportion and the noise as its square root, about 3 dB for each doubling, against the supply.
 
-The excess phase comes from the followers at the low setting. A higher follower floor raises their pole with their current, and a layout with less wiring on the MR gate nets (now 100 to 190 fF against about 20 fF on the other gates) lowers its load; both also help the low-end THD that holds the full scale.
+What is left of the excess phase is at ss_hot and 150 kHz, and to a lesser degree at ff_cold and 150 kHz (2.18%): the low setting's lead that the pair-source nets' own wiring (117 to 174 fF each) still gives (8.6 degrees at 100 kHz at ss_hot), and the top setting's lag from the NMOS mirrors' input-drain nets. A layout that keeps those nets short (the design review's findings 26 and 29) would move both. A higher follower floor or less wiring on the MR gate nets would help the low-end THD that holds the full scale.
