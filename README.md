@@ -86,7 +86,7 @@ The build writes:
 | `build/tables/*.npz` | gm/ID tables, one per device, corner and width |
 | `build/flf7/sizing.json` | the OTA's W and L for every role, and the sizing report of every corner |
 | `build/flf7/budget.md`, `budget.json` | the filter's budget, each line with its value, limit and whether it holds, and the figures behind it |
-| `build/flf7/budget/` | the budget's ngspice runs: noise, THD, headroom and leakage, one folder per corner and setting |
+| `build/flf7/budget/` | the budget's ngspice runs (noise, THD, headroom and leakage, one folder per corner and setting), and the sized OTA's own layout (`layout/`) and its extraction (`extracted/`) |
 | `build/flf7/xschem/ota.sch`, `ota.sym` | the OTA's schematic and symbol, with the kit's sg13g2_pr symbols |
 | `build/spice/ota.spice` | xschem's netlist of the OTA, `.subckt ota` |
 | `build/flf7/magic/ota.tcl` | the Magic script that draws the OTA |
