@@ -36,7 +36,8 @@ def _build_views(loaded, kit, folder, label):
     (views["benches"] / "ota_char.json").write_text(benches.ota_settings(loaded, label))
 
     # layout; the script names the GDS relative to its own folder, so it stays valid after the move
-    magic.draw(ota.devices(loaded), ota.PORTS, views["layout script"], views["layout"], kit, xschem.CELL, label)
+    magic.draw(ota.layout_order(ota.devices(loaded)), ota.PORTS, views["layout script"], views["layout"], kit,
+               xschem.CELL, label)
 
 
 def write(design_path, build, sizing_path=None):

@@ -62,6 +62,7 @@ class Layout:
     placements: list = field(default_factory=list)  # (device, x, y) of the fixed box's lower left
     shapes: list = field(default_factory=list)  # (layer, Rect)
     labels: list = field(default_factory=list)  # (text, layer, Rect)
+    trunks: dict = field(default_factory=dict)  # net -> its metal4 trunk
 
 
 def variant_key(device):
@@ -470,7 +471,28 @@ def place_and_route(device_list, variants, ports):
     missing = [net for net in port_names if net not in tracks_of]
     if missing:
         raise ToolError(f"ports with no device: {missing}")
-    trunk_x = {net: _snap(right + TRUNK_MARGIN + order * TRACK_PITCH) for order, net in enumerate(trunk_nets)}
+    # ports on trunks beyond the devices' right edge, where they are labelled; an internal net on a
+    # trunk of its own over its devices, at the grid column nearest the middle of its stubs that no
+    # trunk of an overlapping height takes
+    ports_on_trunks = [net for net in trunk_nets if net in port_names]
+    trunk_x = {net: _snap(right + TRUNK_MARGIN + order * TRACK_PITCH) for order, net in enumerate(ports_on_trunks)}
+    taken = []
+    for net in sorted((net for net in trunk_nets if net not in port_names),
+                      key=lambda net: (-len(tracks_of[net]), net)):
+        xs = sorted(x for key in tracks_of[net] for x in spans[key])
+        ys = [tracks[key] for key in tracks_of[net]]
+        low, high = min(ys) - TRACK_PITCH, max(ys) + TRACK_PITCH
+        middle = round(xs[len(xs) // 2] / TRACK_PITCH)
+        last = (right - TRACK_PITCH) // TRACK_PITCH
+        for step in range(2 * last + 1):
+            column = middle + (step + 1) // 2 * (1 if step % 2 else -1)
+            if 1 <= column <= last and not any(column == other and low <= top and high >= bottom
+                                               for other, bottom, top in taken):
+                break
+        else:
+            raise ToolError(f"no free column over the devices for the trunk of {net}")
+        taken.append((column, low, high))
+        trunk_x[net] = column * TRACK_PITCH
 
     for key, xs in spans.items():
         net = key[2]
@@ -478,6 +500,7 @@ def place_and_route(device_list, variants, ports):
         left = min(xs) - VIA_REACH
         end = max(xs) + VIA_REACH
         if net in trunk_x:
+            left = min(left, trunk_x[net] - VIA_REACH)
             end = max(end, trunk_x[net] + VIA_REACH)
             layout.shapes.append(("via3", _via(trunk_x[net], y_track)))
         end = max(end, left + 600)
@@ -487,7 +510,8 @@ def place_and_route(device_list, variants, ports):
         ys = [tracks[key] for key in tracks_of[net]]
         low = min(ys) - VIA_REACH
         high = max(max(ys) + VIA_REACH, low + 600)
-        layout.shapes.append(("metal4", Rect(x - TRACK_WIDTH // 2, low, x + TRACK_WIDTH // 2, high)))
+        layout.trunks[net] = Rect(x - TRACK_WIDTH // 2, low, x + TRACK_WIDTH // 2, high)
+        layout.shapes.append(("metal4", layout.trunks[net]))
         if net in port_names:
             layout.labels.append((net, "metal4", Rect(x - TRACK_WIDTH // 2, high - 300, x + TRACK_WIDTH // 2, high)))
     return layout

@@ -105,6 +105,37 @@ def devices(design):
     return result
 
 
+# Function groups of the layout, each kind's rows filled outward from the input devices' row:
+# the NMOS groups downward, the PMOS groups on vdd upward. The followers and their switches sit
+# next to the input row and the MR segments just above it, so the MR gate nets and the pair
+# sources stay within a few rows; the diodes at the input drains come before the output units.
+NMOS_GROUPS = ("followers", "diodes", "outputs")
+PMOS_GROUPS = ("mr", "tails", "sources")
+
+
+def group(device):
+    """The layout group of one of the OTA's devices."""
+    if device.role in ("follower", "follower_sink", "switch_n"):
+        return "followers"
+    if device.role in ("mr", "switch_p"):
+        return "mr"
+    if device.role in ("tail", "tail_degeneration"):
+        return "tails"
+    if device.role in ("p_cascode", "p_mirror", "p_degeneration"):
+        return "sources"
+    if device.role == "input":
+        return "input"
+    # NMOS cascodes, mirror units and their degeneration: at an input drain, or at an output
+    return "outputs" if device.name.startswith(("MOC", "MOM", "MOD")) else "diodes"
+
+
+def layout_order(device_list):
+    """The devices in the order that the layout fills its rows from the bottom: the NMOS groups
+    from the farthest from the input row, then the input devices, then the PMOS groups."""
+    order = list(reversed(NMOS_GROUPS)) + ["input"] + list(PMOS_GROUPS)
+    return sorted(device_list, key=lambda device: order.index(group(device)))
+
+
 def nets(device_list):
     """Every net name, ports first."""
     names = [name for name, _ in PORTS]

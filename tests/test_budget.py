@@ -284,18 +284,7 @@ def test_garbled_budget_fails(tmp_path, text, message):
 
 # Candidates that stopped the budget before
 
-# On its own layout a candidate with the 0.45 V mirror degeneration, whose NMOS degeneration
-# devices are 0.5/232 um against the reference's 0.5/38.7 um, gives a Gm at tt under which the
-# group delay falls below zero in the band, so its excess-phase line has no ripple to give
-OWN_LAYOUT_MISS = ("with its own layout's wiring the group delay at tt falls below zero in the band, so the "
-                   "excess-phase line gives no ripple (it gave one on the reference layout's wiring)")
-
-
-@pytest.mark.parametrize("name", [
-    pytest.param("candidate_degeneration", marks=pytest.mark.xfail(strict=True, reason=OWN_LAYOUT_MISS)),
-    "candidate_followers",
-    pytest.param("candidate_common_mode", marks=pytest.mark.xfail(strict=True, reason=OWN_LAYOUT_MISS)),
-])
+@pytest.mark.parametrize("name", ["candidate_degeneration", "candidate_followers", "candidate_common_mode"])
 def test_candidate_budget_has_every_line(candidate_budgets, name, capsys):
     path, build, run = candidate_budgets[name]
     assert run.returncode == 0, (run.stdout + run.stderr)[-3000:]

@@ -104,3 +104,40 @@ def test_magic_missing(tmp_path, monkeypatch):
 def test_kit_missing(tmp_path):
     with pytest.raises(ToolError, match="magicrc is missing"):
         magic.run_magic(tmp_path / "none.tcl", tmp_path, tmp_path / "nokit", "none")
+
+
+# Placement by function and the trunks
+
+def test_rows_go_outward_from_the_input_row_by_group(sized_flf7):
+    device_list = ota.layout_order(ota.devices(sized_flf7))
+    variant = magic.variant_from_mag(FIXTURE)
+    rows = magic._rows(device_list, {magic.variant_key(device): variant for device in device_list})
+    groups = [ota.group(device) for _, members in rows for device in members]
+    # NMOS from the outputs up to the followers, the input devices, then PMOS from the MR segments up
+    expected = ["outputs", "diodes", "followers", "input", "mr", "tails", "sources"]
+    assert [name for index, name in enumerate(groups) if index == 0 or groups[index - 1] != name] == expected
+    assert len(groups) == 100
+
+
+def test_every_device_has_a_layout_group(sized_flf7):
+    counts = {}
+    for device in ota.devices(sized_flf7):
+        counts[ota.group(device)] = counts.get(ota.group(device), 0) + 1
+    # 8 switches, 2 followers and 2 sinks; 4 cascodes and 8 units with their degeneration at
+    # the input drains and at the outputs; 16 MR halves and 8 switches; 4 tails; 4 output sources
+    assert counts == {"followers": 12, "diodes": 20, "outputs": 20, "input": 4, "mr": 24, "tails": 8,
+                      "sources": 12}
+
+
+def test_internal_trunks_lie_over_their_devices_and_never_meet(drawn):
+    _, layout = drawn
+    ports = {name for name, _ in ota.PORTS}
+    right = max(rect.x2 for layer, rect in layout.shapes if layer == "metal2")
+    internal = {net: rect for net, rect in layout.trunks.items() if net not in ports}
+    assert internal and all(rect.x2 < right for rect in internal.values())
+    assert all(layout.trunks[net].x1 > right for net in ports if net in layout.trunks)
+    trunks = sorted(layout.trunks.items())
+    for index, (net, rect) in enumerate(trunks):
+        for other, second in trunks[index + 1:]:
+            apart = rect.x2 + 300 <= second.x1 or second.x2 + 300 <= rect.x1
+            assert apart or rect.y2 < second.y1 or second.y2 < rect.y1, (net, other)

@@ -60,8 +60,9 @@ def tt():
 
 # The low setting's Gm at 100 kHz against 1 kHz, on the reference build's budget deck at tt
 # (code 0, 5 nA, with the extracted wiring), as the design note Unit OTA gives it under
-# Off segments gated to vdd: a lead of 5.71 degrees; 19.4 with the off gates on the pair sources
-LOW_LEAD_DEG = 5.71
+# Off segments gated to vdd: a lead of 1.61 degrees with each internal net's trunk over its
+# devices; 5.71 with every trunk at the cell's edge, 19.4 with the off gates on the pair sources
+LOW_LEAD_DEG = 1.61
 
 
 def test_low_setting_lead_at_tt_against_the_ota_note():

@@ -474,11 +474,13 @@ def test_check_command_holds_the_committed_file(capsys, monkeypatch):
 
 
 def test_check_command_fails_a_coupling_moved_to_the_rails(tmp_path, capsys, monkeypatch):
-    # sb1 to sb2 goes to the rails, which keeps every total
+    # the largest coupling between two internal nets goes to the rails, which keeps every total
     committed = parasitics.load(COMMITTED)
     couplings = dict(committed.couplings)
-    moved = couplings.pop(("sb1", "sb2"))
-    for pair in (("sb1", "vdd"), ("sb2", "vss")):
+    first, second = max((pair for pair in couplings if set(pair) <= set(committed.totals)), key=couplings.get)
+    moved = couplings.pop((first, second))
+    assert moved > parasitics.tolerance(moved)
+    for pair in ((first, "vdd"), (second, "vss")):
         couplings[pair] = couplings.get(pair, 0.0) + moved
     path = tmp_path / parasitics.FILE
     path.write_text(parasitics.document(parasitics.Parasitics(committed.totals, couplings), "a test", "schematic",
@@ -488,7 +490,8 @@ def test_check_command_fails_a_coupling_moved_to_the_rails(tmp_path, capsys, mon
     assert cli.main(["parasitics", str(ROOT / "designs" / "flf7.toml"), "--check", "--build", str(BUILD),
                      "--config", str(CONFIG), "--file", str(path)]) == 1
     output = capsys.readouterr()
-    assert [line.split(":")[0] for line in output.out.splitlines()] == ["sb1 sb2", "sb1 vdd", "sb2 vss"]
+    assert [line.split(":")[0] for line in output.out.splitlines()] == \
+        sorted([f"{first} {second}", f"{first} vdd", f"{second} vss"])
     assert "0 nets and 3 couplings" in output.err
 
 
