@@ -661,9 +661,9 @@ Findings of the review of the layout and phase plan
 
 The review of the plan for the layout and the low setting's phase reported findings
 26 to 30. Finding 26 was rerun in ngspice on the budget's own deck before it was
-adopted. Its first fix, the off gates at vdd, is built; the short pair-source nets
-and finding 29 wait for the layout grouped by function, and findings 27, 28 and 30
-belong to the tuning by code and the search.
+adopted. Its first fix, the off gates at vdd, is built, and the layout placed by
+function shortens the pair-source and input-drain nets by half, short of the targets;
+findings 27, 28 and 30 belong to the tuning by code and the search.
 
 .. list-table::
    :header-rows: 1
@@ -690,9 +690,12 @@ belong to the tuning by code and the search.
        source, and ``tests/test_noise.py`` holds the reference build's lead
        at tt to 5.71 degrees within 1 degree (design note *Unit OTA*, Off
        segments gated to vdd, with every corner before and after). The
-       budget's excess-phase line fell from 9.79% to 5.32% and still fails
-       (pending ``fosic:budget:excess_phase``). The pair-source nets still
-       carry 117 to 174 fF; the layout grouped by function is not built yet.
+       budget's excess-phase line fell from 9.79% to 5.32%. With the rows
+       filled by function and each internal net's trunk over its own devices
+       (git commit 3904598) the pair-source nets carry 54 to 70 fF instead of
+       117 to 174 fF, the lead at tt is 1.6 degrees and the line 3.67%, still
+       failing at ss_hot and 150 kHz (pending ``fosic:budget:excess_phase``).
+       The sources' own zero against 33 fc is not computed yet.
    * - 29
      - 30 fF on the input-drain nets leaves the mirror pole at or below 6 MHz
        at ss_hot.
@@ -702,6 +705,9 @@ belong to the tuning by code and the search.
        opposite-phase drain.
      - At most 15 fF on each input-drain net in the differential mode; the
        6 MHz pole at ss_hot a hard constraint of the search.
-     - Not built yet: the input-drain nets carry 111 to 134 fF
-       (``designs/ota_parasitics.toml``), and ``ota_pole_mhz`` stays pending
-       with its figure on the extracted cell.
+     - Not reached yet: with the layout placed by function (git commit
+       3904598) the input-drain nets carry 48 to 64 fF, 53 to 79 fF in the
+       differential mode, against 111 to 134 fF before
+       (``designs/ota_parasitics.toml``; design note *Unit OTA*, Layout by
+       function). ``ota_pole_mhz`` stays pending with its figure on the
+       extracted cell, and the search's constraint is not built.

@@ -205,8 +205,8 @@ A positive phase is a lag. The second copy carries the same Gm as the first at e
 | ota_gm_min_us | at most 1.08 uS | 0.917 | ff_cold | met |
 | ota_gm_max_us | at least 3.3 uS | 3.655 | ss_hot | met |
 | ota_idd_ua | at most 5.5 uA | 4.974 | ff_cold | met |
-| ota_thd_pct | at most 0.7% | 4.32 | ss_hot | not met |
-| ota_pole_mhz | at least 6 MHz | 2.03 | ss_hot | not met |
+| ota_thd_pct | at most 0.7% | 4.32 (3.85 on git commit 3904598) | ss_hot | not met |
+| ota_pole_mhz | at least 6 MHz | 2.03 (3.54 on git commit 3904598) | ss_hot | not met |
 
 The two rows that the sized cell does not meet are in `signoff/pending` with these figures. The first hand sizes (MR 0.5/16, followers from 1 nA to 100 nA) gave on git commit b30edfe 1.143 uS at ff_cold for the lowest Gm, which did not meet its row, 8.13% THD at fs and a pole of 2.01 MHz at ss_hot. The longer MR brings the lowest Gm within its limit, and the higher follower floor cuts the low-end THD by a factor of two to six, but not below 0.7%.
 
@@ -263,7 +263,85 @@ The phase and magnitude of the first copy's Gm at 100 kHz against 1 kHz, from th
 | MR gate nets ga1n to gb2p | 99.9 to 173.9 | 99.9 to 173.7 |
 | vgp, vgn | 134.5, 135.3 | 134.5, 135.2 |
 
-The switched gate nets keep their wiring; at code 0 it now hangs on vdd rather than on the pair sources. The layout still routes every net through one channel under its row and a spine at the cell's right edge, so the pair-source nets stay long. In the budget the excess-phase line falls from 9.79% to 5.32% (design note *Budget of the filter*).
+The switched gate nets keep their wiring; at code 0 it now hangs on vdd rather than on the pair sources. In the budget the excess-phase line falls from 9.79% to 5.32% (design note *Budget of the filter*). The layout of git commit 798bb79 still took every net with tracks in more than one channel to a trunk at the cell's right edge, so the pair-source nets stayed long; the next section shortens them.
+
+### Layout by function
+
+![The unit OTA's layout of git commit 3904598](ota_layout.png)
+
+The picture is drawn by `doc/ota_layout.py` from `build/gds/ota.gds` of git commit 3904598 (generated). The layout writer fills rows of one device kind each, NMOS at the bottom, the four input devices in their own wells, then the PMOS devices on vdd, and routes each terminal down (drain, source, bulk) or up (gate) into the channel between rows. Since git commit 3904598 the rows are filled by function, outward from the input row: the followers with their sinks and the NMOS switches just below it, then the cascoded diodes at the input drains with their mirror units, then the output units; above it the MR segments with their PMOS switches, then the tails, then the PMOS output sources. A net with tracks in more than one channel gets a metal4 trunk; a port's trunk stays at the right edge, where it is labelled, and an internal net's trunk now runs over its own devices, at the free grid column nearest the middle of its stubs. The cell shrank from 39 998 um^2 to 33 151 um^2 (signoff's area figure of each run).
+
+The extraction of each layout, every internal net's wiring in fF (`designs/ota_parasitics.toml` of git commits 798bb79 and 3904598). For an input drain, the figure in brackets adds its couplings to the two opposite-phase drains once more, so that they count twice, as in the differential mode:
+
+| net | edge trunks (fF) | trunks over the devices (fF) |
+|---|---|---|
+| ca1 | 20.3 | 8.3 |
+| ca2 | 21.3 | 9.0 |
+| cb1 | 21.4 | 8.9 |
+| cb2 | 21.6 | 11.6 |
+| co1n | 18.9 | 9.2 |
+| co1p | 24.0 | 7.6 |
+| co2n | 22.8 | 9.2 |
+| co2p | 26.0 | 9.2 |
+| da1 | 111.2 (151.6 differential) | 63.6 (73.4 differential) |
+| da2 | 127.2 (197.9 differential) | 60.4 (79.1 differential) |
+| db1 | 133.2 (199.6 differential) | 54.2 (67.7 differential) |
+| db2 | 133.8 (169.9 differential) | 48.0 (52.7 differential) |
+| ga1n | 99.9 | 41.0 |
+| ga1p | 120.0 | 37.9 |
+| ga2n | 147.6 | 61.5 |
+| ga2p | 136.4 | 62.0 |
+| gb1n | 131.2 | 43.7 |
+| gb1p | 138.3 | 46.3 |
+| gb2n | 173.7 | 61.0 |
+| gb2p | 138.7 | 72.2 |
+| po1n | 3.0 | 2.5 |
+| po1p | 3.0 | 2.5 |
+| po2n | 2.6 | 2.6 |
+| po2p | 2.7 | 2.7 |
+| qo1n | 20.5 | 10.2 |
+| qo1p | 3.5 | 3.0 |
+| qo2n | 28.2 | 15.3 |
+| qo2p | 3.3 | 3.3 |
+| ra1 | 34.4 | 17.9 |
+| ra2 | 32.6 | 17.2 |
+| rb1 | 32.8 | 18.3 |
+| rb2 | 32.0 | 18.6 |
+| ro1na2 | 25.9 | 13.2 |
+| ro1nb2 | 3.1 | 3.1 |
+| ro1pa1 | 28.5 | 3.1 |
+| ro1pb1 | 3.5 | 3.4 |
+| ro2na2 | 30.7 | 16.3 |
+| ro2nb2 | 2.5 | 3.6 |
+| ro2pa1 | 26.0 | 12.6 |
+| ro2pb1 | 3.5 | 3.5 |
+| sa1 | 117.1 | 53.9 |
+| sa2 | 157.1 | 70.0 |
+| sb1 | 141.9 | 53.5 |
+| sb2 | 173.5 | 62.4 |
+| ta1 | 2.4 | 3.0 |
+| ta2 | 2.7 | 2.4 |
+| tb1 | 34.1 | 2.7 |
+| tb2 | 3.1 | 17.4 |
+| vgn | 135.2 | 75.2 |
+| vgp | 134.5 | 80.5 |
+| all internal nets | 2991 | 1318 |
+
+The wiring that the layout works towards is not reached yet: at most 15 fF on an input drain in the differential mode (53 to 79 fF now), at most 40 fF on each MR gate net and pair source (38 to 81 fF and 54 to 70 fF), and at most 40 fF on every other internal net (18.6 fF at most, met). The rows are still filled by kind, so the devices of a group share rows with their neighbours, and the mirror units and pair devices are neither interleaved nor in a common centroid, and have no dummies.
+
+On the budget's noise decks of git commit 3904598 the first copy's Gm at 100 kHz against 1 kHz leads at the low setting by 1.6 degrees at tt (+0.15%), 2.6 at ss_hot, 1.7 at ff_cold, 1.4 at sf and 1.9 at fs, and lags at the top setting by 1.2, 1.8, 0.9, 1.3 and 1.2 degrees. The budget's excess-phase line gives 3.67% at ss_hot and 150 kHz and 0.46% to 1.01% in the other 14 cases, against 5.32% and up to 2.18% with the trunks at the edge.
+
+From `signoff run signoff/flf7.toml` on git commit 3904598 (extracted cell, ngspice-45), the characterisation bench gives:
+
+| corner | THD low end (%) | THD top (%) | phase low end (deg) | phase top (deg) | pole low end (MHz) | pole top (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 1.11 | 0.490 | -16.2 | 16.6 | 5.15 | 5.04 |
+| ss_hot | 3.85 | 0.559 | -18.3 | 23.0 | 4.54 | 3.54 |
+| ff_cold | 1.30 | 0.441 | -19.2 | 12.3 | 4.31 | 6.88 |
+| sf | 0.74 | 0.497 | -14.0 | 17.2 | 6.02 | 4.84 |
+| fs | 1.68 | 0.484 | -18.8 | 15.9 | 4.40 | 5.28 |
+
+Gm, its range and the supply current are those of the results table above to four digits. The lag at 1.5 MHz at the top setting falls from 36.4 to 23.0 degrees at ss_hot, so `ota_pole_mhz` rises from 2.03 MHz to 3.54 MHz, still short of 6 MHz, and the low-end THD at ss_hot falls from 4.32% to 3.85%, still above 0.7%. Both rows stay pending with these figures. The split of the diode node's capacitance into wiring and gates is not computed yet.
 
 ### Not checked here
 
