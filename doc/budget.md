@@ -26,7 +26,7 @@ Every line reads what ngspice gives for the sized OTA, so that any candidate siz
 
 **Output conductance.** The noise runs read the conductance of one output. The output conductance of every feedback unit on node 1 is compared with 1% of OTA 1's forward Gm, at the worst corner and setting.
 
-**Headroom.** An ngspice operating point of the OTA's schematic at every corner, at both settings, gives VDS less the saturation voltage of every input device, tail, PMOS source, cascode, NMOS mirror unit and follower sink, at rest and with the input difference at the full-scale swing (the modulation limit times the branch current over the low setting's Gm) and each output half that swing above or below vcm. The least margin at the design file's vcm and vcp must be at least 0.2 V. The same runs try vcm from 1.2 V to 1.5 V and vcp from 1.9 V to 2.4 V below vdd (in steps of 0.1 V from the design file's vcp), and the line names the pair whose tightest device has the most margin. Each vcm and swing sign is one fresh operating point at the lowest vcp and a DC sweep of vcp from it: vcp moves only the PMOS output sources and their cascodes, whose outputs the deck holds, so each further point starts from a solved one, where a fresh operating point of this OTA takes about 700 iterations of gmin stepping (735 at tt, low setting). The ten decks of the reference sizing took 71 s of CPU in all, against 333 s for the same decks with a fresh operating point at every vcp (the form of git commit 9871824), and the margins and output currents of every point agree with the fresh ones to 0.2 mV and 0.1 nA, within ngspice's own tolerance of 1 mV per volt (runs made for git commit 1337ed4, one deck at a time on one core). `tests/test_headroom.py` holds a swept point to a fresh operating point at 2 mV. Where one device limits every pair alike, the pairs are compared on the next tightest device, and so on, and the chosen pair goes into the design file's `[bias]` table, which the OTA bench also uses.
+**Headroom.** An ngspice operating point of the OTA's schematic at every corner, at both settings, gives VDS less the saturation voltage of every input device, tail, PMOS source, cascode, NMOS mirror unit and follower sink, at rest and with the input difference at the full-scale swing (the modulation limit times the branch current over the low setting's Gm) and each output half that swing above or below vcm. The least margin at the design file's vcm and vcp must be at least 0.2 V. The same runs try vcm from 1.2 V to 1.5 V and vcp from 1.9 V to 2.4 V below vdd (in steps of 0.1 V from the design file's vcp), and the line names the pair whose tightest device has the most margin. Each vcm and swing sign is one fresh operating point at the lowest vcp and a DC sweep of vcp from it: vcp moves only the PMOS output sources and their cascodes, whose outputs the deck holds, so each further point starts from a solved one, where a fresh operating point of this OTA takes about 700 iterations of gmin stepping (735 at tt, low setting, in a hand run of the budget's deck made for git commit 1337ed4). The ten decks of the reference sizing took 71 s of CPU in all, against 333 s for the same decks with a fresh operating point at every vcp (the form of git commit 9871824), and the margins and output currents of every point agree with the fresh ones to 0.2 mV and 0.1 nA, within ngspice's own tolerance of 1 mV per volt (runs made for git commit 1337ed4, one deck at a time on one core). `tests/test_headroom.py` holds a swept point to a fresh operating point at 2 mV. Where one device limits every pair alike, the pairs are compared on the next tightest device, and so on, and the chosen pair goes into the design file's `[bias]` table, which the OTA bench also uses.
 
 **Tuning.** The bias cell's replica servo sets the follower current so that the replica's signal current, its Gm times the drive V made from `iref`, equals a fraction of `itune`. The replica is `replica_units` unit pairs in parallel with `replica_segments` MR segments on whatever the code, so its Gm, and with it every OTA's MR gate, follows `itune` alone, and each code scales the unit Gm from there. The design file's `[tuning]` table declares the `itune` range, the fraction, V, the replica and its NMOS mirror, and the band of cut-offs of each code. For every corner the line finds, from the gm/ID tables, the follower current at both ends of the `itune` range and the cut-off that each code gives there, with the capacitors sized for the tt corner's nominal Gm at 100 kHz and the corner's MIM capacitance. It then repeats this with the replica's three-sigma errors, which raise the low end and lower the top end: the input pair's offset over V, and the tails' and mirrors' current errors and the error of the copy of `itune` over the replica's signal current, all from the kit's mismatch parameters (below). The items are each code's band reached within 60 to 150 kHz, neighbouring codes overlapping by at least 10%, and the follower current within the OTA's range at both ends, with and without the errors. The line's value is the least margin of all of them, in percent, and it holds at 0 or above.
 

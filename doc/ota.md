@@ -196,7 +196,7 @@ The OTA as `fosic size` sizes it (design note *gm/ID tables and the sizing of th
 | sf | sf, 3.3 V, 27 C | 0.882 | 4.929 | 1.758 | 4.959 | 0.93 | 0.497 | -15.0 | 30.3 | 2.57 |
 | fs | fs, 3.3 V, 27 C | 0.769 | 4.701 | 1.563 | 4.970 | 1.97 | 0.484 | -19.0 | 28.1 | 2.81 |
 
-With the off gates on the pair sources (git commit f0bcdbb) the same bench gave a low-end phase of -11.8, 3.1, -23.4, -10.9 and -12.7 degrees in the same order of corners, a pole of 2.07 MHz at ss_hot and 4.23% of low-end THD there. Gm, supply current and top-end THD moved by less than 1%, the low-end THD rose by 2% to 3% and the top end's pole fell by 1.5% to 2%. At 1.5 MHz the low end now leads more; the cause has not been separated. signoff notes for this run that at ff_cold some operating points of the bench's large-signal DC sweep at the top setting converged only by ngspice's transient fallback (9 points of the sweep from -600 mV to +600 mV, with and without `noopiter`); the earlier circuit did not need it, and the cause is not found yet.
+With the off gates on the pair sources (git commit f0bcdbb) the same bench gave a low-end phase of -11.8, 3.1, -23.4, -10.9 and -12.7 degrees in the same order of corners, a pole of 2.07 MHz at ss_hot and 4.23% of low-end THD there. Gm, supply current and top-end THD moved by less than 1%, the low-end THD rose by 2% to 3% and the top end's pole fell by 1.5% to 2%. At 1.5 MHz the low end now leads more; the cause has not been separated. signoff notes for this run that at ff_cold some operating points of the bench's large-signal DC sweep at the top setting converged only by ngspice's transient fallback (9 points of the sweep from -600 mV to +600 mV, in hand runs of that run's ff_cold deck with and without `noopiter`); the earlier circuit did not need it, and the cause is not found yet.
 
 A positive phase is a lag. The second copy carries the same Gm as the first at every corner (`gm_copy_ratio` 1.000).
 
