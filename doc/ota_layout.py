@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-WIDTH, HEIGHT = 900, 1800  # pixels, about the cell's aspect ratio
+WIDTH, HEIGHT = 1200, 1000  # pixels, about the cell's aspect ratio
 
 
 def render(gds_path, png_path):

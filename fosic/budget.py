@@ -886,8 +886,9 @@ def own_wiring(sized, kit, folder, config_path, schematic, source):
     views = folder / "layout"
     (views / "spice").mkdir(parents=True, exist_ok=True)
     shutil.copy(schematic, views / "spice" / f"{xschem.CELL}.spice")
-    magic.draw(ota.layout_order(ota.devices(sized)), ota.PORTS, views / "magic", views / "gds" / f"{xschem.CELL}.gds",
-               kit, xschem.CELL, source)
+    device_list = ota.devices(sized)
+    magic.draw(ota.floorplan(device_list), ota.PORTS, views / "magic", views / "gds" / f"{xschem.CELL}.gds",
+               kit, xschem.CELL, source, groups={device.name: ota.group(device) for device in device_list})
     extracted = parasitics.extract(config_path, folder / "extracted", folder / "signoff", build=views)
     wiring = parasitics.measure(schematic, extracted)
     netlist = folder / "ota.spice"

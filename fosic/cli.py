@@ -36,8 +36,9 @@ def _build_views(loaded, kit, folder, label):
     (views["benches"] / "ota_char.json").write_text(benches.ota_settings(loaded, label))
 
     # layout; the script names the GDS relative to its own folder, so it stays valid after the move
-    magic.draw(ota.layout_order(ota.devices(loaded)), ota.PORTS, views["layout script"], views["layout"], kit,
-               xschem.CELL, label)
+    device_list = ota.devices(loaded)
+    magic.draw(ota.floorplan(device_list), ota.PORTS, views["layout script"], views["layout"], kit,
+               xschem.CELL, label, groups={device.name: ota.group(device) for device in device_list})
 
 
 def write(design_path, build, sizing_path=None):

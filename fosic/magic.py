@@ -1,4 +1,5 @@
-"""Magic layout writer: devices from the kit's generators, wiring on a track grid."""
+"""Magic layout writer: devices from the kit's generators, placed by a floor plan of rows and
+segments, wiring on a track grid."""
 
 import os
 import re
@@ -25,10 +26,14 @@ PAD_AREA = 200_000  # nm2, over the 0.144 um2 minimum of Metal2
 DEVICE_GAP = 1000
 WELL_GAP = 2600  # between n-wells on different nets
 CHANNEL_MARGIN = 1000
-ROW_WIDTH = 120_000
 TRUNK_MARGIN = 2000
 
-GENERATOR_OPTIONS = "nf 1 m 1 guard 1 topc 1 botc 1"
+# One finger in a guard ring, with both gate contacts (without the top one the kit's implant
+# rules fail), and contact and metal only where the wiring needs them: poly contacts and gate vias
+# over the middle fifth of the gate, drain and source vias over the top 60% of the strip, and the
+# ring's metal only over its contacts, which cover half of its top and bottom and 60% of its sides
+GENERATOR_OPTIONS = ("nf 1 m 1 guard 1 topc 1 botc 1 polycov 20 viagate 20 full_metal 0 tbcov 50 rlcov 60 "
+                     "viasrc -60 viadrn -60")
 
 MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
 
@@ -63,6 +68,9 @@ class Layout:
     shapes: list = field(default_factory=list)  # (layer, Rect)
     labels: list = field(default_factory=list)  # (text, layer, Rect)
     trunks: dict = field(default_factory=dict)  # net -> its metal4 trunk
+    wires: dict = field(default_factory=lambda: defaultdict(list))  # net -> (layer, Rect) of its wiring
+    extents: dict = field(default_factory=dict)  # device name -> its extent where placed
+    groups: dict = field(default_factory=dict)  # layout group -> the box of its devices and channels
 
 
 def variant_key(device):
@@ -309,31 +317,6 @@ def _snap(nm):
     return UNIT_NM * round(nm / UNIT_NM)
 
 
-def _row_kind(device):
-    if device.model == "sg13_hv_nmos":
-        return "nmos"
-    return "pmos_own" if device.bulk != "vdd" else "pmos"
-
-
-def _rows(device_list, variants):
-    """Fill rows by kind: NMOS at the bottom, the input devices, then PMOS on vdd."""
-    rows = []
-    for kind in ("nmos", "pmos_own", "pmos"):
-        gap = WELL_GAP if kind == "pmos_own" else DEVICE_GAP
-        current, width = [], 0
-        for device in (d for d in device_list if _row_kind(d) == kind):
-            extent = variants[variant_key(device)].extent
-            size = extent.x2 - extent.x1 + _bulk_overhang(variants[variant_key(device)])
-            if current and width + gap + size > ROW_WIDTH:
-                rows.append((kind, current))
-                current, width = [], 0
-            current.append(device)
-            width += size + (gap if len(current) > 1 else 0)
-        if current:
-            rows.append((kind, current))
-    return rows
-
-
 def _bulk_overhang(variant):
     """How far the bulk contact's metal1 patch reaches left of the device's extent."""
     return max(0, variant.extent.x1 - (variant.ring.x1 - BULK_OFFSET - 250))
@@ -349,171 +332,303 @@ def _bulk_patch(variant):
     return patch, centre_x, centre_y
 
 
-def place_and_route(device_list, variants, ports):
-    layout = Layout()
-    rows = _rows(device_list, variants)
+def _tied(device):
+    """A device whose four terminals are on one net, as a dummy's are; its gate leaves upward,
+    from the top contact."""
+    return len(set(device.terminals.values())) == 1
 
-    # terminal stubs: (net, x, y at the device, channel, side) where side is up or down
-    stubs = []
-    row_boxes = []
-    y = 0
-    channel_nets = defaultdict(lambda: {"from_below": set(), "from_above": set()})
 
-    # first pass: row heights, so channels can be sized afterwards
-    row_heights = []
-    for kind, members in rows:
-        extents = [variants[variant_key(d)].extent for d in members]
-        row_heights.append(max(e.y2 - e.y1 for e in extents))
+def _well(device):
+    """The well that a device sits in: the substrate, the shared vdd n-well, or a well of its own."""
+    if device.model == "sg13_hv_nmos":
+        return "substrate"
+    return "vdd" if device.bulk == "vdd" else f"own {device.name}"
 
-    for index, (kind, members) in enumerate(rows):
-        for device in members:
-            for terminal, net in device.terminals.items():
-                channel = index if terminal == "g" else index + 1
-                half = "from_above" if terminal == "g" else "from_below"
-                channel_nets[channel][half].add(net)
 
-    # channel heights from their track counts
-    def channel_height(channel):
-        nets = channel_nets[channel]
-        tracks = len(nets["from_below"]) + len(nets["from_above"])
-        return 2 * CHANNEL_MARGIN + max(tracks, 1) * TRACK_PITCH
+def _gap(left, right):
+    """Space between two neighbours: wells on different nets, or a well beside the substrate's
+    devices, keep the well gap."""
+    same = _well(left) == _well(right) and not _well(left).startswith("own")
+    return DEVICE_GAP if same else WELL_GAP
 
-    channel_y = {}
-    y = 0
-    for index, (kind, members) in enumerate(rows):
-        channel_y[index] = y
-        y += channel_height(index)
-        row_boxes.append(y)
-        y += row_heights[index]
-    channel_y[len(rows)] = y
 
-    # tracks: the lower half takes nets from the row below, the upper half the gates of the row above
-    tracks = {}
-    for channel, nets in channel_nets.items():
-        base = channel_y[channel] + CHANNEL_MARGIN + TRACK_PITCH // 2
-        for order, net in enumerate(sorted(nets["from_below"])):
-            tracks[(channel, "from_below", net)] = base + order * TRACK_PITCH
-        base += len(nets["from_below"]) * TRACK_PITCH
-        for order, net in enumerate(sorted(nets["from_above"])):
-            tracks[(channel, "from_above", net)] = base + order * TRACK_PITCH
+def _size(device, variants):
+    variant = variants[variant_key(device)]
+    return variant.extent.x2 - variant.extent.x1 + _bulk_overhang(variant)
 
-    # devices and their stubs
-    right = 0
-    for index, (kind, members) in enumerate(rows):
-        gap = WELL_GAP if kind == "pmos_own" else DEVICE_GAP
-        x = 0
-        row_bottom = row_boxes[index]
-        well = []
-        for device in members:
-            variant = variants[variant_key(device)]
-            overhang = _bulk_overhang(variant)
-            # lower left of the extent, so the fixed box's lower left follows
-            dx = _snap(x + overhang - variant.extent.x1)
-            dy = _snap(row_bottom - variant.extent.y1)
-            layout.placements.append((device, dx + variant.fixed.x1, dy + variant.fixed.y1))
-            x = dx + variant.extent.x2 + gap
-            right = max(right, dx + variant.extent.x2)
-            if kind == "pmos":
-                well.append(variant.extent.shifted(dx, dy))
 
-            gate = variant.pads["g"].shifted(dx, dy)
+def _segment_width(segment, variants):
+    devices = segment.devices
+    return (sum(_size(device, variants) for device in devices)
+            + sum(_gap(a, b) for a, b in zip(devices, devices[1:])))
 
-            # the top gate contact stays unwired: give it the metal2 area it needs
-            top_pad = variant.pads["gate_top"].shifted(dx, dy)
-            height = max(top_pad.y2 - top_pad.y1, _snap(PAD_AREA / (top_pad.x2 - top_pad.x1)) + UNIT_NM)
-            layout.shapes.append(("metal2", Rect(top_pad.x1, top_pad.y1, top_pad.x2, top_pad.y1 + height)))
-            for terminal in ("d", "s", "g"):
-                pad = variant.pads[terminal].shifted(dx, dy)
-                net = device.terminals[terminal]
-                if terminal == "g":
-                    centre = _snap((pad.x1 + pad.x2) / 2)
-                    stubs.append((net, centre, pad.y1 + 50, index, "from_above"))
-                    continue
-                # step away from the gate before rising past the top gate contact
-                if pad.x2 <= gate.x1:
-                    centre = pad.x2 - JOG - STUB_WIDTH // 2
-                    joint = Rect(centre - STUB_WIDTH // 2, pad.y2 - JOIN, pad.x2, pad.y2)
-                else:
-                    centre = pad.x1 + JOG + STUB_WIDTH // 2
-                    joint = Rect(pad.x1, pad.y2 - JOIN, centre + STUB_WIDTH // 2, pad.y2)
-                layout.shapes.append(("metal2", joint))
-                stubs.append((net, centre, pad.y2 - JOIN, index + 1, "from_below"))
 
-            patch, centre_x, centre_y = _bulk_patch(variant)
-            layout.shapes.append(("metal1", patch.shifted(dx, dy)))
-            layout.shapes.append(("metal2", Rect(centre_x + dx - 150, centre_y + dy - 150,
-                                                 centre_x + dx + 150, centre_y + dy + 150)))
-            layout.shapes.append(("via1", Rect(centre_x + dx - VIA_TILE // 2, centre_y + dy - VIA_TILE // 2,
-                                               centre_x + dx + VIA_TILE // 2, centre_y + dy + VIA_TILE // 2)))
-            stubs.append((device.bulk, centre_x + dx, centre_y + dy, index + 1, "from_below"))
-        if well:
-            layout.shapes.append(("nwell", _union(well)))
+def column_pitch(rows, variants):
+    """The least column pitch at which every row's segments keep the well gap between them and
+    stay right of the cell's left edge."""
+    pitch = 0.0
+    for segments in rows:
+        ordered = sorted(segments, key=lambda segment: segment.anchor)
+        widths = [_segment_width(segment, variants) for segment in ordered]
+        if ordered and ordered[0].anchor <= 0:
+            raise ToolError(f"a segment's anchor {ordered[0].anchor} is not right of the cell's left edge")
+        if ordered:
+            pitch = max(pitch, widths[0] / 2 / ordered[0].anchor)
+        for (first, width), (second, other) in zip(zip(ordered, widths), list(zip(ordered, widths))[1:]):
+            if second.anchor <= first.anchor:
+                raise ToolError(f"two segments of a row share the anchor {first.anchor}")
+            pitch = max(pitch, ((width + other) / 2 + WELL_GAP) / (second.anchor - first.anchor))
+    return pitch
 
-    # stubs to their tracks
-    spans = defaultdict(list)
-    for net, x, y_pin, channel, half in stubs:
-        track = tracks[(channel, half, net)]
-        if half == "from_below":
-            rect = Rect(x - STUB_WIDTH // 2, y_pin, x + STUB_WIDTH // 2, track + VIA_REACH)
-        else:
-            rect = Rect(x - STUB_WIDTH // 2, track - VIA_REACH, x + STUB_WIDTH // 2, y_pin)
-        layout.shapes.append(("metal2", rect))
-        layout.shapes.append(("via2", _via(x, track)))
-        spans[(channel, half, net)].append(x)
 
-    # trunks on metal4 for nets on several tracks, and for every port
-    port_names = [name for name, _ in ports]
-    tracks_of = defaultdict(list)
-    for key in spans:
-        tracks_of[key[2]].append(key)
-    trunk_nets = [net for net in port_names if net in tracks_of]
-    trunk_nets += sorted(net for net in tracks_of if net not in trunk_nets and len(tracks_of[net]) > 1)
-    missing = [net for net in port_names if net not in tracks_of]
-    if missing:
-        raise ToolError(f"ports with no device: {missing}")
-    # ports on trunks beyond the devices' right edge, where they are labelled; an internal net on a
-    # trunk of its own over its devices, at the grid column nearest the middle of its stubs that no
-    # trunk of an overlapping height takes
-    ports_on_trunks = [net for net in trunk_nets if net in port_names]
-    trunk_x = {net: _snap(right + TRUNK_MARGIN + order * TRACK_PITCH) for order, net in enumerate(ports_on_trunks)}
-    taken = []
-    for net in sorted((net for net in trunk_nets if net not in port_names),
-                      key=lambda net: (-len(tracks_of[net]), net)):
-        xs = sorted(x for key in tracks_of[net] for x in spans[key])
-        ys = [tracks[key] for key in tracks_of[net]]
-        low, high = min(ys) - TRACK_PITCH, max(ys) + TRACK_PITCH
-        middle = round(xs[len(xs) // 2] / TRACK_PITCH)
-        last = (right - TRACK_PITCH) // TRACK_PITCH
-        for step in range(2 * last + 1):
-            column = middle + (step + 1) // 2 * (1 if step % 2 else -1)
-            if 1 <= column <= last and not any(column == other and low <= top and high >= bottom
+def _trunk_column(net, xs, channels, taken, low_x, high_x):
+    """The free grid column nearest the middle of a net's stubs, between low_x and high_x, that
+    no trunk over an overlapping run of channels takes."""
+    first, last = -(-low_x // TRACK_PITCH), high_x // TRACK_PITCH
+    middle = min(max(round(xs[len(xs) // 2] / TRACK_PITCH), first), last)
+    for step in range(2 * (last - first) + 1):
+        column = middle + (step + 1) // 2 * (1 if step % 2 else -1)
+        if first <= column <= last and not any(column == other and channels[0] <= top and channels[1] >= bottom
                                                for other, bottom, top in taken):
+            taken.append((column, channels[0], channels[1]))
+            return column * TRACK_PITCH
+    raise ToolError(f"no free column between {low_x} and {high_x} nm for the trunk of {net}")
+
+
+def _pack(intervals, weights):
+    """A track for each interval, counted from the row that its stubs come from. The intervals
+    with the most stubs are placed first, each on the nearest track where it keeps a track's
+    spacing from the intervals already there, so that the busiest nets have the shortest stubs."""
+    tracks = []  # per track, the intervals on it
+    order = {}
+    gap = TRACK_PITCH - TRACK_WIDTH
+    for key, (left, right) in sorted(intervals.items(), key=lambda item: (-weights[item[0]], item[1][0], item[0])):
+        for index, taken in enumerate(tracks):
+            if all(right + gap <= first or last + gap <= left for first, last in taken):
+                taken.append((left, right))
+                order[key] = index
                 break
         else:
-            raise ToolError(f"no free column over the devices for the trunk of {net}")
-        taken.append((column, low, high))
-        trunk_x[net] = column * TRACK_PITCH
+            order[key] = len(tracks)
+            tracks.append([(left, right)])
+    return order, len(tracks)
 
+
+def place_and_route(rows, variants, ports, groups=None):
+    """Place the floor plan's rows from the bottom and wire them. Each terminal leaves its device
+    by a metal2 stub, down into the channel below its row for the gate and up into the channel
+    above for the drain, source and bulk, onto a metal3 track; a net on tracks in more than one
+    channel, and every port, gets a metal4 trunk. groups maps a device's name to its layout
+    group; a net whose terminals all lie in one group keeps its trunk over that group's devices."""
+    layout = Layout()
+    groups = groups or {}
+    pitch = column_pitch(rows, variants)
+
+    # x of every device, and its stubs with the channel that each enters
+    stubs = []  # (net, x, row, terminal, device, dx)
+    placed = []  # (row, device, dx, at the row's top)
+    segment_of = {}
+    for index, segments in enumerate(rows):
+        for number, segment in enumerate(segments):
+            x = segment.anchor * pitch - _segment_width(segment, variants) / 2
+            previous = None
+            for device in segment.devices:
+                variant = variants[variant_key(device)]
+                if previous is not None:
+                    x += _gap(previous, device)
+                dx = _snap(x + _bulk_overhang(variant) - variant.extent.x1)
+                placed.append((index, device, dx, segment.top))
+                segment_of[device.name] = (index, number)
+                x = dx + variant.extent.x2
+                previous = device
+    if not placed:
+        raise ToolError("the floor plan has no devices")
+    right = max(dx + variants[variant_key(device)].extent.x2 for _, device, dx, _ in placed)
+
+    def stub_x(device, dx, terminal):
+        variant = variants[variant_key(device)]
+        if terminal == "b":
+            return _bulk_patch(variant)[1] + dx
+        pad = variant.pads["gate_top" if terminal == "g" and _tied(device) else terminal].shifted(dx, 0)
+        if terminal == "g":
+            return _snap((pad.x1 + pad.x2) / 2)
+        gate = variant.pads["g"].shifted(dx, 0)
+        # step away from the gate before rising past the top gate contact
+        return pad.x2 - JOG - STUB_WIDTH // 2 if pad.x2 <= gate.x1 else pad.x1 + JOG + STUB_WIDTH // 2
+
+    spans = defaultdict(list)  # (channel, half, net) -> stub xs
+    for index, device, dx, _ in placed:
+        for terminal in ("d", "s", "g", "b"):
+            net = device.terminals[terminal]
+            if terminal == "g" and not _tied(device):
+                spans[(index, "from_above", net)].append(stub_x(device, dx, terminal))
+            else:
+                spans[(index + 1, "from_below", net)].append(stub_x(device, dx, terminal))
+
+    # the group that holds every terminal of a net, if one does
+    members = defaultdict(set)
+    for _, device, _, _ in placed:
+        for net in device.terminals.values():
+            members[net].add(groups.get(device.name))
+    group_x = defaultdict(lambda: [None, None])
+    for _, device, dx, _ in placed:
+        name = groups.get(device.name)
+        if name is not None:
+            extent = variants[variant_key(device)].extent.shifted(dx, 0)
+            low, high = group_x[name]
+            group_x[name] = [extent.x1 if low is None else min(low, extent.x1),
+                             extent.x2 if high is None else max(high, extent.x2)]
+
+    # trunks: ports beyond the devices' right edge, where they are labelled, and internal nets
+    # over their own devices, at the free column nearest the middle of their stubs
+    port_names = [name for name, _ in ports]
+    keys_of = defaultdict(list)
+    for key in spans:
+        keys_of[key[2]].append(key)
+    missing = [net for net in port_names if net not in keys_of]
+    if missing:
+        raise ToolError(f"ports with no device: {missing}")
+    trunk_x = {net: _snap(right + TRUNK_MARGIN + order * TRACK_PITCH) for order, net in enumerate(port_names)}
+    taken = []
+    internal = sorted((net for net in keys_of if net not in trunk_x and len(keys_of[net]) > 1),
+                      key=lambda net: (-len(keys_of[net]), net))
+    for net in internal:
+        xs = sorted(x for key in keys_of[net] for x in spans[key])
+        channels = (min(key[0] for key in keys_of[net]), max(key[0] for key in keys_of[net]))
+        owners = members[net]
+        if len(owners) == 1 and None not in owners:
+            low, high = group_x[next(iter(owners))]
+        else:
+            low, high = TRACK_PITCH, right - TRACK_PITCH
+        trunk_x[net] = _trunk_column(net, xs, channels, taken, low, high)
+
+    # metal3 tracks: each reaches from its stubs to its trunk, packed into as few tracks as the
+    # channel's nets allow
+    intervals = {}
     for key, xs in spans.items():
-        net = key[2]
-        y_track = tracks[key]
-        left = min(xs) - VIA_REACH
-        end = max(xs) + VIA_REACH
-        if net in trunk_x:
-            left = min(left, trunk_x[net] - VIA_REACH)
-            end = max(end, trunk_x[net] + VIA_REACH)
-            layout.shapes.append(("via3", _via(trunk_x[net], y_track)))
-        end = max(end, left + 600)
-        layout.shapes.append(("metal3", Rect(left, y_track - TRACK_WIDTH // 2, end, y_track + TRACK_WIDTH // 2)))
+        ends = xs + ([trunk_x[key[2]]] if key[2] in trunk_x else [])
+        left, end = min(ends) - VIA_REACH, max(ends) + VIA_REACH
+        intervals[key] = (left, max(end, left + 600))
+    channel_count = len(rows) + 1
+    track_of, counts = {}, {}
+    for channel in range(channel_count):
+        for half in ("from_below", "from_above"):
+            subset = {key: value for key, value in intervals.items() if key[0] == channel and key[1] == half}
+            order, count = _pack(subset, {key: len(spans[key]) for key in subset})
+            track_of.update(order)
+            counts[(channel, half)] = count
 
+    # heights: each channel from its tracks, each row from its tallest device
+    row_heights = [max(variants[variant_key(device)].extent.y2 - variants[variant_key(device)].extent.y1
+                       for segment in segments for device in segment.devices) for segments in rows]
+    channel_y, channel_height, row_y = [], [], []
+    y = 0
+    for channel in range(channel_count):
+        channel_y.append(y)
+        tracks = counts[(channel, "from_below")] + counts[(channel, "from_above")]
+        channel_height.append(2 * CHANNEL_MARGIN + max(tracks, 1) * TRACK_PITCH)
+        y += channel_height[-1]
+        if channel < len(rows):
+            row_y.append(y)
+            y += row_heights[channel]
+    track_y = {}
+    for key, order in track_of.items():
+        channel, half, _ = key
+        # the lower half counts up from the row below, the upper half down from the row above
+        if half == "from_below":
+            track_y[key] = channel_y[channel] + CHANNEL_MARGIN + TRACK_PITCH // 2 + order * TRACK_PITCH
+        else:
+            top = channel_y[channel] + channel_height[channel]
+            track_y[key] = top - CHANNEL_MARGIN - TRACK_PITCH // 2 - order * TRACK_PITCH
+
+    def wire(net, layer, rect):
+        layout.shapes.append((layer, rect))
+        layout.wires[net].append((layer, rect))
+
+    # devices, pads and stubs
+    wells = defaultdict(list)  # (row, segment, run) -> extents of neighbouring devices in the vdd well
+    run = 0
+    previous = None
+    for index, device, dx, top in placed:
+        variant = variants[variant_key(device)]
+        height = variant.extent.y2 - variant.extent.y1
+        bottom = row_y[index] + (row_heights[index] - height if top else 0)
+        dy = _snap(bottom - variant.extent.y1)
+        layout.placements.append((device, dx + variant.fixed.x1, dy + variant.fixed.y1))
+        extent = variant.extent.shifted(dx, dy)
+        layout.extents[device.name] = extent
+        if _well(device) == "vdd":
+            if previous is None or _well(previous) != "vdd" or segment_of[previous.name] != segment_of[device.name]:
+                run += 1
+            wells[segment_of[device.name] + (run,)].append(extent)
+        previous = device
+
+        gate = variant.pads["g"].shifted(dx, dy)
+        # the gate contact that stays unwired gets the metal2 area that it needs: the top one, or
+        # the bottom one of a device whose terminals are all on one net, whose gate rises
+        spare = variant.pads["g" if _tied(device) else "gate_top"].shifted(dx, dy)
+        height = max(spare.y2 - spare.y1, _snap(PAD_AREA / (spare.x2 - spare.x1)) + UNIT_NM)
+        if _tied(device):
+            layout.shapes.append(("metal2", Rect(spare.x1, spare.y2 - height, spare.x2, spare.y2)))
+        else:
+            layout.shapes.append(("metal2", Rect(spare.x1, spare.y1, spare.x2, spare.y1 + height)))
+        for terminal in ("d", "s", "g"):
+            net = device.terminals[terminal]
+            x = stub_x(device, dx, terminal)
+            if terminal == "g":
+                if _tied(device):
+                    pad = variant.pads["gate_top"].shifted(dx, dy)
+                    track = track_y[(index + 1, "from_below", net)]
+                    wire(net, "metal2", Rect(x - STUB_WIDTH // 2, pad.y2 - 50, x + STUB_WIDTH // 2, track + VIA_REACH))
+                else:
+                    pad = variant.pads["g"].shifted(dx, dy)
+                    track = track_y[(index, "from_above", net)]
+                    wire(net, "metal2", Rect(x - STUB_WIDTH // 2, track - VIA_REACH, x + STUB_WIDTH // 2, pad.y1 + 50))
+                wire(net, "via2", _via(x, track))
+                continue
+            pad = variant.pads[terminal].shifted(dx, dy)
+            if pad.x2 <= gate.x1:
+                joint = Rect(x - STUB_WIDTH // 2, pad.y2 - JOIN, pad.x2, pad.y2)
+            else:
+                joint = Rect(pad.x1, pad.y2 - JOIN, x + STUB_WIDTH // 2, pad.y2)
+            wire(net, "metal2", joint)
+            track = track_y[(index + 1, "from_below", net)]
+            wire(net, "metal2", Rect(x - STUB_WIDTH // 2, pad.y2 - JOIN, x + STUB_WIDTH // 2, track + VIA_REACH))
+            wire(net, "via2", _via(x, track))
+
+        patch, centre_x, centre_y = _bulk_patch(variant)
+        bulk = device.bulk
+        wire(bulk, "metal1", patch.shifted(dx, dy))
+        wire(bulk, "metal2", Rect(centre_x + dx - 150, centre_y + dy - 150, centre_x + dx + 150, centre_y + dy + 150))
+        wire(bulk, "via1", _via(centre_x + dx, centre_y + dy))
+        track = track_y[(index + 1, "from_below", bulk)]
+        wire(bulk, "metal2", Rect(centre_x + dx - STUB_WIDTH // 2, centre_y + dy, centre_x + dx + STUB_WIDTH // 2,
+                                  track + VIA_REACH))
+        wire(bulk, "via2", _via(centre_x + dx, track))
+    for extents in wells.values():
+        layout.shapes.append(("nwell", _union(extents)))
+
+    # tracks, and trunks with their vias
+    for key, (left, end) in intervals.items():
+        net = key[2]
+        wire(net, "metal3", Rect(_snap(left), track_y[key] - TRACK_WIDTH // 2, _snap(end), track_y[key] + TRACK_WIDTH // 2))
+        if net in trunk_x:
+            wire(net, "via3", _via(trunk_x[net], track_y[key]))
     for net, x in trunk_x.items():
-        ys = [tracks[key] for key in tracks_of[net]]
+        ys = [track_y[key] for key in keys_of[net]]
         low = min(ys) - VIA_REACH
         high = max(max(ys) + VIA_REACH, low + 600)
         layout.trunks[net] = Rect(x - TRACK_WIDTH // 2, low, x + TRACK_WIDTH // 2, high)
-        layout.shapes.append(("metal4", layout.trunks[net]))
+        wire(net, "metal4", layout.trunks[net])
         if net in port_names:
             layout.labels.append((net, "metal4", Rect(x - TRACK_WIDTH // 2, high - 300, x + TRACK_WIDTH // 2, high)))
+
+    # group boxes: the group's devices with the channels just below and above its rows
+    for name in {groups[device.name] for _, device, _, _ in placed if device.name in groups}:
+        indices = [index for index, device, _, _ in placed if groups.get(device.name) == name]
+        low, high = group_x[name]
+        top = channel_y[max(indices) + 1] + channel_height[max(indices) + 1]
+        layout.groups[name] = Rect(low, channel_y[min(indices)], high, top)
     return layout
 
 
@@ -521,12 +636,13 @@ def _via(x, y):
     return Rect(x - VIA_TILE // 2, y - VIA_TILE // 2, x + VIA_TILE // 2, y + VIA_TILE // 2)
 
 
-def draw(device_list, ports, work, gds_path, kit_root, cell, source):
-    """Probe the devices, place and route them and write the cell's GDS through Magic, with the
-    script and its log in work; the GDS path."""
+def draw(rows, ports, work, gds_path, kit_root, cell, source, groups=None):
+    """Probe the floor plan's devices, place and route them and write the cell's GDS through
+    Magic, with the script and its log in work; the GDS path."""
     work, gds_path = Path(work), Path(gds_path)
+    device_list = [device for segments in rows for segment in segments for device in segment.devices]
     variants = probe(device_list, work / "probe", kit_root)
-    layout = place_and_route(device_list, variants, ports)
+    layout = place_and_route(rows, variants, ports, groups)
     gds_path.parent.mkdir(parents=True, exist_ok=True)
     script_path = work / f"{cell}.tcl"
     script_path.write_text(script(cell, layout, os.path.relpath(gds_path, work), source))

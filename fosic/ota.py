@@ -63,9 +63,12 @@ def devices(design):
     # the average of the two gates, which is the input common mode.
     for index, pair in enumerate("ab", start=1):
         for half, follower in HALVES.items():
+            # the drain is the half's left end in the layout, which faces the pair's left input device
+            # (floor plan below)
+            drain, source = (f"s{pair}1", f"s{pair}2") if pair == "a" else (f"s{pair}2", f"s{pair}1")
             gates = (follower, f"g{pair}1{half}", f"g{pair}2{half}", f"g{pair}2{half}")
             for segment, gate in enumerate(gates):
-                add(f"MR{index}S{segment}{half.upper()}", "mr", f"s{pair}2", gate, f"s{pair}1", "vdd")
+                add(f"MR{index}S{segment}{half.upper()}", "mr", drain, gate, source, "vdd")
 
             # an off half has its gate pulled to vdd, so that no gate net hangs on a pair source
             for bit in (0, 1):
@@ -87,6 +90,13 @@ def devices(design):
             add(f"MNM{tag}U{unit}", "n_mirror", f"c{side}", f"d{side}", f"r{side}", "vss")
             add(f"MND{tag}U{unit}", "n_degeneration", f"r{side}", "vdd", "vss", "vss")
 
+    # a dummy unit at each end of each diode's row of mirror units, so that every unit has a
+    # unit on either side; all four terminals on vss
+    for side in SIDES:
+        for end in ("L", "R"):
+            result.append(Device(f"MDN{side.upper()}{end}", "n_dummy", OTA_ROLES["n_mirror"], "vss", "vss", "vss",
+                                 "vss", float(ota["n_mirror"]["w"]), float(ota["n_mirror"]["l"])))
+
     # NMOS output sinks, one mirror unit from each pair
     for output, sides in OUTPUT_SIDES.items():
         tag = output.upper()
@@ -105,35 +115,112 @@ def devices(design):
     return result
 
 
-# Function groups of the layout, each kind's rows filled outward from the input devices' row:
-# the NMOS groups downward, the PMOS groups on vdd upward. The followers and their switches sit
-# next to the input row and the MR segments just above it, so the MR gate nets and the pair
-# sources stay within a few rows; the diodes at the input drains come before the output units.
-NMOS_GROUPS = ("followers", "diodes", "outputs")
-PMOS_GROUPS = ("mr", "tails", "sources")
+# The layout's floor plan. Four side columns hold a1, a2, b2 and b1 from the left, so that the
+# two inp devices stand outside the two inn devices and both inputs share a centroid. Each column
+# has, from the bottom, the PMOS source of one output with its cascode, the tail of its side, its
+# input device, and above that its NMOS diode with the two output units that copy it (the units
+# of one mirror in a row, the diode's outside, the copies' inside), the cascodes, and the units'
+# degeneration devices in rows of their own in the same order. Between the tails and the input
+# row each pair's MR halves stack near the middle of its two columns, those gated from the inp
+# follower below those gated from the inn follower, and under each stack of four a row holds the
+# four switches of each pair and the follower that feeds them, so that the follower's node meets
+# the switches' sources and the always-on halves' gates in one channel.
+COLUMNS = ("a1", "a2", "b2", "b1")
+OUTPUT_OF_COLUMN = {"a1": "o1p", "a2": "o1n", "b2": "o2n", "b1": "o2p"}
+PAIR_ANCHORS = {"a": 1.4, "b": 2.6}
+FOLLOWER_ANCHOR = 2.0
+# the rows of one MR half-stack from the bottom: the switches' row, then the segments
+MR_STACK = ("switches", "S0", "S1", "S2", "S3")
+
+
+@dataclass(frozen=True)
+class Segment:
+    """A run of devices, left to right, centred at an anchor counted in column pitches from
+    the cell's left edge, each at the bottom of its row or, with top, at the top."""
+    anchor: float
+    devices: tuple
+    top: bool = False
+
+
+def mirror_units(side):
+    """The mirror units of one side's diode in their row: the diode's two outside, the output
+    units that copy it inside, so that the copies and the diode share a centroid."""
+    outputs = [output for output, sides in OUTPUT_SIDES.items() if side in sides]
+    tag = side.upper()
+    return ([f"MNM{tag}U0"] + [f"MOM{output.upper()}{tag}" for output in outputs] + [f"MNM{tag}U1"])
+
+
+def degeneration_of(unit):
+    """The degeneration device in series with a mirror unit."""
+    return unit.replace("MNM", "MND", 1).replace("MOM", "MOD", 1)
+
+
+def floorplan(device_list):
+    """The rows of the layout from the bottom, each a list of segments."""
+    by_name = {device.name: device for device in device_list}
+
+    def pick(*names):
+        return tuple(by_name[name] for name in names)
+
+    def column(index, *names, top=False):
+        return Segment(index + 0.5, pick(*names), top)
+
+    rows = []
+    # PMOS output sources, each chained from the output to vdd
+    rows.append([column(index, *(f"M{kind}{OUTPUT_OF_COLUMN[side].upper()}" for kind in ("PC", "PM", "PD")))
+                 for index, side in enumerate(COLUMNS)])
+    # tails
+    rows.append([column(index, f"MTAIL{side.upper()}", f"MTDEG{side.upper()}") for index, side in enumerate(COLUMNS)])
+    # for each follower, its switches with the follower in the middle, then its MR halves
+    for half in HALVES:
+        tag = half.upper()
+        for place in MR_STACK:
+            segments = []
+            for index, pair in enumerate("ab", start=1):
+                if place == "switches":
+                    names = [f"MS{kind}{pair.upper()}{bit}{tag}" for kind in ("P", "N") for bit in (0, 1)]
+                else:
+                    names = [f"MR{index}{place}{tag}"]
+                segments.append(Segment(PAIR_ANCHORS[pair], pick(*(names if pair == "a" else reversed(names)))))
+            if place == "switches":
+                segments.insert(1, Segment(FOLLOWER_ANCHOR, pick(f"MF{tag}", f"MFS{tag}")))
+            rows.append(segments)
+    # input devices, each with the cascode of its diode, whose drains meet in the channel above;
+    # at the row's top, since the cascode is the shorter
+    rows.append([column(index, f"MNC{side.upper()}", f"MIN{side.upper()}", top=True)
+                 for index, side in enumerate(COLUMNS)])
+    # the mirror units of each diode, then the output cascodes
+    rows.append([column(index, f"MDN{side.upper()}L", *mirror_units(side), f"MDN{side.upper()}R")
+                 for index, side in enumerate(COLUMNS)])
+    rows.append([column(index, f"MOC{OUTPUT_OF_COLUMN[side].upper()}") for index, side in enumerate(COLUMNS)])
+    # the units' degeneration, one row for each unit's place in the mirror row
+    for place in range(4):
+        rows.append([column(index, degeneration_of(mirror_units(side)[place])) for index, side in enumerate(COLUMNS)])
+
+    placed = [device.name for segments in rows for segment in segments for device in segment.devices]
+    missing = sorted(set(by_name) - set(placed))
+    if missing or len(placed) != len(set(placed)):
+        raise ValueError(f"the floor plan leaves out {missing} or places a device twice")
+    return rows
 
 
 def group(device):
-    """The layout group of one of the OTA's devices."""
-    if device.role in ("follower", "follower_sink", "switch_n"):
+    """The layout group of one of the OTA's devices: each input pair with its MR segments and
+    tails, the followers, each side's diode with the output units that copy it, the output
+    cascodes, and each output's PMOS source with its cascode."""
+    name = device.name
+    if device.role in ("input", "tail", "tail_degeneration"):
+        return f"pair {name[-2].lower()}"
+    if device.role in ("mr", "switch_n", "switch_p"):
+        return "pair a" if name.startswith(("MR1", "MSNA", "MSPA")) else "pair b"
+    if device.role in ("follower", "follower_sink"):
         return "followers"
-    if device.role in ("mr", "switch_p"):
-        return "mr"
-    if device.role in ("tail", "tail_degeneration"):
-        return "tails"
     if device.role in ("p_cascode", "p_mirror", "p_degeneration"):
-        return "sources"
-    if device.role == "input":
-        return "input"
-    # NMOS cascodes, mirror units and their degeneration: at an input drain, or at an output
-    return "outputs" if device.name.startswith(("MOC", "MOM", "MOD")) else "diodes"
-
-
-def layout_order(device_list):
-    """The devices in the order that the layout fills its rows from the bottom: the NMOS groups
-    from the farthest from the input row, then the input devices, then the PMOS groups."""
-    order = list(reversed(NMOS_GROUPS)) + ["input"] + list(PMOS_GROUPS)
-    return sorted(device_list, key=lambda device: order.index(group(device)))
+        return f"source {name[3:].lower()}"
+    if name.startswith("MOC"):
+        return "output cascodes"
+    # diode devices and the output units that copy a side, by that side
+    return f"diode {name[-2:].lower()}" if name.startswith(("MOM", "MOD")) else f"diode {name[3:5].lower()}"
 
 
 def nets(device_list):

@@ -23,8 +23,9 @@ def variant(tmp_path, old, new):
 
 def test_reference_design(sized_flf7):
     device_list = ota.devices(sized_flf7)
-    assert len(device_list) == 100
-    assert len({device.name for device in device_list}) == 100
+    # 100 devices and the 8 dummies at the ends of the mirror units' rows
+    assert len(device_list) == 108
+    assert len({device.name for device in device_list}) == 108
     ports = {name for name, _ in ota.PORTS}
     used = {net for device in device_list for net in device.terminals.values()}
     assert ports <= used

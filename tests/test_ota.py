@@ -157,3 +157,13 @@ def test_nothing_floats(device_list):
     assert not [net for net in inner if terminals[net] < 2]
     assert not [net for net in inner if all(net in {device.gate, device.bulk} for device in device_list
                                             if net in device.terminals.values())]
+
+
+def test_dummies_are_mirror_units_on_vss(device_list, sized_flf7):
+    dummies = by_role(device_list, "n_dummy")
+    # one at each end of each diode's row of units
+    assert len(dummies) == 8
+    unit = sized_flf7["ota"]["n_mirror"]
+    for device in dummies:
+        assert set(device.terminals.values()) == {"vss"}, device.name
+        assert (device.model, device.w, device.l) == ("sg13_hv_nmos", unit["w"], unit["l"]), device.name

@@ -79,7 +79,7 @@ def test_write_draws_the_sizing_it_is_given(tmp_path):
     assert not (build / "flf7" / sizing.FILE).exists()
     _, instances = xschem.read_subckt(views["netlist"], "ota")
     sinks = [item for item in instances if item.name.removeprefix("X").startswith("MFS")]
-    assert len(instances) == 100 and len(sinks) == 2
+    assert len(instances) == 108 and len(sinks) == 2
     assert all((item.params["w"], item.params["l"]) == (1.5, 4.0) for item in sinks)
 
 

@@ -19,7 +19,7 @@ def netlist(sized_flf7, tmp_path_factory):
 
 def test_devices_match_design(sized_flf7, netlist):
     _, instances = netlist
-    assert len(instances) == 100
+    assert len(instances) == 108
     # the kit symbols put spiceprefix X in front of every device name
     found = {item.name.removeprefix("X"): (item.nodes, item.model, item.params["w"], item.params["l"])
              for item in instances}
@@ -32,17 +32,19 @@ def test_devices_match_design(sized_flf7, netlist):
 def test_sizes_are_the_sizings(sized_flf7, netlist):
     _, instances = netlist
     roles = {device.name: device.role for device in ota.devices(sized_flf7)}
-    assert len(instances) == len(roles) == 100
+    assert len(instances) == len(roles) == 108
     counts = {}
     for item in instances:
         role = roles[item.name.removeprefix("X")]
-        size = sized_flf7["ota"][role]
+        # the dummies at the ends of each row of mirror units are units themselves
+        size = sized_flf7["ota"]["n_mirror" if role == "n_dummy" else role]
         assert (item.params["w"], item.params["l"]) == (size["w"], size["l"]), item.name
         assert (item.params["ng"], item.params["m"]) == (1, 1), item.name
         counts[role] = counts.get(role, 0) + 1
     # every role is drawn, two halves to a segment and four segments to a pair
-    assert set(counts) == set(sized_flf7["ota"]) - set(design.OTA_SETTINGS) == set(design.OTA_ROLES)
+    assert set(counts) - {"n_dummy"} == set(sized_flf7["ota"]) - set(design.OTA_SETTINGS) == set(design.OTA_ROLES)
     assert counts["mr"] == 2 * 2 * sized_flf7["ota"]["segments"]
+    assert counts["n_dummy"] == 8
     assert counts["input"] == 4
 
 
@@ -52,13 +54,13 @@ def test_netlist_follows_the_sizing(sized_flf7, tmp_path):
     schematic = xschem.write_ota(design.sized(sized_flf7, devices), tmp_path)
     _, instances = xschem.read_subckt(xschem.netlist(schematic, tmp_path / "ota.spice"), "ota")
     roles = {device.name: device.role for device in ota.devices(sized_flf7)}
-    assert len(instances) == len(roles) == 100
+    assert len(instances) == len(roles) == 108
     inputs = [item for item in instances if roles[item.name.removeprefix("X")] == "input"]
     assert len(inputs) == 4
     assert all((item.params["w"], item.params["l"]) == (12.5, 1.0) for item in inputs)
     # the other roles keep their sizes
     for item in instances:
-        role = roles[item.name.removeprefix("X")]
+        role = "n_mirror" if roles[item.name.removeprefix("X")] == "n_dummy" else roles[item.name.removeprefix("X")]
         if role != "input":
             assert (item.params["w"], item.params["l"]) == (devices[role]["w"], devices[role]["l"]), item.name
 
