@@ -118,17 +118,20 @@ def devices(design):
 # The layout's floor plan. Four side columns hold a1, a2, b2 and b1 from the left, so that the
 # two inp devices stand outside the two inn devices and both inputs share a centroid. Each column
 # has, from the bottom, the PMOS source of one output with its cascode, the tail of its side, its
-# input device, and above that its NMOS diode with the two output units that copy it (the units
-# of one mirror in a row, the diode's outside, the copies' inside), the cascodes, and the units'
-# degeneration devices in rows of their own in the same order. Between the tails and the input
-# row each pair's MR halves stack near the middle of its two columns, those gated from the inp
-# follower below those gated from the inn follower, and under each stack of four a row holds the
-# four switches of each pair and the follower that feeds them, so that the follower's node meets
-# the switches' sources and the always-on halves' gates in one channel.
+# input device beside its diode's cascode, and above them the diode's mirror units in one row
+# (a dummy at each end, the diode's two units outside the two output units that copy it, so that
+# diode and copies share a centroid), one output cascode, and the units' degeneration devices in
+# rows of their own in the same order. Between the tails and the input row each pair's MR halves
+# stack near the middle of its two columns, those gated from the inp follower below those gated
+# from the inn follower, and under each stack of four a row holds the four switches of each pair
+# and the follower that feeds them, so that the follower's node meets the switches' sources and
+# the always-on halves' gates in one channel.
 COLUMNS = ("a1", "a2", "b2", "b1")
 OUTPUT_OF_COLUMN = {"a1": "o1p", "a2": "o1n", "b2": "o2n", "b1": "o2p"}
-PAIR_ANCHORS = {"a": 1.4, "b": 2.6}
+PAIR_ANCHORS = {"a": 1.3, "b": 2.7}
 FOLLOWER_ANCHOR = 2.0
+# the outer input devices a little nearer their pair's MR stack than their columns' middle
+INPUT_ANCHORS = {"a1": 0.6, "a2": 1.5, "b2": 2.5, "b1": 3.4}
 # the rows of one MR half-stack from the bottom: the switches' row, then the segments
 MR_STACK = ("switches", "S0", "S1", "S2", "S3")
 
@@ -169,8 +172,11 @@ def floorplan(device_list):
     # PMOS output sources, each chained from the output to vdd
     rows.append([column(index, *(f"M{kind}{OUTPUT_OF_COLUMN[side].upper()}" for kind in ("PC", "PM", "PD")))
                  for index, side in enumerate(COLUMNS)])
-    # tails
-    rows.append([column(index, f"MTAIL{side.upper()}", f"MTDEG{side.upper()}") for index, side in enumerate(COLUMNS)])
+    # tails, mirrored about the middle: each tail's drain on the side of the MR pad that its net
+    # reaches, to the right in pair a's columns and to the left in pair b's
+    rows.append([column(index, *((f"MTDEG{side.upper()}", f"MTAIL{side.upper()}") if side[0] == "a"
+                                 else (f"MTAIL{side.upper()}", f"MTDEG{side.upper()}")))
+                 for index, side in enumerate(COLUMNS)])
     # for each follower, its switches with the follower in the middle, then its MR halves
     for half in HALVES:
         tag = half.upper()
@@ -185,10 +191,10 @@ def floorplan(device_list):
             if place == "switches":
                 segments.insert(1, Segment(FOLLOWER_ANCHOR, pick(f"MF{tag}", f"MFS{tag}")))
             rows.append(segments)
-    # input devices, each with the cascode of its diode, whose drains meet in the channel above;
-    # at the row's top, since the cascode is the shorter
-    rows.append([column(index, f"MNC{side.upper()}", f"MIN{side.upper()}", top=True)
-                 for index, side in enumerate(COLUMNS)])
+    # input devices, each with the cascode of its diode to its right, whose drains meet in the
+    # channel above, at the row's top, since the cascode is the shorter
+    rows.append([Segment(INPUT_ANCHORS[side], pick(f"MIN{side.upper()}", f"MNC{side.upper()}"), True)
+                 for side in COLUMNS])
     # the mirror units of each diode, then the output cascodes
     rows.append([column(index, f"MDN{side.upper()}L", *mirror_units(side), f"MDN{side.upper()}R")
                  for index, side in enumerate(COLUMNS)])

@@ -60,10 +60,10 @@ def tt():
 
 # The low setting's Gm at 100 kHz against 1 kHz, on the reference build's budget deck at tt
 # (code 0, 5 nA, with the extracted wiring), as the design note Unit OTA gives it under
-# Off segments gated to vdd and Layout by function: a lead of 0.71 degrees with the layout placed
+# Off segments gated to vdd and Layout by function: a lead of 0.66 degrees with the layout placed
 # in groups; 1.61 with each internal net's trunk over its devices in rows by kind, 5.71 with every
 # trunk at the cell's edge, 19.4 with the off gates on the pair sources
-LOW_LEAD_DEG = 0.71
+LOW_LEAD_DEG = 0.66
 
 
 def test_low_setting_lead_at_tt_against_the_ota_note():
