@@ -661,9 +661,9 @@ Findings of the review of the layout and phase plan
 
 The review of the plan for the layout and the low setting's phase reported findings
 26 to 30. Finding 26 was rerun in ngspice on the budget's own deck before it was
-adopted. Its first fix, the off gates at vdd, is built, and the layout placed by
-function shortens the pair-source and input-drain nets by half, short of the targets;
-findings 27, 28 and 30 belong to the tuning by code and the search.
+adopted. Its first fix, the off gates at vdd, is built, and the layout placed by a
+floor plan of function groups brings the pair-source and input-drain nets within their
+targets; findings 27, 28 and 30 belong to the tuning by code and the search.
 
 .. list-table::
    :header-rows: 1
@@ -693,9 +693,11 @@ findings 27, 28 and 30 belong to the tuning by code and the search.
        budget's excess-phase line fell from 9.79% to 5.32%. With the rows
        filled by function and each internal net's trunk over its own devices
        (git commit 3904598) the pair-source nets carry 54 to 70 fF instead of
-       117 to 174 fF, the lead at tt is 1.6 degrees and the line 3.67%, still
-       failing at ss_hot and 150 kHz (pending ``fosic:budget:excess_phase``).
-       The sources' own zero against 33 fc is not computed yet.
+       117 to 174 fF, the lead at tt is 1.6 degrees and the line 3.67%. With
+       the floor plan of function groups (git commits 0ae57eb and 7c6770d) they
+       carry 21 to 26 fF, the lead at tt is 0.66 degrees, held by the same
+       test, and the line 1.21%, which holds (design note *Budget of the
+       filter*). The sources' own zero against 33 fc is not computed yet.
    * - 29
      - 30 fF on the input-drain nets leaves the mirror pole at or below 6 MHz
        at ss_hot.
@@ -705,9 +707,13 @@ findings 27, 28 and 30 belong to the tuning by code and the search.
        opposite-phase drain.
      - At most 15 fF on each input-drain net in the differential mode; the
        6 MHz pole at ss_hot a hard constraint of the search.
-     - Not reached yet: with the layout placed by function (git commit
-       3904598) the input-drain nets carry 48 to 64 fF, 53 to 79 fF in the
-       differential mode, against 111 to 134 fF before
+     - Reached on the reference: with the floor plan of function groups (git
+       commits 0ae57eb and 7c6770d) the input-drain nets carry 14.2 to 14.6 fF,
+       with no coupling between drains of opposite phase, against 48 to 64 fF
+       on git commit 3904598 and 111 to 134 fF before
        (``designs/ota_parasitics.toml``; design note *Unit OTA*, Layout by
-       function). ``ota_pole_mhz`` stays pending with its figure on the
-       extracted cell, and the search's constraint is not built.
+       function). The diode node at ss_hot holds 58 fF, 45 fF of it the
+       devices' own (``benches/ota_char_probes/diode_node.sh``), and
+       ``ota_pole_mhz`` is met at 6.20 MHz at ss_hot, set now by the low
+       end's lead; its top end gives 7.66 MHz there. The search's constraint
+       is not built.

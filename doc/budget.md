@@ -40,34 +40,34 @@ Every line reads what ngspice gives for the sized OTA, so that any candidate siz
 
 ## Results
 
-From `fosic size designs/flf7.toml` in a build of git commit 1970aa8, with the OTA as sized in the design note *gm/ID tables and the sizing of the unit OTA* and the wiring of its layout from `designs/ota_parasitics.toml`, and for the full-scale, feedback-weights, excess-phase, headroom and capacitors lines in a build of git commit 3904598, where the off MR segments' gates are at vdd, the layout is placed by function (design note *Unit OTA*, Layout by function) and each sizing runs on its own extracted layout; the other lines read the same there to the digits shown. The declared full scale is now 18.5 nA, just below the 18.8 nA that the THD transients allowed on git commit 1970aa8 (19.5 nA on git commit 3904598); at the earlier 28 nA the full-scale line fails.
+From `fosic size designs/flf7.toml` in a build of git commit 1970aa8, with the OTA as sized in the design note *gm/ID tables and the sizing of the unit OTA* and the wiring of its layout from `designs/ota_parasitics.toml`, and for the full-scale, feedback-weights, excess-phase, headroom and capacitors lines, the THD table and the weights in a build of git commit 7c6770d, where the off MR segments' gates are at vdd, the layout is placed by a floor plan of function groups (design note *Unit OTA*, Layout by function) and each sizing runs on its own extracted layout; the other lines read the same there to the digits shown. The declared full scale is 18.5 nA, below the 18.8 nA that the THD transients allowed on git commit 1970aa8 (19.8 nA on git commit 7c6770d); at the earlier 28 nA the full-scale line fails.
 
 | line | value | limit | holds |
 |---|---|---|---|
 | supply | 54.0 uA | at most 54 uA | yes |
-| full_scale | 18.5 nA declared | at most 19.5 nA allowed (18.8 nA on git commit 1970aa8) | yes |
-| feedback_weights | 10.9 dB below the equalised full scale | at most 3 dB | no |
+| full_scale | 18.5 nA declared | at most 19.8 nA allowed (18.8 nA on git commit 1970aa8) | yes |
+| feedback_weights | 11.0 dB below the equalised full scale | at most 3 dB | no |
 | dynamic_range | 23.6 dB at ff_cold and 150 kHz | at least 45 dB | no |
-| excess_phase | 3.67% ripple at ss_hot and 150 kHz (5.32% on git commit 798bb79, 9.79% before it) | at most 2% | no |
+| excess_phase | 1.21% ripple at ss_hot and 150 kHz (3.67% on git commit 3904598, 5.32% on git commit 798bb79, 9.79% before it) | at most 2% | yes |
 | output_conductance | 0.031% of Gm at ff_cold, low setting | at most 1% | yes |
-| headroom | -0.069 V (follower sink MFSP at ss_hot) | at least 0.2 V | no |
-| capacitors | parasitics 0.18 of the smallest C_k (1.10 pF) | at most 0.3 | yes |
+| headroom | -0.070 V (follower sink MFSP at ss_hot) | at least 0.2 V | no |
+| capacitors | parasitics 0.19 of the smallest C_k (1.05 pF) | at most 0.3 | yes |
 | tuning | -100% (ss_hot, follower out of reach at the top of `itune` with the replica's errors) | at least 0% | no |
 | matching | 42.3% three-sigma ripple at ff_cold and 60 kHz | at most 5% | no |
 | common_mode_range | 2.23 times the 67.4 nA that node 1 needs at ff_cold | at least 2 | yes |
 | recovery_threshold | 1.22 (OTA 4's upper edge at a modulation of 0.550 over the threshold of 0.45) | at least 1 | yes |
 
-The THD transients set the full scale. At the low setting the 5 nA followers are too slow for the MR gates at 10 kHz, most of all at ss_hot, and the quasi-static estimate of the sizing reads that end low. The transient at ss_hot on the schematic with the layout's wiring gives 4.14% at a modulation of 0.35, against 4.23% from the characterisation bench on the extracted cell (design note *Unit OTA*) and 2.27% from the estimate.
+The THD transients set the full scale. At the low setting the 5 nA followers are too slow for the MR gates at 10 kHz, most of all at ss_hot, and the quasi-static estimate of the sizing reads that end low. The transient at ss_hot on the schematic with the layout's wiring gives 3.58% at a modulation of 0.35, against 3.69% from the characterisation bench on the extracted cell (design note *Unit OTA*, run of git commit 7c6770d) and 2.27% from the estimate.
 
 | corner | modulation at 0.7% THD, low setting | top setting | THD at 0.35, low setting | quasi-static estimate at 0.35 |
 |---|---|---|---|---|
-| tt | 0.277 | 0.412 | 1.30% | 1.24% |
-| ss_hot | 0.124 | 0.388 | 4.14% | 2.27% |
-| ff_cold | 0.273 | 0.432 | 1.41% | 1.30% |
-| sf | 0.318 | 0.409 | 0.91% | 0.86% |
-| fs | 0.237 | 0.414 | 1.85% | 1.56% |
+| tt | 0.309 | 0.412 | 1.00% | 1.24% |
+| ss_hot | 0.131 | 0.388 | 3.58% | 2.27% |
+| ff_cold | 0.293 | 0.432 | 1.19% | 1.30% |
+| sf | 0.358 | 0.409 | 0.65% | 0.86% |
+| fs | 0.262 | 0.414 | 1.51% | 1.56% |
 
-The search keeps unit weights except F_1 = 2/5, which it needs only to lift the smallest capacitor (C_1, 0.51 pF with unit weights) above 0.67 pF. With unit weights the supply would be 49 uA and the dynamic range at the search case 24.6 dB, against 24.4 dB with the chosen weights. The plan's weights F = 1, 1, 1.5, 2.5, 2.5, 2, 1 take 28 output units in place of 14 and would need 63 uA.
+The search keeps unit weights except F_1 = 2/5, which it needs only to lift the smallest capacitor (C_1, 0.51 pF with unit weights) above 0.67 pF. With unit weights the supply would be 49 uA and the dynamic range at the search case 25.1 dB, against 24.9 dB with the chosen weights. The plan's weights F = 1, 1, 1.5, 2.5, 2.5, 2, 1 take 28 output units in place of 14 and would need 63 uA.
 
 | corner | DR at 60 kHz (dB) | at 100 kHz (dB) | at 150 kHz (dB) |
 |---|---|---|---|
@@ -89,7 +89,7 @@ The dynamic range integrates the simulated spectra. Their rms noise at ss_hot an
 | 6 | 0.083 | 0.079 | none above 0.05 |
 | 7 | 0.037 | 0.017 | none above 0.05 |
 
-The excess-phase line fails once the decks carry the layout's wiring. At rest the MR carries no current, so its gate does not enter Gm, and at the low setting Gm leads through the capacitance on the pair sources across the MR's resistance (the design review's finding 26). Up to git commit 1337ed4 the off segments' gates were tied to the pair sources, so their gate nets, with 100 to 190 fF of wiring each, hung on them: Gm led by 19.4 degrees at 100 kHz at tt with its magnitude up by 9.9%, the capacitor fit at tt and 100 kHz stopped at its bound of twice C_1 (14.8% to 6.2% there), and the ripple was 1.1% to 9.8% over the corners and cut-offs. With the off gates at vdd (git commit 798bb79) the lead is 5.7 degrees and +1.3% (design note *Unit OTA*, Off segments gated to vdd), and at the top setting Gm lags 2.4 degrees at 100 kHz, as before; the capacitor fit took the ripple at tt and 100 kHz from 4.13% to 0.45% with C_1 raised by 1.39, and the ripple was 0.44% to 2.18% over the corners and cut-offs but at ss_hot and 150 kHz, where the response peaked before it fell 3 dB: 5.32%. With the layout placed by function and each internal net's trunk over its own devices (git commit 3904598) the internal wiring falls from 2991 fF to 1318 fF in all, the lead at the low setting to 1.6 degrees at tt and the lag at the top to 1.2 degrees. The capacitor fit then takes the ripple at tt and 100 kHz from 1.06% to 0.46% with C_1 raised by 1.09, and the ripple is 0.46% to 1.01% in 14 of the 15 corners and cut-offs and 3.67% at ss_hot and 150 kHz. On the bare schematic, without the wiring, the same line gave 0.45% to 1.14% (git commit 1970aa8). The capacitors, with the fitted factors, take 27380 um^2 of MIM (28809 um^2 on git commit 798bb79, 33671 um^2 before).
+The excess-phase line failed once the decks carried the layout's wiring, until the layout was placed by a floor plan of function groups (at the end of this section). At rest the MR carries no current, so its gate does not enter Gm, and at the low setting Gm leads through the capacitance on the pair sources across the MR's resistance (the design review's finding 26). Up to git commit 1337ed4 the off segments' gates were tied to the pair sources, so their gate nets, with 100 to 190 fF of wiring each, hung on them: Gm led by 19.4 degrees at 100 kHz at tt with its magnitude up by 9.9%, the capacitor fit at tt and 100 kHz stopped at its bound of twice C_1 (14.8% to 6.2% there), and the ripple was 1.1% to 9.8% over the corners and cut-offs. With the off gates at vdd (git commit 798bb79) the lead is 5.7 degrees and +1.3% (design note *Unit OTA*, Off segments gated to vdd), and at the top setting Gm lags 2.4 degrees at 100 kHz, as before; the capacitor fit took the ripple at tt and 100 kHz from 4.13% to 0.45% with C_1 raised by 1.39, and the ripple was 0.44% to 2.18% over the corners and cut-offs but at ss_hot and 150 kHz, where the response peaked before it fell 3 dB: 5.32%. With the layout placed by function and each internal net's trunk over its own devices (git commit 3904598) the internal wiring falls from 2991 fF to 1318 fF in all, the lead at the low setting to 1.6 degrees at tt and the lag at the top to 1.2 degrees. The capacitor fit then takes the ripple at tt and 100 kHz from 1.06% to 0.46% with C_1 raised by 1.09, and the ripple is 0.46% to 1.01% in 14 of the 15 corners and cut-offs and 3.67% at ss_hot and 150 kHz. On the bare schematic, without the wiring, the same line gave 0.45% to 1.14% (git commit 1970aa8). The capacitors, with the fitted factors, take 27380 um^2 of MIM (28809 um^2 on git commit 798bb79, 33671 um^2 before).
 
 The headroom line fails at ss_hot (vdd = 3.0 V). At the top setting, 500 nA in the follower takes the MR gate node, and with it the follower sink's drain, too low: -0.083 V at vcm 1.5 V and -0.167 V at 1.2 V. At vcm 1.5 V the tails and the output cascodes are 30 mV out of saturation as well (the design review's finding 18). The PMOS output sources need vcp well below vdd: 0.007 V of margin with vcp 2.2 V below vdd and 0.15 V with 2.4 V, where the PMOS cascodes keep 0.09 V. The line chooses the pair whose tightest devices have the most margin, first the tightest, then the next, so vcm 1.5 V and vcp 2.4 V below vdd are now in the design file and the OTA bench. A lower top of the follower range or a follower sink with a lower saturation voltage would free the NMOS side, and lower saturation voltages of the tails (a higher gm/ID than 3.3 /V, at the price of their matching and noise) the PMOS side.
 
@@ -130,7 +130,7 @@ Three changes of the design file, kept in `tests/cases/`, each stopped the earli
 | common_mode_range | 0.11 | 0.47 | 0.11 |
 | recovery_threshold | 1.23 | 1.89 | 0.11 |
 
-Since each sizing is judged on its own layout (git commit 9e95f8e), the candidates' excess phase follows their own wiring. With the trunks at the cell's edge the two candidates with the 0.45 V degeneration, whose NMOS degeneration devices are 0.5/232 um against the reference's 0.5/38.7 um, gave a Gm at tt under which the group delay fell below zero in the band, so that line had no ripple to give; with the layout placed by function (git commit 3904598) they give 47.5% and 49.5%, and the candidate with followers from 20 to 200 nA 18.8% (105% before). None of them is a better OTA. The large mirror drops leave the input devices and the PMOS output sources out of saturation at 3.0 V, so at ss_hot (and at sf for the 0.45 V drop) the simulated Gm is a few pS against the tables' 0.5 to 1.6 uS. The budget names those corners as an OTA that does not work there, leaves their noise and THD out, and fails the lines that need them. The dynamic range of each is the figure at the corners that work, with the declared 18.5 nA, which none of them can carry.
+Since each sizing is judged on its own layout (git commit 9e95f8e), the candidates' excess phase follows their own wiring. With the trunks at the cell's edge the two candidates with the 0.45 V degeneration, whose NMOS degeneration devices are 0.5/232 um against the reference's 0.5/38.7 um, gave a Gm at tt under which the group delay fell below zero in the band, so that line had no ripple to give; with the layout placed by function (git commit 3904598) they give 47.5% and 49.5%, and the candidate with followers from 20 to 200 nA 18.8% (105% before). The tests ran their budgets again on the floor plan of git commit 0ae57eb, each on its own layout, and every line gave a figure; those figures were not read for this note. None of them is a better OTA. The large mirror drops leave the input devices and the PMOS output sources out of saturation at 3.0 V, so at ss_hot (and at sf for the 0.45 V drop) the simulated Gm is a few pS against the tables' 0.5 to 1.6 uS. The budget names those corners as an OTA that does not work there, leaves their noise and THD out, and fails the lines that need them. The dynamic range of each is the figure at the corners that work, with the declared 18.5 nA, which none of them can carry.
 
 ## What would move the lines that do not hold
 
@@ -142,4 +142,4 @@ The dynamic range is 21.4 dB short, and no single change closes it.
 - The 1/f corner between 6 and 11 kHz puts much of the noise below the cut-off; larger mirror and source devices would lower it.
 - More branch current raises the full scale in proportion and the noise as its square root, about 3 dB for each doubling, against the supply.
 
-What is left of the excess phase is at ss_hot and 150 kHz (3.67%): the low setting's lead from the pair-source nets (54 to 70 fF each; 2.6 degrees at 100 kHz at ss_hot) and the top setting's lag from the NMOS mirrors' input-drain nets (48 to 64 fF each). Shorter nets still, within groups that interleave their devices (the design review's findings 26 and 29), would move both. A higher follower floor or less wiring on the MR gate nets would help the low-end THD that holds the full scale.
+With the layout placed by a floor plan of function groups (git commit 0ae57eb, and git commit 7c6770d for the placement of the tails and input devices) the pair-source nets carry 21 to 26 fF, the input-drain nets 14.2 to 14.6 fF and all internal nets 653 fF, against 1318 fF on git commit 3904598; at 100 kHz the low setting leads by 0.66 degrees at tt and 1.13 at ss_hot, and the top setting lags by 0.43 to 0.82 degrees. The capacitor fit takes the ripple at tt and 100 kHz from 0.57% to 0.46% with C_1 raised by 1.034, the ripple is 0.46% to 0.69% in 14 of the 15 corners and cut-offs and 1.21% at ss_hot and 150 kHz, and the line holds. The capacitors take 27123 um^2 of MIM. A higher follower floor or less wiring on the MR gate nets would help the low-end THD that holds the full scale.

@@ -55,8 +55,9 @@ Every device has one finger. W and L are in um.
 | PMOS cascode | MPC | sg13_hv_pmos | 1/2 | 4 |
 | PMOS output source | MPM | sg13_hv_pmos | 1/10 | 4 |
 | PMOS degeneration | MPD | sg13_hv_pmos | 0.5/24 | 4 |
+| NMOS dummy unit, every terminal on vss | MDNA1L to MDNB2R (one at each end of each diode's row of units) | sg13_hv_nmos | as the mirror unit | 8 |
 
-That is 100 devices. The OTA draws 4.0 uA from vdd at the nominal bias.
+That is 100 devices and 8 dummies. The OTA draws 4.0 uA from vdd at the nominal bias.
 
 ## Hand calculation
 
@@ -186,17 +187,17 @@ The script fails on a missing table, an empty or garbled one, a value that is no
 
 ### Results
 
-The OTA as `fosic size` sizes it (design note *gm/ID tables and the sizing of the unit OTA*), with the off MR segments' gates at vdd, from `signoff run signoff/flf7.toml` on git commit 798bb79, extracted cell, ngspice-45. The follower range is 5 nA to 500 nA and the nominal setting code 1 at 10 nA.
+The OTA as `fosic size` sizes it (design note *gm/ID tables and the sizing of the unit OTA*), with the off MR segments' gates at vdd and the layout placed by function (Layout by function, below), from `signoff run signoff/flf7.toml` on git commit 7c6770d, extracted cell, ngspice-45. The follower range is 5 nA to 500 nA and the nominal setting code 1 at 10 nA.
 
 | corner | process, supply, temperature | Gm min (uS) | Gm max (uS) | Gm nominal (uS) | IDD (uA) | THD low end (%) | THD top (%) | phase low end (deg) | phase top (deg) | pole (MHz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt, 3.3 V, 27 C | 0.827 | 4.821 | 1.663 | 4.965 | 1.35 | 0.490 | -16.9 | 29.3 | 2.68 |
-| ss_hot | ss, 3.0 V, 125 C | 0.557 | 3.655 | 1.145 | 4.930 | 4.32 | 0.559 | -9.8 | 36.4 | 2.03 |
-| ff_cold | ff, 3.6 V, -40 C | 0.917 | 5.717 | 1.872 | 4.974 | 1.49 | 0.441 | -24.8 | 22.6 | 3.24 |
-| sf | sf, 3.3 V, 27 C | 0.882 | 4.929 | 1.758 | 4.959 | 0.93 | 0.497 | -15.0 | 30.3 | 2.57 |
-| fs | fs, 3.3 V, 27 C | 0.769 | 4.701 | 1.563 | 4.970 | 1.97 | 0.484 | -19.0 | 28.1 | 2.81 |
+| tt | tt, 3.3 V, 27 C | 0.827 | 4.821 | 1.663 | 4.965 | 1.01 | 0.490 | -8.9 | 8.0 | 9.59 |
+| ss_hot | ss, 3.0 V, 125 C | 0.557 | 3.655 | 1.145 | 4.930 | 3.69 | 0.559 | -13.6 | 11.1 | 6.20 |
+| ff_cold | ff, 3.6 V, -40 C | 0.917 | 5.717 | 1.872 | 4.974 | 1.22 | 0.440 | -9.8 | 6.1 | 8.68 |
+| sf | sf, 3.3 V, 27 C | 0.882 | 4.929 | 1.758 | 4.959 | 0.65 | 0.497 | -7.6 | 8.3 | 10.3 |
+| fs | fs, 3.3 V, 27 C | 0.769 | 4.701 | 1.563 | 4.970 | 1.57 | 0.484 | -10.5 | 7.7 | 8.12 |
 
-With the off gates on the pair sources (git commit f0bcdbb) the same bench gave a low-end phase of -11.8, 3.1, -23.4, -10.9 and -12.7 degrees in the same order of corners, a pole of 2.07 MHz at ss_hot and 4.23% of low-end THD there. Gm, supply current and top-end THD moved by less than 1%, the low-end THD rose by 2% to 3% and the top end's pole fell by 1.5% to 2%. At 1.5 MHz the low end now leads more; the cause has not been separated. signoff notes for this run that at ff_cold some operating points of the bench's large-signal DC sweep at the top setting converged only by ngspice's transient fallback (9 points of the sweep from -600 mV to +600 mV, in hand runs of that run's ff_cold deck with and without `noopiter`); the earlier circuit did not need it, and the cause is not found yet.
+On git commit 798bb79, with the rows of the layout filled by kind, the same bench gave a low-end THD of 1.35%, 4.32%, 1.49%, 0.93% and 1.97%, a low-end phase of -16.9, -9.8, -24.8, -15.0 and -19.0 degrees, a top phase of 29.3, 36.4, 22.6, 30.3 and 28.1 degrees and a pole of 2.68, 2.03, 3.24, 2.57 and 2.81 MHz in the same order of corners, with Gm, its range and the supply current as now to four digits. With the off gates on the pair sources (git commit f0bcdbb) the same bench gave a low-end phase of -11.8, 3.1, -23.4, -10.9 and -12.7 degrees in the same order of corners, a pole of 2.07 MHz at ss_hot and 4.23% of low-end THD there. Gm, supply current and top-end THD moved by less than 1%, the low-end THD rose by 2% to 3% and the top end's pole fell by 1.5% to 2%. At 1.5 MHz the low end led more with the off gates at vdd; the cause has not been separated. signoff noted for the run of git commit 798bb79 that an operating point of the bench converged only by ngspice's transient fallback: at ff_cold, 9 points of the large-signal DC sweep from -600 mV to +600 mV at the top setting, in hand runs of that run's ff_cold deck with and without `noopiter`; the earlier circuit did not need it, and the cause is not found yet. It notes the same for the run of git commit 7c6770d; which corner and points was not looked at there.
 
 A positive phase is a lag. The second copy carries the same Gm as the first at every corner (`gm_copy_ratio` 1.000).
 
@@ -205,10 +206,10 @@ A positive phase is a lag. The second copy carries the same Gm as the first at e
 | ota_gm_min_us | at most 1.08 uS | 0.917 | ff_cold | met |
 | ota_gm_max_us | at least 3.3 uS | 3.655 | ss_hot | met |
 | ota_idd_ua | at most 5.5 uA | 4.974 | ff_cold | met |
-| ota_thd_pct | at most 0.7% | 4.32 (3.85 on git commit 3904598) | ss_hot | not met |
-| ota_pole_mhz | at least 6 MHz | 2.03 (3.54 on git commit 3904598) | ss_hot | not met |
+| ota_thd_pct | at most 0.7% | 3.69 | ss_hot | not met |
+| ota_pole_mhz | at least 6 MHz | 6.20 | ss_hot | met |
 
-The two rows that the sized cell does not meet are in `signoff/pending` with these figures. The first hand sizes (MR 0.5/16, followers from 1 nA to 100 nA) gave on git commit b30edfe 1.143 uS at ff_cold for the lowest Gm, which did not meet its row, 8.13% THD at fs and a pole of 2.01 MHz at ss_hot. The longer MR brings the lowest Gm within its limit, and the higher follower floor cuts the low-end THD by a factor of two to six, but not below 0.7%.
+The row that the sized cell does not meet is in `signoff/pending` with its figure. The first hand sizes (MR 0.5/16, followers from 1 nA to 100 nA) gave on git commit b30edfe 1.143 uS at ff_cold for the lowest Gm, which did not meet its row, 8.13% THD at fs and a pole of 2.01 MHz at ss_hot. The longer MR brings the lowest Gm within its limit, and the higher follower floor cuts the low-end THD by a factor of two to six, but not below 0.7%.
 
 ### What would move the unmet rows
 
@@ -254,7 +255,7 @@ The phase and magnitude of the first copy's Gm at 100 kHz against 1 kHz, from th
 | sf | +17.9 deg, +8.6% | +5.0 deg, +1.1% | -2.5 deg, -0.1% | -2.5 deg, -0.1% |
 | fs | +21.2 deg, +11.6% | +6.5 deg, +1.5% | -2.2 deg, -0.1% | -2.3 deg, -0.1% |
 
-`tests/test_noise.py` holds the reference build's lead at tt to 5.71 degrees within 1 degree. The remaining lead comes from the pair-source nets' own wiring. The extraction of each layout gave, in fF (`designs/ota_parasitics.toml` before and after):
+`tests/test_noise.py` held the reference build's lead at tt to 5.71 degrees within 1 degree then (it holds the figure of the layout by function now). The remaining lead comes from the pair-source nets' own wiring. The extraction of each layout gave, in fF (`designs/ota_parasitics.toml` before and after):
 
 | net | before | after |
 |---|---|---|
@@ -267,81 +268,100 @@ The switched gate nets keep their wiring; at code 0 it now hangs on vdd rather t
 
 ### Layout by function
 
-![The unit OTA's layout of git commit 3904598](ota_layout.png)
+![The unit OTA's layout of git commit 7c6770d](ota_layout.png)
 
-The picture is drawn by `doc/ota_layout.py` from `build/gds/ota.gds` of git commit 3904598 (generated). The layout writer fills rows of one device kind each, NMOS at the bottom, the four input devices in their own wells, then the PMOS devices on vdd, and routes each terminal down (drain, source, bulk) or up (gate) into the channel between rows. Since git commit 3904598 the rows are filled by function, outward from the input row: the followers with their sinks and the NMOS switches just below it, then the cascoded diodes at the input drains with their mirror units, then the output units; above it the MR segments with their PMOS switches, then the tails, then the PMOS output sources. A net with tracks in more than one channel gets a metal4 trunk; a port's trunk stays at the right edge, where it is labelled, and an internal net's trunk now runs over its own devices, at the free grid column nearest the middle of its stubs. The cell shrank from 39 998 um^2 to 33 151 um^2 (signoff's area figure of each run).
+The picture is drawn by `doc/ota_layout.py` from `build/gds/ota.gds` of git commit 7c6770d (generated). Since git commit 0ae57eb the layout writer places the OTA by a floor plan (`ota.floorplan()`), which gives the rows from the bottom, each as segments of devices centred at anchors counted in column pitches. Four side columns hold a1, a2, b2 and b1 from the left, so that the two inp devices stand outside the two inn devices and the two inputs share a centroid; the pitch is the least at which every row's segments keep the well gap (2.6 um). The rows, from the bottom:
 
-The extraction of each layout, every internal net's wiring in fF (`designs/ota_parasitics.toml` of git commits 798bb79 and 3904598). For an input drain, the figure in brackets adds its couplings to the two opposite-phase drains once more, so that they count twice, as in the differential mode:
-
-| net | edge trunks (fF) | trunks over the devices (fF) |
+| rows | each side column (a1, a2, b2, b1) | between the columns |
 |---|---|---|
-| ca1 | 20.3 | 8.3 |
-| ca2 | 21.3 | 9.0 |
-| cb1 | 21.4 | 8.9 |
-| cb2 | 21.6 | 11.6 |
-| co1n | 18.9 | 9.2 |
-| co1p | 24.0 | 7.6 |
-| co2n | 22.8 | 9.2 |
-| co2p | 26.0 | 9.2 |
-| da1 | 111.2 (151.6 differential) | 63.6 (73.4 differential) |
-| da2 | 127.2 (197.9 differential) | 60.4 (79.1 differential) |
-| db1 | 133.2 (199.6 differential) | 54.2 (67.7 differential) |
-| db2 | 133.8 (169.9 differential) | 48.0 (52.7 differential) |
-| ga1n | 99.9 | 41.0 |
-| ga1p | 120.0 | 37.9 |
-| ga2n | 147.6 | 61.5 |
-| ga2p | 136.4 | 62.0 |
-| gb1n | 131.2 | 43.7 |
-| gb1p | 138.3 | 46.3 |
-| gb2n | 173.7 | 61.0 |
-| gb2p | 138.7 | 72.2 |
-| po1n | 3.0 | 2.5 |
-| po1p | 3.0 | 2.5 |
-| po2n | 2.6 | 2.6 |
-| po2p | 2.7 | 2.7 |
-| qo1n | 20.5 | 10.2 |
-| qo1p | 3.5 | 3.0 |
-| qo2n | 28.2 | 15.3 |
-| qo2p | 3.3 | 3.3 |
-| ra1 | 34.4 | 17.9 |
-| ra2 | 32.6 | 17.2 |
-| rb1 | 32.8 | 18.3 |
-| rb2 | 32.0 | 18.6 |
-| ro1na2 | 25.9 | 13.2 |
-| ro1nb2 | 3.1 | 3.1 |
-| ro1pa1 | 28.5 | 3.1 |
-| ro1pb1 | 3.5 | 3.4 |
-| ro2na2 | 30.7 | 16.3 |
-| ro2nb2 | 2.5 | 3.6 |
-| ro2pa1 | 26.0 | 12.6 |
-| ro2pb1 | 3.5 | 3.5 |
-| sa1 | 117.1 | 53.9 |
-| sa2 | 157.1 | 70.0 |
-| sb1 | 141.9 | 53.5 |
-| sb2 | 173.5 | 62.4 |
-| ta1 | 2.4 | 3.0 |
-| ta2 | 2.7 | 2.4 |
-| tb1 | 34.1 | 2.7 |
-| tb2 | 3.1 | 17.4 |
-| vgn | 135.2 | 75.2 |
-| vgp | 134.5 | 80.5 |
-| all internal nets | 2991 | 1318 |
+| 1 | one output's PMOS source: cascode, mirror, degeneration (o1p, o1n, o2n, o2p) | |
+| 2 | the side's tail and its degeneration, the tail's drain towards its pair's MR stack | |
+| 3 to 7 | | for the inp follower: a row of each pair's four switches with the follower and its sink in the middle, then each pair's four MR halves gated from it, one above the other |
+| 8 to 12 | | the same for the inn follower |
+| 13 | the input device with its diode's cascode to its right, both at the row's top | |
+| 14 | the diode's mirror units: a dummy, diode unit, the two output units that copy it, diode unit, a dummy | |
+| 15 | one output's NMOS cascode | |
+| 16 to 19 | the four units' degeneration devices, one a row, in the order of row 14 | |
 
-The wiring that the layout works towards is not reached yet: at most 15 fF on an input drain in the differential mode (53 to 79 fF now), at most 40 fF on each MR gate net and pair source (38 to 81 fF and 54 to 70 fF), and at most 40 fF on every other internal net (18.6 fF at most, met). The rows are still filled by kind, so the devices of a group share rows with their neighbours, and the mirror units and pair devices are neither interleaved nor in a common centroid, and have no dummies.
+Each pair's MR stack stands near the border of its two columns (anchors 1.3 and 2.7), the followers in the middle (2.0), and the two outer input devices a tenth of a pitch nearer their pair's stack than their columns' middle. Each pair's MR drain is the half's left end, which faces the pair's left input device (pair a's halves have their drain on sa1, pair b's on sb2). The layout groups (`ota.group()`) are each pair with its input devices, tails, MR halves and switches; the followers; each side's diode with its cascode, units, copies, their degeneration and its dummies; the output cascodes; and each output's PMOS source. A net whose terminals all lie in one group has its trunk over that group's devices, and `tests/test_magic.py` holds every shape of such a net inside the group's box (its devices and the channels next to its rows); ports, bias nets and the nets between groups leave it.
 
-On the budget's noise decks of git commit 3904598 the first copy's Gm at 100 kHz against 1 kHz leads at the low setting by 1.6 degrees at tt (+0.15%), 2.6 at ss_hot, 1.7 at ff_cold, 1.4 at sf and 1.9 at fs, and lags at the top setting by 1.2, 1.8, 0.9, 1.3 and 1.2 degrees. The budget's excess-phase line gives 3.67% at ss_hot and 150 kHz and 0.46% to 1.01% in the other 14 cases, against 5.32% and up to 2.18% with the trunks at the edge.
+The wiring engine is the one of the earlier layouts: every terminal leaves its device on a metal2 stub, the gate down into the channel below its row and the drain, source and bulk up into the channel above, onto a metal3 track, and a net with tracks in more than one channel, and every port, gets a metal4 trunk. Three things are new. The tracks of one channel are packed, so that nets of different columns share a track; the nets with the most stubs are placed first, each on the free track nearest the row that its stubs come from. A dummy, whose four terminals are on vss, takes its gate up from the top contact, so that no vss track runs beside the input-drain nets under the mirror row. And the kit's generator draws each device with its poly contacts and gate vias over the middle fifth of the gate, its drain and source vias over the top 60% of the strip, and its guard ring's metal only over the ring's contacts (half of its top and bottom, 60% of its sides); without its top gate contact the kit's implant rules (pSD.i and pSD.j) fail, so both stay. Of one mirror unit's gate (1.05/4 um) the extraction of the device alone, as the kit draws it with these options, gives 1.66 fF to its ring and the substrate; of the input device's drain 1.12 fF to its own ring, which is its source.
 
-From `signoff run signoff/flf7.toml` on git commit 3904598 (extracted cell, ngspice-45), the characterisation bench gives:
+The extraction of each layout, every internal net's wiring in fF (`designs/ota_parasitics.toml` of git commits 3904598 and 7c6770d). For an input drain, the figure in brackets adds its couplings to the two opposite-phase drains once more, so that they count twice, as in the differential mode; in the floor plan by function the drains of opposite phase are in different columns and share no coupling:
+
+| net | rows by kind, trunks over the devices (fF) | floor plan by function (fF) |
+|---|---|---|
+| ca1 | 8.3 | 8.3 |
+| ca2 | 9.0 | 8.3 |
+| cb1 | 8.9 | 8.3 |
+| cb2 | 11.6 | 8.3 |
+| co1n | 9.2 | 14.9 |
+| co1p | 7.6 | 30.2 |
+| co2n | 9.2 | 12.0 |
+| co2p | 9.2 | 29.2 |
+| da1 | 63.6 (73.4 differential) | 14.6 (14.6 differential) |
+| da2 | 60.4 (79.1 differential) | 14.6 (14.6 differential) |
+| db1 | 54.2 (67.7 differential) | 14.2 (14.2 differential) |
+| db2 | 48.0 (52.7 differential) | 14.3 (14.3 differential) |
+| ga1n | 41.0 | 14.1 |
+| ga1p | 37.9 | 14.1 |
+| ga2n | 61.5 | 23.6 |
+| ga2p | 62.0 | 23.6 |
+| gb1n | 43.7 | 14.3 |
+| gb1p | 46.3 | 14.3 |
+| gb2n | 61.0 | 23.8 |
+| gb2p | 72.2 | 23.8 |
+| po1n | 2.5 | 2.3 |
+| po1p | 2.5 | 2.3 |
+| po2n | 2.6 | 2.3 |
+| po2p | 2.7 | 2.3 |
+| qo1n | 10.2 | 2.3 |
+| qo1p | 3.0 | 2.3 |
+| qo2n | 15.3 | 2.3 |
+| qo2p | 3.3 | 2.3 |
+| ra1 | 17.9 | 13.4 |
+| ra2 | 17.2 | 14.8 |
+| rb1 | 18.3 | 13.4 |
+| rb2 | 18.6 | 14.9 |
+| ro1na2 | 13.2 | 8.0 |
+| ro1nb2 | 3.1 | 8.0 |
+| ro1pa1 | 3.1 | 6.0 |
+| ro1pb1 | 3.4 | 8.0 |
+| ro2na2 | 16.3 | 10.1 |
+| ro2nb2 | 3.6 | 9.9 |
+| ro2pa1 | 12.6 | 8.3 |
+| ro2pb1 | 3.5 | 10.0 |
+| sa1 | 53.9 | 26.4 |
+| sa2 | 70.0 | 20.6 |
+| sb1 | 53.5 | 22.1 |
+| sb2 | 62.4 | 24.1 |
+| ta1 | 3.0 | 8.0 |
+| ta2 | 2.4 | 7.4 |
+| tb1 | 2.7 | 2.0 |
+| tb2 | 17.4 | 2.3 |
+| vgn | 75.2 | 34.2 |
+| vgp | 80.5 | 34.2 |
+| all internal nets | 1318 | 653 |
+
+Every target of the layout holds on the reference: at most 14.6 fF on an input drain in the differential mode against 15, at most 23.8 fF on an MR gate net and 34.2 fF on a follower's node against 40, at most 26.4 fF on a pair source against 40, and at most 30.2 fF (co1p, the cascode source that joins a1's and b1's copies across the cell) on any other internal net against 40. The cell grew from 33 151 um^2 to 35 430 um^2 (signoff's area figure of each run); the corners beside the MR stacks are empty.
+
+On the budget's noise decks of git commit 7c6770d the first copy's Gm at 100 kHz against 1 kHz leads at the low setting by 0.66 degrees at tt (+0.03%), 1.13 at ss_hot, 0.71 at ff_cold, 0.55 at sf and 0.78 at fs, and lags at the top setting by 0.58, 0.82, 0.43, 0.60 and 0.55 degrees, against 1.4 to 2.6 degrees of lead and 0.9 to 1.8 of lag on git commit 3904598. `tests/test_noise.py` holds the lead at tt to 0.66 degrees within 1 degree. The budget's excess-phase line gives 1.21% at ss_hot and 150 kHz and 0.46% to 0.69% in the other 14 cases, and holds (3.67% on git commit 3904598; design note *Budget of the filter*).
+
+From `signoff run signoff/flf7.toml` on git commit 7c6770d (extracted cell, ngspice-45), the characterisation bench gives:
 
 | corner | THD low end (%) | THD top (%) | phase low end (deg) | phase top (deg) | pole low end (MHz) | pole top (MHz) |
 |---|---|---|---|---|---|---|
-| tt | 1.11 | 0.490 | -16.2 | 16.6 | 5.15 | 5.04 |
-| ss_hot | 3.85 | 0.559 | -18.3 | 23.0 | 4.54 | 3.54 |
-| ff_cold | 1.30 | 0.441 | -19.2 | 12.3 | 4.31 | 6.88 |
-| sf | 0.74 | 0.497 | -14.0 | 17.2 | 6.02 | 4.84 |
-| fs | 1.68 | 0.484 | -18.8 | 15.9 | 4.40 | 5.28 |
+| tt | 1.01 | 0.490 | -8.9 | 8.0 | 9.59 | 10.7 |
+| ss_hot | 3.69 | 0.559 | -13.6 | 11.1 | 6.20 | 7.66 |
+| ff_cold | 1.22 | 0.440 | -9.8 | 6.1 | 8.68 | 14.1 |
+| sf | 0.650 | 0.497 | -7.6 | 8.3 | 11.3 | 10.3 |
+| fs | 1.57 | 0.484 | -10.5 | 7.7 | 8.12 | 11.1 |
 
-Gm, its range and the supply current are those of the results table above to four digits. The lag at 1.5 MHz at the top setting falls from 36.4 to 23.0 degrees at ss_hot, so `ota_pole_mhz` rises from 2.03 MHz to 3.54 MHz, still short of 6 MHz, and the low-end THD at ss_hot falls from 4.32% to 3.85%, still above 0.7%. Both rows stay pending with these figures. The split of the diode node's capacitance into wiring and gates is not computed yet.
+A positive phase is a lag, as in the results table. Gm, its range and the supply current are those of the results table to four digits. `ota_pole_mhz` is met at every corner: 6.20 MHz at ss_hot, where the low end's lead sets it, against 3.54 MHz on git commit 3904598, where the top end's lag set it. Its pending row is gone, so the row fails CI if it is missed again. The low-end THD at ss_hot is 3.69%, against 3.85% before, and stays pending.
+
+The diode node at ss_hot. `benches/ota_char_probes/diode_node.sh` (not part of CI) takes that corner's run folder, sets the top setting, puts an AC current into one input-drain net at a time at 100 kHz with the input at rest, and gives the net's capacitance as Im(I/V)/omega, with all the extracted wiring and with none. On the run of git commit 7c6770d each net holds 57.8 to 58.2 fF, of which 45.1 fF is the devices' own (the gates of four mirror units, the drains of the input device and the diode's cascode, with their overlaps) and 12.7 to 13.2 fF the wiring. The extraction sums 14.2 to 14.6 fF on these nets; the probe sees less, since part of that couples to nets that move with the node, such as the pair source through the input device. So what is left of the mirror's pole is in the devices, for the search to size. The node's conductance is 1.80 uS.
+
+Not done in this layout: the input devices and the MR halves have no dummies (each input device stands alone in its well at the well gap, and the MR halves set only the steps of the code), the pair devices are in a common centroid only as the two inputs' halves (a1 and b1 against a2 and b2), since each side is one device, and the empty corners are not filled. The test of each group's box runs on the fixture's device geometry, not on the kit's.
 
 ### Not checked here
 
