@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from fosic import magic, ota
+from fosic import design, magic, ota, sizing
 from fosic.tools import ToolError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -266,3 +266,44 @@ def test_internal_trunks_lie_over_their_devices_and_never_meet(drawn):
         for other, second in trunks[index + 1:]:
             apart = rect.x2 + 300 <= second.x1 or second.x2 + 300 <= rect.x1
             assert apart or rect.y2 < second.y1 or second.y2 < rect.y1, (net, other)
+
+
+# The reference build's layout, with the kit's own device geometry
+
+def built_variants(device_list):
+    """The geometry of every device of the reference build, from the generated devices that
+    fosic write read back from Magic."""
+    folder = ROOT / "build" / "flf7" / "magic" / "probe"
+    if not folder.is_dir():
+        pytest.fail(f"{folder} is missing: make builds the reference design first")
+    variants = {}
+    for path in folder.glob("sg13_hv_*.mag"):
+        text = path.read_text()
+        _, _, properties = magic.parse_mag(text)
+        words = properties["parameters"]
+        size = dict(zip(words[0::2], words[1::2]))
+        key = (properties["gencell"][0], float(size["w"]), float(size["l"]))
+        variants[key] = magic.variant_from_mag(text)
+    missing = {magic.variant_key(device) for device in device_list} - set(variants)
+    assert not missing, missing
+    return variants
+
+
+def test_built_nets_of_one_group_stay_in_its_box():
+    loaded = design.sized(design.load(ROOT / "designs" / "flf7.toml"),
+                          sizing.read_devices(ROOT / "build" / "flf7" / sizing.FILE))
+    device_list = ota.devices(loaded)
+    groups = groups_of(device_list)
+    layout = magic.place_and_route(ota.floorplan(device_list), built_variants(device_list), ota.PORTS, groups)
+    owners = {}
+    for device in device_list:
+        for net in device.terminals.values():
+            owners.setdefault(net, set()).add(groups[device.name])
+    ports = {name for name, _ in ota.PORTS}
+    inside = {net: next(iter(names)) for net, names in owners.items() if len(names) == 1 and net not in ports}
+    assert len(inside) >= 30
+    for net, name in inside.items():
+        box = layout.groups[name]
+        for layer, rect in layout.wires[net]:
+            assert box.x1 <= rect.x1 and rect.x2 <= box.x2 and box.y1 <= rect.y1 and rect.y2 <= box.y2, \
+                (net, name, layer, rect, box)

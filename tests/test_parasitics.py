@@ -527,3 +527,22 @@ def test_the_schematic_alone_misses_the_extracted_pole(poles, setting):
     # without the wiring the comparison above would have nothing to find
     alone, extracted = poles["schematic"][setting].pole_hz, poles["extracted"][setting].pole_hz
     assert alone != pytest.approx(extracted, rel=POLE_TOLERANCE)
+
+
+# The layout's wiring targets (design note Unit OTA, Layout by function), on the committed record
+# of the reference OTA, which fosic parasitics --check holds to a fresh extraction
+OPPOSITE = {"da1": ("da2", "db2"), "db1": ("da2", "db2"), "da2": ("da1", "db1"), "db2": ("da1", "db1")}
+
+
+def test_committed_wiring_meets_the_layout_targets():
+    committed = parasitics.load(COMMITTED)
+    totals, couplings = committed.totals, committed.couplings
+    for net, opposite in OPPOSITE.items():
+        # the couplings to the opposite-phase drains count twice in the differential mode
+        differential = totals[net] + sum(couplings.get((net, other), 0.0) + couplings.get((other, net), 0.0)
+                                         for other in opposite)
+        assert differential <= 15.0, (net, differential)
+    gates = [net for net in totals if net.startswith(("ga", "gb", "vg"))]
+    sources = [net for net in totals if net in ("sa1", "sa2", "sb1", "sb2")]
+    assert len(gates) == 10 and len(sources) == 4
+    assert all(value <= 40.0 for value in totals.values()), max(totals.items(), key=lambda item: item[1])
