@@ -129,23 +129,27 @@ def test_every_device_has_a_layout_group(sized_flf7):
     assert counts == expected
 
 
-def test_nets_of_one_group_stay_in_its_box(drawn):
-    device_list, layout = drawn
+def group_nets_outside_their_boxes(device_list, layout):
+    """The nets whose terminals all lie in one group, and the shapes of those nets that leave
+    the group's box. Ports leave their groups for the cell's edge and are not counted."""
     groups = groups_of(device_list)
     owners = {}
     for device in device_list:
         for net in device.terminals.values():
             owners.setdefault(net, set()).add(groups[device.name])
     ports = {name for name, _ in ota.PORTS}
-    # ports leave their groups for the cell's edge
     inside = {net: next(iter(names)) for net, names in owners.items() if len(names) == 1 and net not in ports}
+    outside = [(net, name, layer, rect) for net, name in inside.items() for layer, rect in layout.wires[net]
+               if not (layout.groups[name].x1 <= rect.x1 and rect.x2 <= layout.groups[name].x2
+                       and layout.groups[name].y1 <= rect.y1 and rect.y2 <= layout.groups[name].y2)]
+    return inside, outside
+
+
+def test_nets_of_one_group_stay_in_its_box(drawn):
+    inside, outside = group_nets_outside_their_boxes(*drawn)
     # the nets of one pair's MR, one diode's mirror and one output source, among others
     assert {"sa1", "ga2p", "ca1", "ra1", "po1p"} <= set(inside)
-    for net, name in inside.items():
-        box = layout.groups[name]
-        for layer, rect in layout.wires[net]:
-            assert box.x1 <= rect.x1 and rect.x2 <= box.x2 and box.y1 <= rect.y1 and rect.y2 <= box.y2, \
-                (net, name, layer, rect, box)
+    assert outside == []
 
 
 def test_group_boxes_hold_their_devices(drawn):
@@ -293,17 +297,20 @@ def test_built_nets_of_one_group_stay_in_its_box():
     loaded = design.sized(design.load(ROOT / "designs" / "flf7.toml"),
                           sizing.read_devices(ROOT / "build" / "flf7" / sizing.FILE))
     device_list = ota.devices(loaded)
-    groups = groups_of(device_list)
-    layout = magic.place_and_route(ota.floorplan(device_list), built_variants(device_list), ota.PORTS, groups)
-    owners = {}
-    for device in device_list:
-        for net in device.terminals.values():
-            owners.setdefault(net, set()).add(groups[device.name])
-    ports = {name for name, _ in ota.PORTS}
-    inside = {net: next(iter(names)) for net, names in owners.items() if len(names) == 1 and net not in ports}
-    assert len(inside) >= 30
-    for net, name in inside.items():
-        box = layout.groups[name]
-        for layer, rect in layout.wires[net]:
-            assert box.x1 <= rect.x1 and rect.x2 <= box.x2 and box.y1 <= rect.y1 and rect.y2 <= box.y2, \
-                (net, name, layer, rect, box)
+    layout = magic.place_and_route(ota.floorplan(device_list), built_variants(device_list), ota.PORTS,
+                                   groups_of(device_list))
+    inside, outside = group_nets_outside_their_boxes(device_list, layout)
+    assert len(inside) >= 30 and outside == []
+
+
+def test_a_wire_outside_its_group_is_found(drawn):
+    device_list, layout = drawn
+    inside, outside = group_nets_outside_their_boxes(device_list, layout)
+    assert outside == []
+    # the box of a1's diode one grid step short of the rightmost wire of its own nets
+    own = [net for net, name in inside.items() if name == "diode a1"]
+    widest = max(rect.x2 for net in own for _, rect in layout.wires[net])
+    box = replace(layout.groups["diode a1"], x2=widest - magic.UNIT_NM)
+    narrowed = replace(layout, groups=dict(layout.groups, **{"diode a1": box}))
+    _, outside = group_nets_outside_their_boxes(device_list, narrowed)
+    assert outside and {name for _, name, _, _ in outside} == {"diode a1"}

@@ -10,41 +10,21 @@
 set -eu
 
 source_folder=$(cd "$1" && pwd)
+bench=$(cd "$(dirname "$0")" && pwd)
 probe=${2:-/tmp/fosic_ota_diode_node}
-export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
-export PDK=ihp-sg13g2
-export OMP_NUM_THREADS=1
 frequency=100e3
+script=diode_node.sh
+. "$bench/run_folder.sh"
+enter_probe_folder
 
-for file in run.sp cells.spice; do
-    if [ ! -f "$source_folder/$file" ]; then
-        echo "diode_node.sh: no $file in $source_folder" >&2
-        exit 1
-    fi
-done
-mkdir -p "$probe"
-cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$probe/"
-cd "$probe"
-
-# the top of the follower range, as the deck sets it
-high=$(awk '/alter @itune\[dc\] =/ { count++; if (count == 2) { print $4; exit } }' "$source_folder/run.sp")
-if [ -z "$high" ]; then
-    echo "diode_node.sh: run.sp sets no follower range" >&2
-    exit 1
-fi
 if [ "$(grep -c '^X1 .* ota$' "$source_folder/run.sp")" -ne 1 ]; then
     echo "diode_node.sh: run.sp has no single instance X1 of the ota" >&2
     exit 1
 fi
 
-# the extracted names of the input-drain nets: of each input device's two channel ends, the one
-# that is not its well (extraction may name either end first)
-drains=$(awk '$1 ~ /^X/ && ($3 == "inp" || $3 == "inn") && / sg13_hv_pmos / { print ($2 == $5) ? $4 : $2 }' "$source_folder/cells.spice" | sort -u)
-count=$(echo "$drains" | wc -w)
-if [ "$count" -ne 4 ]; then
-    echo "diode_node.sh: found $count input-drain nets, not 4" >&2
-    exit 1
-fi
+# the top of the follower range, as the deck sets it, and the input-drain nets
+high=$(follower_end 2)
+drains=$(input_drains)
 
 cp "$source_folder/cells.spice" all.spice
 grep -v '^Cw' "$source_folder/cells.spice" > none.spice

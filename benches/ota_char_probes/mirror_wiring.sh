@@ -8,37 +8,16 @@
 set -eu
 
 source_folder=$(cd "$1" && pwd)
+bench=$(cd "$(dirname "$0")" && pwd)
 probe=${2:-/tmp/fosic_ota_pole_probe}
-export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
-export PDK=ihp-sg13g2
-export OMP_NUM_THREADS=1
+script=mirror_wiring.sh
+. "$bench/run_folder.sh"
+enter_probe_folder
 
-for file in run.sp cells.spice; do
-    if [ ! -f "$source_folder/$file" ]; then
-        echo "mirror_wiring.sh: no $file in $source_folder" >&2
-        exit 1
-    fi
-done
-mkdir -p "$probe"
-cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$probe/"
-cd "$probe"
-
-# the two ends of the follower range, as the deck sets them
-low=$(awk '/alter @itune\[dc\] =/ { print $4; exit }' "$source_folder/run.sp")
-high=$(awk '/alter @itune\[dc\] =/ { count++; if (count == 2) { print $4; exit } }' "$source_folder/run.sp")
-if [ -z "$low" ] || [ -z "$high" ]; then
-    echo "mirror_wiring.sh: run.sp sets no follower range" >&2
-    exit 1
-fi
-
-# the extracted names of the input-drain nets: of each input device's two channel ends, the one
-# that is not its well (extraction may name either end first)
-drains=$(awk '$1 ~ /^X/ && ($3 == "inp" || $3 == "inn") && / sg13_hv_pmos / { print ($2 == $5) ? $4 : $2 }' "$source_folder/cells.spice" | sort -u)
-count=$(echo "$drains" | wc -w)
-if [ "$count" -ne 4 ]; then
-    echo "mirror_wiring.sh: found $count input-drain nets, not 4" >&2
-    exit 1
-fi
+# the two ends of the follower range, as the deck sets them, and the input-drain nets
+low=$(follower_end 1)
+high=$(follower_end 2)
+drains=$(input_drains)
 
 cp "$source_folder/cells.spice" all.spice
 grep -v '^Cw' "$source_folder/cells.spice" > none.spice
