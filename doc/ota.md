@@ -213,7 +213,7 @@ The row that the sized cell does not meet is in `signoff/pending` with its figur
 
 ### What would move the unmet rows
 
-Two probes in `benches/ota_char_probes/` look for the causes. Neither is part of CI. Both were run on the first hand sizes, and `mirror_wiring.sh` once more on the sized cell.
+Two probes in `benches/ota_char_probes/` look for the causes. Neither is part of CI. Both were run on the first hand sizes, and `mirror_wiring.sh` once more on the sized cell. A third, `diode_node.sh`, which splits the diode node's capacitance, is under Layout by function; the three share `run_folder.sh`, which reads a signoff run folder.
 
 `tone_and_floor.py` runs the bench on the schematic at tt as built, with a 1 kHz tone, and with follower floors of 3 nA and 10 nA. On git commit b30edfe it gave:
 
