@@ -424,8 +424,7 @@ def place_and_route(rows, variants, ports, groups=None):
     groups = groups or {}
     pitch = column_pitch(rows, variants)
 
-    # x of every device, and its stubs with the channel that each enters
-    stubs = []  # (net, x, row, terminal, device, dx)
+    # x of every device
     placed = []  # (row, device, dx, at the row's top)
     segment_of = {}
     for index, segments in enumerate(rows):
@@ -551,8 +550,7 @@ def place_and_route(rows, variants, ports, groups=None):
     previous = None
     for index, device, dx, top in placed:
         variant = variants[variant_key(device)]
-        height = variant.extent.y2 - variant.extent.y1
-        bottom = row_y[index] + (row_heights[index] - height if top else 0)
+        bottom = row_y[index] + (row_heights[index] - (variant.extent.y2 - variant.extent.y1) if top else 0)
         dy = _snap(bottom - variant.extent.y1)
         layout.placements.append((device, dx + variant.fixed.x1, dy + variant.fixed.y1))
         extent = variant.extent.shifted(dx, dy)

@@ -285,7 +285,7 @@ The picture is drawn by `doc/ota_layout.py` from `build/gds/ota.gds` of git comm
 
 Each pair's MR stack stands near the border of its two columns (anchors 1.3 and 2.7), the followers in the middle (2.0), and the two outer input devices a tenth of a pitch nearer their pair's stack than their columns' middle. Each pair's MR drain is the half's left end, which faces the pair's left input device (pair a's halves have their drain on sa1, pair b's on sb2). The layout groups (`ota.group()`) are each pair with its input devices, tails, MR halves and switches; the followers; each side's diode with its cascode, units, copies, their degeneration and its dummies; the output cascodes; and each output's PMOS source. A net whose terminals all lie in one group has its trunk over that group's devices, and `tests/test_magic.py` holds every shape of such a net inside the group's box (its devices and the channels next to its rows); ports, bias nets and the nets between groups leave it.
 
-The wiring engine is the one of the earlier layouts: every terminal leaves its device on a metal2 stub, the gate down into the channel below its row and the drain, source and bulk up into the channel above, onto a metal3 track, and a net with tracks in more than one channel, and every port, gets a metal4 trunk. Three things are new. The tracks of one channel are packed, so that nets of different columns share a track; the nets with the most stubs are placed first, each on the free track nearest the row that its stubs come from. A dummy, whose four terminals are on vss, takes its gate up from the top contact, so that no vss track runs beside the input-drain nets under the mirror row. And the kit's generator draws each device with its poly contacts and gate vias over the middle fifth of the gate, its drain and source vias over the top 60% of the strip, and its guard ring's metal only over the ring's contacts (half of its top and bottom, 60% of its sides); without its top gate contact the kit's implant rules (pSD.i and pSD.j) fail, so both stay. Of one mirror unit's gate (1.05/4 um) the extraction of the device alone, as the kit draws it with these options, gives 1.66 fF to its ring and the substrate; of the input device's drain 1.12 fF to its own ring, which is its source.
+The wiring engine is the one of the earlier layouts: every terminal leaves its device on a metal2 stub, the gate down into the channel below its row and the drain, source and bulk up into the channel above, onto a metal3 track, and a net with tracks in more than one channel, and every port, gets a metal4 trunk. Three things are new. The tracks of one channel are packed, so that nets of different columns share a track; the nets with the most stubs are placed first, each on the free track nearest the row that its stubs come from. A dummy, whose four terminals are on vss, takes its gate up from the top contact, so that no vss track runs beside the input-drain nets under the mirror row. And the kit's generator draws each device with its poly contacts and gate vias over the middle fifth of the gate, its drain and source vias over the top 60% of the strip, and its guard ring's metal only over the ring's contacts (half of its top and bottom, 60% of its sides); without its top gate contact the kit's implant rules (pSD.i and pSD.j) fail, so both stay (`signoff run signoff/flf7.toml --only drc,lvs` on a trial layout of this floor plan drawn without the top contact, which was not committed). Magic's extraction of one generated device alone, with these options (`ext2spice cthresh 0`, a run whose files were not kept), gives 1.66 fF from a mirror unit's gate (1.05/4 um) to its ring and the substrate, and 1.12 fF from the input device's drain to its own ring, which is its source.
 
 The extraction of each layout, every internal net's wiring in fF (`designs/ota_parasitics.toml` of git commits 3904598 and 7c6770d). For an input drain, the figure in brackets adds its couplings to the two opposite-phase drains once more, so that they count twice, as in the differential mode; in the floor plan by function the drains of opposite phase are in different columns and share no coupling:
 
