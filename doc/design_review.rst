@@ -87,8 +87,11 @@ medium when the fault measures at the wrong point or leaves a check unable to fa
        corners (54.2 to 57.8 kHz) but not at ff_cold (62.9 kHz), and with them
        at none (61.2 to 72.1 kHz). The codes do not tile the band either,
        since with the errors code 0 ends at 71 to 80 kHz and code 1 starts at
-       106 to 132 kHz (pending ``fosic:budget:tuning``). The filter rows
-       are not built yet (pending ``flf7:spec:fc_low_khz``,
+       106 to 132 kHz (pending ``fosic:budget:tuning``). Even without a
+       servo the extracted OTA misses the tuning rows at the crossings of
+       supply and temperature, as no one capacitor gives 60 kHz at 3.0 V,
+       -40 C and 150 kHz at 3.6 V, 125 C (pending ``fosic:crossings``).
+       The filter rows are not built yet (pending ``flf7:spec:fc_low_khz``,
        ``flf7:spec:fc_high_khz``, ``flf7:spec:uncovered_points``).
    * - 2
      - THD is above 1% at the tuning ends at the first full scale.

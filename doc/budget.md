@@ -107,7 +107,7 @@ The tuning line shows why, and that the servo makes it worse. The design file's 
 | sf | 9.6 to 92.2 | 57.7 | 65.6 | 235.3 | 215.3 | 12.3% to 10.4% |
 | fs | 21.2 to 143 | 57.8 | 65.8 | 234.6 | 214.6 | 12.4% to 10.5% |
 
-The servo holds Gm to `itune` at every corner, so the spread of Gm between ss_hot and ff_cold at a fixed follower current (about 1.6:1) is taken up by the follower current, and within two decades of it each code is left about 1.45:1 of Gm. The first two steps between the codes are larger (about 1.8 and 1.4, then 1.2), so even without errors the codes leave a gap (code 0 ends at 84 kHz and code 1 starts at 105 kHz at tt), and with the replica's errors of 10% to 13% neither 60 kHz nor the overlaps are reached and the followers leave their range at both ends. Closing it needs more codes with smaller steps, or a wider follower range than the plan allows, which is a change of the architecture for the design review.
+The servo holds Gm to `itune` at every corner, so the spread of Gm between ss_hot and ff_cold at a fixed follower current (about 1.6:1) is taken up by the follower current, and within two decades of it each code is left about 1.45:1 of Gm. The first two steps between the codes are larger (about 1.8 and 1.4, then 1.2), so even without errors the codes leave a gap (code 0 ends at 84 kHz and code 1 starts at 105 kHz at tt), and with the replica's errors of 10% to 13% neither 60 kHz nor the overlaps are reached and the followers leave their range at both ends. Closing it needs more codes with smaller steps, or a wider follower range than the plan allows, which is a change of the architecture for the design review. Without the servo too, the OTA's Gm at one setting moves further between 3.0 V at -40 C and 3.6 V at 125 C than the codes and two decades of follower current take up, so no fixed capacitor covers 60 to 150 kHz at those crossings.
 
 The matching line takes the sized OTA's mirror units at their own operating point: gm/ID 10.8 with a degeneration drop of 0.07 V gives 2.1% (tt) to 2.8% (ff_cold) per unit, 1.3% to 1.7% per unit copy, and the Gm errors are 1.0% to 1.4%. With the model's sensitivities (the largest is OTA 5's feedback copy, 4.7% of ripple per 1% of gain) the three-sigma ripple is 32.2% at tt and 100 kHz and 42.3% at ff_cold and 60 kHz. The plan's 0.3% per copy would give 8.1%. The plan's degeneration drop of 0.4 V to 0.5 V divides the mirror device's threshold error by 5 to 6 rather than 1.8, at the price of the headroom that the line above already lacks.
 

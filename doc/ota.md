@@ -27,8 +27,8 @@ There is no vbn port. The NMOS mirrors carry the signal, so each takes its gate 
 | o2p | out | second output copy, positive side |
 | o2n | out | second output copy, negative side |
 | vtune | in | gate of the follower sinks MFSP and MFSN, from the bias cell's servo |
-| cs[1] | in | code bit 1, turns on MR segments 2 and 3 |
-| cs[0] | in | code bit 0, turns on MR segment 1 |
+| cs[1] | in | code bit 1, high at vdd (a lower high leaves its segments off), turns on MR segments 2 and 3 |
+| cs[0] | in | code bit 0, high at vdd (a lower high leaves its segment off), turns on MR segment 1 |
 | vbp | in | gate of the tails and of the PMOS output sources |
 | vcp | in | gate of the PMOS output cascodes |
 | vcn | in | gate of the NMOS diode and output cascodes |
